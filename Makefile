@@ -1,0 +1,51 @@
+# SIGIL build and checks. `make sim` and `make test` do all the set-up they need.
+
+PYTHON    ?= python3
+VENV      := build/venv
+VPY       := $(VENV)/bin/python
+CTRL_SO   := build/rtl/sigil_ctrl_cosim.so
+RTL       := rtl/sigil_ctrl.sv rtl/sigil_ctrl_cosim.v
+
+.PHONY: all rtl venv sim test pytest signoff tables clean
+
+all: rtl
+
+# CONTROLLER FOR D_COSIM
+rtl: $(CTRL_SO)
+
+$(CTRL_SO): $(RTL)
+	rm -rf build/rtl && mkdir -p build/rtl
+	cd build/rtl && ngspice -- vlnggen --top-module sigil_ctrl_cosim \
+	    $(abspath rtl/sigil_ctrl.sv) $(abspath rtl/sigil_ctrl_cosim.v) > vlnggen.log 2>&1
+	test -f $(CTRL_SO) || { tail -20 build/rtl/vlnggen.log; exit 1; }
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# GM/ID TABLES
+tables:
+	$(PYTHON) sizing/gmid.py
+
+# 128-CYCLE CONVERSION AT TT
+sim: venv rtl
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/sigil.toml conv --corner tt --samples 0
+
+# WHAT CI RUNS
+pytest: venv rtl
+	$(VPY) -m pytest -q tests
+
+# The benches' measurement scripts run as python3, so the environment goes first on PATH.
+signoff: venv rtl
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/sigil.toml
+
+test: pytest signoff
+	@echo "unmet and pending (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

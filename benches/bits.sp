@@ -1,0 +1,50 @@
+SIGIL charge of each reference and baseline bit
+.include ../circuit/sigil.spice
+
+* One integration from reset with D = 0 and no sensor imbalance, for each bit alone.
+* The step of OUT, less the step with every bit off, is that bit's charge over Cf.
+.param dc=0
+.param refcode=0
+.param basecode=0
+.param vdrvh={vdd}
+.param vtest=0
+.param chop=1
+.param tperiod=976.6n
+.param thigh=488.3n
+.param treset={2*tperiod+3n}
+.param tbefore={2*tperiod+450n}
+.param tafter={3*tperiod+450n}
+
+.include integrator.inc
+
+.tran 2n {tafter+20n}
+.meas tran out_before find v(out) at={tbefore}
+.meas tran out_after find v(out) at={tafter}
+
+.control
+* Vectors belong to the plot of each run, so loop state is kept in variables.
+save v(out)
+run
+let zero = out_after - out_before
+set zero = $&zero
+set bit = 0
+repeat 8
+  let code = 2^$bit
+  set code = $&code
+  alterparam refcode = $code
+  alterparam basecode = 0
+  reset
+  run
+  let step = 1000 * (out_after - out_before - $zero)
+  echo "ref_step_mv_$bit = $&step"
+  alterparam refcode = 0
+  alterparam basecode = $code
+  reset
+  run
+  let step = 1000 * (out_after - out_before - $zero)
+  echo "base_step_mv_$bit = $&step"
+  let next = $bit + 1
+  set bit = $&next
+end
+.endc
+.end

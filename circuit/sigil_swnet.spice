@@ -1,0 +1,248 @@
+* UNIT CAPACITORS
+* Top plate (c0) on the input node, bottom plate on the driven side.
+* C = 2 fF/um2 x (w + 0.15)^2 at nominal, so 3.012 um gives 20.0 fF and 2.086 um gives 10.0 fF.
+.subckt sigil_cref1 TOP BOT
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=3.012 l=3.012
+.ends sigil_cref1
+
+.subckt sigil_cref2 TOP BOT
+X0 TOP BOT sigil_cref1
+X1 TOP BOT sigil_cref1
+.ends sigil_cref2
+
+.subckt sigil_cref4 TOP BOT
+X0 TOP BOT sigil_cref2
+X1 TOP BOT sigil_cref2
+.ends sigil_cref4
+
+.subckt sigil_cref8 TOP BOT
+X0 TOP BOT sigil_cref4
+X1 TOP BOT sigil_cref4
+.ends sigil_cref8
+
+.subckt sigil_cref16 TOP BOT
+X0 TOP BOT sigil_cref8
+X1 TOP BOT sigil_cref8
+.ends sigil_cref16
+
+.subckt sigil_cref32 TOP BOT
+X0 TOP BOT sigil_cref16
+X1 TOP BOT sigil_cref16
+.ends sigil_cref32
+
+.subckt sigil_cref64 TOP BOT
+X0 TOP BOT sigil_cref32
+X1 TOP BOT sigil_cref32
+.ends sigil_cref64
+
+.subckt sigil_cref128 TOP BOT
+X0 TOP BOT sigil_cref64
+X1 TOP BOT sigil_cref64
+.ends sigil_cref128
+
+.subckt sigil_cbase1 TOP BOT
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
+.ends sigil_cbase1
+
+.subckt sigil_cbase2 TOP BOT
+X0 TOP BOT sigil_cbase1
+X1 TOP BOT sigil_cbase1
+.ends sigil_cbase2
+
+.subckt sigil_cbase4 TOP BOT
+X0 TOP BOT sigil_cbase2
+X1 TOP BOT sigil_cbase2
+.ends sigil_cbase4
+
+.subckt sigil_cbase8 TOP BOT
+X0 TOP BOT sigil_cbase4
+X1 TOP BOT sigil_cbase4
+.ends sigil_cbase8
+
+.subckt sigil_cbase16 TOP BOT
+X0 TOP BOT sigil_cbase8
+X1 TOP BOT sigil_cbase8
+.ends sigil_cbase16
+
+.subckt sigil_cbase32 TOP BOT
+X0 TOP BOT sigil_cbase16
+X1 TOP BOT sigil_cbase16
+.ends sigil_cbase32
+
+.subckt sigil_cbase64 TOP BOT
+X0 TOP BOT sigil_cbase32
+X1 TOP BOT sigil_cbase32
+.ends sigil_cbase64
+
+.subckt sigil_cbase128 TOP BOT
+X0 TOP BOT sigil_cbase64
+X1 TOP BOT sigil_cbase64
+.ends sigil_cbase128
+
+* PLATE DRIVER
+* Tri-state inverter between the drive levels. The L = 1 um output pair sets the edge: its
+* saturation current (about 117 uA/um n, 22 uA/um p at tt) over the plate capacitance gives
+* roughly 50 ns for the large groups. Small groups keep minimum devices and switch faster,
+* which is harmless because their charge is small.
+.subckt sigil_swnet_drv A Y EN ENB VH VL AVSS wn=0.42 wp=0.42
+XPE ph ENB VH VH sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPO Y A ph VH sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XNO Y A nl AVSS sky130_fd_pr__nfet_01v8 w={wn} l=1 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XNE nl EN VL AVSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends sigil_swnet_drv
+
+* LOGIC GATES
+.subckt sigil_swnet_inv A Y VDD VSS wn=0.42 wp=0.84
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends sigil_swnet_inv
+
+.subckt sigil_swnet_nand2 A B Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNA Y A nm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNB nm B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends sigil_swnet_nand2
+
+.subckt sigil_swnet_nor2 A B Y VDD VSS
+XPA pm A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XPB Y B pm VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends sigil_swnet_nor2
+
+* SWITCH NETWORK
+.subckt sigil_swnet AVDD AVSS VCM VDRVH VDRVL CS1 CS2 CSC SUM OUT P1 P1B P1E P1EB P2 P2B P2E
++ P2EB D DB RST PD REF0 REF1 REF2 REF3 REF4 REF5 REF6 REF7 BASE0 BASE1 BASE2 BASE3 BASE4
++ BASE5 BASE6 BASE7
+
+* Integrating capacitor, 16 x 1.75 pF
+* Top plates on SUM, bottom plates on the low-impedance output.
+XCF0 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF1 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF2 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF3 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF4 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF5 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF6 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF7 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF8 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF9 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF10 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF11 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF12 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF13 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF14 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+XCF15 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
+
+* Minimum load on SUM, 2 x 1.5 pF
+* Keeps the loop's crossover down in P1 and reset, when the input node is off SUM.
+XCS0 SUM AVSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCS1 SUM AVSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+
+* Input-node switches
+* The VCM and SUM switches are identical so their charge injection matches. A pfet_01v8_lvt of
+* W/L = 2/0.35 is 8.5 kOhm at ss_cold with 0.9 V on it, so W = 60 gives about 280 Ohm.
+* nfet_01v8 is useless at 0.9 V and ss_cold, so there is no n half.
+XSV CSC P1EB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XSS CSC P2EB SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
+
+* Half-size dummies on both sides of each switch, clocked in antiphase
+XDV1 CSC P1E CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XDV2 VCM P1E VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XDS1 CSC P2E CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XDS2 SUM P2E SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
+
+* Reset switch across Cf
+* RST or PD closes it. 10/0.35 lvt is about 1.7 kOhm at ss_cold, tau 50 ns with Cf.
+XRN RST PD rstb AVDD AVSS sigil_swnet_nor2
+XSR OUT rstb SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* Sensor drivers
+* CS1 is high in P2, CS2 low. 5 pF plates: 1.5/1 n and 8/1 p give about 50 ns edges at tt.
+XDRV1 P2B CS1 AVDD AVSS VDRVH VDRVL AVSS sigil_swnet_drv wn=1.5 wp=8
+XDRV2 P2 CS2 AVDD AVSS VDRVH VDRVL AVSS sigil_swnet_drv wn=1.5 wp=8
+
+* Reference plate level
+* High in P1 and low in P2 when D = 1, the other way round when D = 0.
+XX1 P2 DB xn1 AVDD AVSS sigil_swnet_nand2
+XX2 P2B D xn2 AVDD AVSS sigil_swnet_nand2
+XX3 xn1 xn2 xref AVDD AVSS sigil_swnet_nand2
+XX4 xref xrefb AVDD AVSS sigil_swnet_inv wn=1 wp=2
+
+* Reference array, 8 binary groups of 20 fF units
+XER0 REF0 rb0 AVDD AVSS sigil_swnet_inv
+XER1 REF1 rb1 AVDD AVSS sigil_swnet_inv
+XER2 REF2 rb2 AVDD AVSS sigil_swnet_inv
+XER3 REF3 rb3 AVDD AVSS sigil_swnet_inv
+XER4 REF4 rb4 AVDD AVSS sigil_swnet_inv
+XER5 REF5 rb5 AVDD AVSS sigil_swnet_inv
+XER6 REF6 rb6 AVDD AVSS sigil_swnet_inv
+XER7 REF7 rb7 AVDD AVSS sigil_swnet_inv
+XDR0 xrefb rp0 REF0 rb0 VDRVH VDRVL AVSS sigil_swnet_drv
+XDR1 xrefb rp1 REF1 rb1 VDRVH VDRVL AVSS sigil_swnet_drv
+XDR2 xrefb rp2 REF2 rb2 VDRVH VDRVL AVSS sigil_swnet_drv
+XDR3 xrefb rp3 REF3 rb3 VDRVH VDRVL AVSS sigil_swnet_drv
+XDR4 xrefb rp4 REF4 rb4 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=0.5
+XDR5 xrefb rp5 REF5 rb5 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1
+XDR6 xrefb rp6 REF6 rb6 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=2
+XDR7 xrefb rp7 REF7 rb7 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.8 wp=4
+XR0 CSC rp0 sigil_cref1
+XR1 CSC rp1 sigil_cref2
+XR2 CSC rp2 sigil_cref4
+XR3 CSC rp3 sigil_cref8
+XR4 CSC rp4 sigil_cref16
+XR5 CSC rp5 sigil_cref32
+XR6 CSC rp6 sigil_cref64
+XR7 CSC rp7 sigil_cref128
+
+* Baseline array, 8 binary groups of 10 fF units
+* Plates high in P1 and low in P2, so the baseline subtracts from C1 - C2.
+XEB0 BASE0 bb0 AVDD AVSS sigil_swnet_inv
+XEB1 BASE1 bb1 AVDD AVSS sigil_swnet_inv
+XEB2 BASE2 bb2 AVDD AVSS sigil_swnet_inv
+XEB3 BASE3 bb3 AVDD AVSS sigil_swnet_inv
+XEB4 BASE4 bb4 AVDD AVSS sigil_swnet_inv
+XEB5 BASE5 bb5 AVDD AVSS sigil_swnet_inv
+XEB6 BASE6 bb6 AVDD AVSS sigil_swnet_inv
+XEB7 BASE7 bb7 AVDD AVSS sigil_swnet_inv
+XDB0 P2 bp0 BASE0 bb0 VDRVH VDRVL AVSS sigil_swnet_drv
+XDB1 P2 bp1 BASE1 bb1 VDRVH VDRVL AVSS sigil_swnet_drv
+XDB2 P2 bp2 BASE2 bb2 VDRVH VDRVL AVSS sigil_swnet_drv
+XDB3 P2 bp3 BASE3 bb3 VDRVH VDRVL AVSS sigil_swnet_drv
+XDB4 P2 bp4 BASE4 bb4 VDRVH VDRVL AVSS sigil_swnet_drv
+XDB5 P2 bp5 BASE5 bb5 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=0.5
+XDB6 P2 bp6 BASE6 bb6 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1
+XDB7 P2 bp7 BASE7 bb7 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=2
+XB0 CSC bp0 sigil_cbase1
+XB1 CSC bp1 sigil_cbase2
+XB2 CSC bp2 sigil_cbase4
+XB3 CSC bp3 sigil_cbase8
+XB4 CSC bp4 sigil_cbase16
+XB5 CSC bp5 sigil_cbase32
+XB6 CSC bp6 sigil_cbase64
+XB7 CSC bp7 sigil_cbase128
+
+* Estimated wire loads
+* Not extracted: routing of the input node across both arrays, SUM and OUT, and the bottom
+* plates of the arrays to substrate (about 2 % of the group plus 2 fF).
+CWCSC CSC AVSS 150f
+CWSUM SUM AVSS 50f
+CWOUT OUT AVSS 50f
+CWR0 rp0 AVSS 2.4f
+CWR1 rp1 AVSS 2.8f
+CWR2 rp2 AVSS 3.6f
+CWR3 rp3 AVSS 5.2f
+CWR4 rp4 AVSS 8.4f
+CWR5 rp5 AVSS 15f
+CWR6 rp6 AVSS 28f
+CWR7 rp7 AVSS 53f
+CWB0 bp0 AVSS 2.2f
+CWB1 bp1 AVSS 2.4f
+CWB2 bp2 AVSS 2.8f
+CWB3 bp3 AVSS 3.6f
+CWB4 bp4 AVSS 5.2f
+CWB5 bp5 AVSS 8.4f
+CWB6 bp6 AVSS 15f
+CWB7 bp7 AVSS 28f
+.ends sigil_swnet

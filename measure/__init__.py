@@ -1,0 +1,1 @@
+"""Measurements that read SIGIL's simulation results and print figures."""

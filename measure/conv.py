@@ -1,0 +1,126 @@
+"""Figures of a whole-converter conversion: count, swing, extremes and AVDD current."""
+
+import os
+import sys
+
+import numpy as np
+
+from measure import wrdata
+from measure.wrdata import MeasureError
+
+BITS = 17
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which `signal` crosses `threshold` upwards, interpolated."""
+    above = signal > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)
+
+
+def logic_level(value, supply):
+    """0 or 1 for a settled logic voltage; anything between 20 % and 80 % is an error."""
+    if value < 0.2 * supply:
+        return 0
+    if value > 0.8 * supply:
+        return 1
+    raise MeasureError(f"logic level {value:.3f} V is neither 0 nor 1 at {supply} V")
+
+
+def conversion_window(logic, supply):
+    """From the first release of RST to the first EOC after it."""
+    time = logic["time"]
+    releases = falling_edges(time, logic["v(xdut.rst)"], supply / 2)
+    if len(releases) == 0:
+        raise MeasureError("RST is never released")
+    start = releases[0]
+    ends = rising_edges(time, logic["v(eoc)"], supply / 2)
+    ends = ends[ends > start]
+    if len(ends) == 0:
+        raise MeasureError("no EOC after RST is released")
+    return start, ends[0]
+
+
+def count_at_eoc(logic, supply):
+    """DOUT read in the middle of the first EOC pulse."""
+    time = logic["time"]
+    eoc = logic["v(eoc)"]
+    start, rise = conversion_window(logic, supply)
+    falls = falling_edges(time, eoc, supply / 2)
+    falls = falls[falls > rise]
+    if len(falls) == 0:
+        raise MeasureError("EOC never falls, so its pulse has no middle")
+    middle = 0.5 * (rise + falls[0])
+    count = 0
+    for bit in range(BITS):
+        value = np.interp(middle, time, logic[f"v(dout{bit})"])
+        count += logic_level(value, supply) << bit
+    return count
+
+
+def window_mask(time, start, end):
+    mask = (time >= start) & (time <= end)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("the conversion window holds fewer than two samples")
+    return mask
+
+
+def swing_mv(analog, start, end, vcm):
+    """Peak |OUT - VCM| over the conversion, in mV."""
+    mask = window_mask(analog["time"], start, end)
+    return 1e3 * float(np.max(np.abs(analog["v(xdut.out)"][mask] - vcm)))
+
+
+def average_current_ua(analog, start, end):
+    """Time average of the current drawn from AVDD over the conversion, in uA."""
+    time = analog["time"]
+    mask = window_mask(time, start, end)
+    drawn = -analog["i(vavdd)"][mask]
+    return 1e6 * float(np.trapezoid(drawn, time[mask]) / (time[mask][-1] - time[mask][0]))
+
+
+def figures(analog, logic, supply, vcm):
+    start, end = conversion_window(logic, supply)
+    mask = window_mask(analog["time"], start, end)
+    out = analog["v(xdut.out)"][mask]
+    summing = analog["v(xdut.sum)"][mask]
+    return {
+        "count": count_at_eoc(logic, supply),
+        "swing_mv": swing_mv(analog, start, end, vcm),
+        "out_min_v": float(out.min()),
+        "out_max_v": float(out.max()),
+        "sum_min_v": float(summing.min()),
+        "sum_max_v": float(summing.max()),
+        "iavdd_ua": average_current_ua(analog, start, end),
+    }
+
+
+def corner_value(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name} is not set")
+    return float(value)
+
+
+def main():
+    folder = wrdata.run_dir()
+    try:
+        analog = wrdata.read(folder / "conv_analog.txt", ["v(xdut.out)", "v(xdut.sum)", "i(vavdd)"])
+        names = ["v(eoc)", "v(xdut.rst)"] + [f"v(dout{bit})" for bit in range(BITS)]
+        logic = wrdata.read(folder / "conv_logic.txt", names)
+        values = figures(analog, logic, corner_value("DVDD"), corner_value("VCM"))
+        for name, value in values.items():
+            print(wrdata.figure(name, value))
+    except MeasureError as error:
+        print(f"conv: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

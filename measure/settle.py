@@ -1,0 +1,74 @@
+"""Settling time of the integrator output to 0.1 % of a step."""
+
+import os
+import sys
+
+import numpy as np
+
+from measure import wrdata
+from measure.conv import falling_edges, rising_edges
+from measure.wrdata import MeasureError
+
+BAND = 1e-3
+FINAL_BEFORE_EDGE = 50e-9     # final value taken this long before P2E falls
+LINEAR_LIMIT = 0.11           # V; tail current over gm of the input pair at tt
+
+
+def settle_time(time, out, start, end, band=BAND):
+    """Seconds from `start` until `out` stays within `band` of its step, the final value read at `end`."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("the settling window is not inside the record")
+    initial = np.interp(start, time, out)
+    final = np.interp(end, time, out)
+    step = final - initial
+    if abs(step) < 1e-3:
+        raise MeasureError(f"step of {step * 1e3:.3f} mV is too small to measure")
+    mask = (time >= start) & (time <= end)
+    outside = np.abs(out[mask] - final) > band * abs(step)
+    if not outside.any():
+        return 0.0, step
+    last = np.nonzero(outside)[0][-1]
+    return float(time[mask][last] - start), step
+
+
+def time_beyond(time, signal, level, start, end, limit):
+    """Seconds within [start, end] for which |signal - level| exceeds `limit`."""
+    mask = (time >= start) & (time <= end)
+    beyond = (np.abs(signal[mask] - level) > limit).astype(float)
+    return float(np.trapezoid(beyond, time[mask]))
+
+
+def figures(record, supply, vcm, linear_limit):
+    time = record["time"]
+    starts = rising_edges(time, record["v(p2)"], supply / 2)
+    if len(starts) == 0:
+        raise MeasureError("P2 never rises")
+    start = starts[0]
+    ends = falling_edges(time, record["v(p2e)"], supply / 2)
+    ends = ends[ends > start]
+    if len(ends) == 0:
+        raise MeasureError("P2E never falls after P2 rises")
+    end = ends[0] - FINAL_BEFORE_EDGE
+    settle, step = settle_time(time, record["v(out)"], start, end)
+    return {
+        "settle_ns": settle * 1e9,
+        "step_mv": step * 1e3,
+        "sum_nonlinear_ns": time_beyond(time, record["v(sum)"], vcm, start, end, linear_limit) * 1e9,
+    }
+
+
+def main():
+    try:
+        record = wrdata.read(wrdata.run_dir() / "settle.txt", ["v(out)", "v(sum)", "v(p2)", "v(p2e)"])
+        supply = float(os.environ["SIGNOFF_VDD"])
+        vcm = float(os.environ["SIGNOFF_VCM"])
+        for name, value in figures(record, supply, vcm, LINEAR_LIMIT).items():
+            print(wrdata.figure(name, value))
+    except (MeasureError, KeyError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from measure import conv
+from measure.wrdata import MeasureError
+
+SUPPLY = 1.8
+VCM = 0.9
+
+
+def logic_record(count, release=10e-6, eoc_rise=135e-6, eoc_fall=136e-6, step=20e-9):
+    time = np.arange(0, 140e-6, step)
+    record = {"time": time}
+    record["v(xdut.rst)"] = np.where(time < release, SUPPLY, 0.0)
+    record["v(eoc)"] = np.where((time >= eoc_rise) & (time < eoc_fall), SUPPLY, 0.0)
+    for bit in range(conv.BITS):
+        level = SUPPLY * ((count >> bit) & 1)
+        record[f"v(dout{bit})"] = np.where(time >= eoc_rise, level, 0.0)
+    return record
+
+
+def analog_record(low=-0.25, high=0.1, current=100e-6):
+    time = np.linspace(0, 140e-6, 14001)
+    out = np.full_like(time, VCM)
+    out[(time > 50e-6) & (time < 51e-6)] = VCM + low
+    out[(time > 80e-6) & (time < 81e-6)] = VCM + high
+    out[time < 5e-6] = 0.0          # before the window: must be ignored
+    summing = np.full_like(time, VCM)
+    summing[(time > 60e-6) & (time < 61e-6)] = VCM + 0.05
+    drawn = np.where((time > 10e-6) & (time < 135e-6), current, 1e-3)
+    return {"time": time, "v(xdut.out)": out, "v(xdut.sum)": summing, "i(vavdd)": -drawn}
+
+
+def test_count_read_from_dout_at_eoc():
+    assert conv.count_at_eoc(logic_record(96), SUPPLY) == 96
+    assert conv.count_at_eoc(logic_record(32), SUPPLY) == 32
+    assert conv.count_at_eoc(logic_record(65536), SUPPLY) == 65536
+
+
+def test_count_bit_order():
+    # 1 in bit 0 only; a reversed bus would read 65536
+    assert conv.count_at_eoc(logic_record(1), SUPPLY) == 1
+
+
+def test_count_taken_at_the_first_eoc_after_release():
+    record = logic_record(96)
+    # a stale EOC before RST is released must not be taken
+    record["v(eoc)"] = np.where((record["time"] > 2e-6) & (record["time"] < 3e-6), SUPPLY, record["v(eoc)"])
+    assert conv.count_at_eoc(record, SUPPLY) == 96
+
+
+def test_undecided_bit_fails():
+    record = logic_record(96)
+    record["v(dout3)"] = np.where(record["time"] >= 135e-6, SUPPLY / 2, 0.0)
+    with pytest.raises(MeasureError):
+        conv.count_at_eoc(record, SUPPLY)
+
+
+def test_no_eoc_fails():
+    record = logic_record(96)
+    record["v(eoc)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError):
+        conv.count_at_eoc(record, SUPPLY)
+
+
+def test_rst_never_released_fails():
+    record = logic_record(96)
+    record["v(xdut.rst)"] = np.full_like(record["time"], SUPPLY)
+    with pytest.raises(MeasureError):
+        conv.conversion_window(record, SUPPLY)
+
+
+def test_swing_takes_the_larger_side_in_both_orders():
+    start, end = 10e-6, 135e-6
+    assert conv.swing_mv(analog_record(low=-0.25, high=0.1), start, end, VCM) == pytest.approx(250, abs=0.1)
+    assert conv.swing_mv(analog_record(low=-0.1, high=0.25), start, end, VCM) == pytest.approx(250, abs=0.1)
+
+
+def test_average_current_inside_the_window_and_sign():
+    record = analog_record(current=120e-6)
+    assert conv.average_current_ua(record, 10.5e-6, 134.5e-6) == pytest.approx(120, rel=1e-3)
+
+
+def test_figures_of_a_whole_record():
+    values = conv.figures(analog_record(), logic_record(97), SUPPLY, VCM)
+    assert values["count"] == 97
+    assert values["swing_mv"] == pytest.approx(250, abs=0.1)
+    assert values["out_min_v"] == pytest.approx(0.65)
+    assert values["out_max_v"] == pytest.approx(1.0)
+    assert values["sum_max_v"] == pytest.approx(0.95)
+    assert values["iavdd_ua"] == pytest.approx(100, rel=0.01)
+
+
+def test_main_fails_without_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
+    assert conv.main() == 1
+
+
+def test_main_fails_on_a_garbled_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
+    (tmp_path / "conv_analog.txt").write_text("time v(xdut.out) v(xdut.sum) i(vavdd)\n0 0.9 0.9\n1e-9 x 0.9 0\n")
+    (tmp_path / "conv_logic.txt").write_text("time v(eoc)\n0 0\n")
+    assert conv.main() == 1
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
+    for name, record in (("conv_analog.txt", analog_record()), ("conv_logic.txt", logic_record(96))):
+        names = list(record)
+        rows = np.column_stack([record[key] for key in names])
+        np.savetxt(tmp_path / name, rows, header=" ".join(names), comments="")
+    assert conv.main() == 0
+    printed = capsys.readouterr().out
+    assert "count = 96\n" in printed
+    assert "swing_mv = 250" in printed

@@ -1,0 +1,65 @@
+import numpy as np
+import pytest
+
+from measure import settle
+from measure.wrdata import MeasureError
+
+SUPPLY = 1.8
+VCM = 0.9
+
+
+def record(tau=40e-9, delay=50e-9, step=-0.23, start=1e-6, length=2.5e-6):
+    time = np.arange(0, start + length + 0.5e-6, 0.5e-9)
+    elapsed = np.clip(time - start - delay, 0, None)
+    out = VCM + np.where(time > start + delay, step * (1 - np.exp(-elapsed / tau)), 0.0)
+    summing = VCM + np.where((time > start) & (time < start + 100e-9), 0.2, 0.0)
+    p2 = np.where((time > start) & (time < start + length), SUPPLY, 0.0)
+    p2e = np.where((time > start) & (time < start + length - 5e-9), SUPPLY, 0.0)
+    return {"time": time, "v(out)": out, "v(sum)": summing, "v(p2)": p2, "v(p2e)": p2e}
+
+
+def test_exponential_step_settles_at_tau_ln_1000():
+    values = settle.figures(record(tau=40e-9, delay=50e-9), SUPPLY, VCM, 0.11)
+    assert values["settle_ns"] == pytest.approx(50 + 40 * np.log(1000), abs=1.0)
+    assert values["step_mv"] == pytest.approx(-230, abs=0.1)
+
+
+def test_factor_of_two_in_tau_is_seen():
+    slow = settle.figures(record(tau=80e-9, delay=0), SUPPLY, VCM, 0.11)["settle_ns"]
+    fast = settle.figures(record(tau=40e-9, delay=0), SUPPLY, VCM, 0.11)["settle_ns"]
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+def test_positive_step_same_as_negative():
+    up = settle.figures(record(step=0.2), SUPPLY, VCM, 0.11)["settle_ns"]
+    down = settle.figures(record(step=-0.2), SUPPLY, VCM, 0.11)["settle_ns"]
+    assert up == pytest.approx(down, abs=0.5)
+
+
+def test_late_glitch_counts():
+    data = record()
+    data["v(out)"][(data["time"] > 1.9e-6) & (data["time"] < 1.91e-6)] += 0.01
+    assert settle.figures(data, SUPPLY, VCM, 0.11)["settle_ns"] == pytest.approx(910, abs=1)
+
+
+def test_time_sum_spends_beyond_the_linear_range():
+    assert settle.figures(record(), SUPPLY, VCM, 0.11)["sum_nonlinear_ns"] == pytest.approx(100, abs=1)
+
+
+def test_no_step_fails():
+    with pytest.raises(MeasureError):
+        settle.figures(record(step=0.0), SUPPLY, VCM, 0.11)
+
+
+def test_no_p2_fails():
+    data = record()
+    data["v(p2)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        settle.figures(data, SUPPLY, VCM, 0.11)
+
+
+def test_main_fails_without_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
+    assert settle.main() == 1
