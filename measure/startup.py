@@ -1,0 +1,92 @@
+import sys
+
+import numpy as np
+
+from measure import wrdata
+from measure.wrdata import MeasureError
+
+RAMPS = ("20u", "1m")
+PROBES = ("ibias_n", "ibias_p")
+BAND = 0.01
+STARTED_MIN = 0.1e-6  # A, below this the kicked reference run did not start either
+
+
+def rising_crossing(time, signal, level):
+    above = np.nonzero(signal >= level)[0]
+    if len(above) == 0:
+        return None
+    index = above[0]
+    if index == 0:
+        return time[0]
+    fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def start_time(time, avdd, ibias, i_started):
+    """Microseconds from AVDD at 99 % to the last entry of ibias into its 1 % band, or None."""
+    time, avdd, ibias = (np.asarray(vector, dtype=float) for vector in (time, avdd, ibias))
+    settled = ibias[-1]
+    if not settled >= 0.5 * abs(i_started) or settled <= 0:
+        return None
+    supply_ready = rising_crossing(time, avdd, 0.99 * avdd[-1])
+    if supply_ready is None:
+        return None
+
+    # last entry into the band
+    error = np.abs(ibias - settled) - BAND * settled
+    outside = np.nonzero(error > 0)[0]
+    if len(outside) == 0:
+        entry = time[0]
+    else:
+        last = outside[-1]
+        fraction = error[last] / (error[last] - error[last + 1])
+        entry = time[last] + fraction * (time[last + 1] - time[last])
+
+    return max(entry - supply_ready, 0.0) * 1e6
+
+
+def worst(values):
+    """Largest start time, or None when any ramp gave none."""
+    if any(value is None for value in values):
+        return None
+    return max(values)
+
+
+def measure(folder):
+    reference = wrdata.read(folder / "startup_ref.txt", PROBES + ("iavdd",))
+    started = {probe: abs(reference[probe][-1]) for probe in PROBES}
+    if min(started.values()) < STARTED_MIN:
+        raise MeasureError("the kicked reference run did not start the bias")
+    results = {}
+    for ramp in RAMPS:
+        run = wrdata.read(folder / f"startup_{ramp}.txt", ("avdd",) + PROBES)
+        time = run[next(iter(run))]
+        results[ramp] = worst([
+            start_time(time, run["avdd"], np.abs(run[probe]), started[probe])
+            for probe in PROBES])
+    return {
+        "start_us": results,
+        "ibias_ua": abs(reference["ibias_n"][-1]) * 1e6,
+        "iavdd_ua": abs(reference["iavdd"][-1]) * 1e6,
+    }
+
+
+def main():
+    try:
+        result = measure(wrdata.run_dir())
+    except MeasureError as error:
+        sys.exit(f"startup: {error}")
+    failed = []
+    for ramp, value in result["start_us"].items():
+        if value is None:
+            failed.append(ramp)
+        else:
+            print(wrdata.figure("start_us", value))
+    print(wrdata.figure("ibias_ua", result["ibias_ua"]))
+    print(wrdata.figure("iavdd_ua", result["iavdd_ua"]))
+    if failed:
+        sys.exit(f"startup: bias ends below half of its started current after the {', '.join(failed)} ramp")
+
+
+if __name__ == "__main__":
+    main()
