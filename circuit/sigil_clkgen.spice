@@ -1,0 +1,146 @@
+* CELLS
+* Every PMOS has L of at least 0.25 um. At ff_hot pfet_01v8 at L 0.15 leaks about 220 nA per um of width,
+* which alone would take the power-down current past its limit.
+.subckt sigil_clkgen_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15 lp=0.25
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends sigil_clkgen_inv
+
+* Input A is the upper device of the stack.
+.subckt sigil_clkgen_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XMNA Y A mid VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB mid B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends sigil_clkgen_nand2
+
+.subckt sigil_clkgen_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
+XMNA Y A mid1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB mid1 B mid2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNC mid2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends sigil_clkgen_nand3
+
+* Input A is the device next to the output in the PMOS stack.
+.subckt sigil_clkgen_nor2 A B Y VDD VSS wn=0.42 wp=1.68
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA Y A mid VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB mid B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends sigil_clkgen_nor2
+
+.subckt sigil_clkgen_tgate A Y EN ENB VDD VSS
+XMN A EN Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP A ENB Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends sigil_clkgen_tgate
+
+* RC delay, non-inverting. A res_high_po and a MIM capacitor set it, so it tracks the passives and not the
+* transistor corner. The receiving inverter has a long channel to limit its crowbar current on the slow ramp.
+.subckt sigil_clkgen_delay A Y VDD VSS rlen=100 cside=7
+Xdrive A drive VDD VSS sigil_clkgen_inv wn=0.42 wp=0.84
+XR drive ramp VSS sky130_fd_pr__res_high_po w=0.35 l={rlen}
+XC ramp VSS sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
+Xsense ramp Y VDD VSS sigil_clkgen_inv wn=0.42 wp=1 l=0.5 lp=0.5
+.ends sigil_clkgen_delay
+
+.subckt sigil_clkgen AVDD AVSS CLK EN RST P1 P1B P1E P1EB P2 P2B P2E P2EB CH CHB BOOST STB
+
+* CLOCK GATING
+* CLK enters one NAND only, on the lower device, so nothing behind it moves while EN is low.
+Xenb EN enb AVDD AVSS sigil_clkgen_inv
+Xclkn EN CLK clkn AVDD AVSS sigil_clkgen_nand2
+Xclkp clkn clkp AVDD AVSS sigil_clkgen_inv
+Xp2req clkp enb p2req AVDD AVSS sigil_clkgen_nor2
+Xp1req p2req p1req AVDD AVSS sigil_clkgen_inv
+
+* NON-OVERLAP CORE
+* a1 and a2 are the early phases. Each main phase follows its early phase up at once and down one early delay
+* later, and the other side is released one gap delay after that.
+Xa1 p2req p2hold a1 AVDD AVSS sigil_clkgen_nor2
+Xa2 p1req p1hold a2 AVDD AVSS sigil_clkgen_nor2
+
+Xd1e a1 a1e AVDD AVSS sigil_clkgen_delay rlen=60 cside=7   ;* early lead of 5 ns at tt, 4 ns at ff_hot
+Xd1g a1e a1g AVDD AVSS sigil_clkgen_delay rlen=100 cside=7   ;* gap of 8 ns at tt, 6 to 12.5 ns over corners
+Xd2e a2 a2e AVDD AVSS sigil_clkgen_delay rlen=60 cside=7
+Xd2g a2e a2g AVDD AVSS sigil_clkgen_delay rlen=100 cside=7
+
+Xn1 a1 a1e n1 AVDD AVSS sigil_clkgen_nor2
+Xn2 a2 a2e n2 AVDD AVSS sigil_clkgen_nor2
+Xp1i n1 p1i AVDD AVSS sigil_clkgen_inv
+Xp2i n2 p2i AVDD AVSS sigil_clkgen_inv
+
+Xh1n a1 a1g h1n AVDD AVSS sigil_clkgen_nor2
+Xh2n a2 a2g h2n AVDD AVSS sigil_clkgen_nor2
+Xp1hold h1n p1hold AVDD AVSS sigil_clkgen_inv
+Xp2hold h2n p2hold AVDD AVSS sigil_clkgen_inv
+
+* The early phases rise only once their main phase is up.
+Xe1n a1 p1i e1n AVDD AVSS sigil_clkgen_nand2
+Xe2n a2 p2i e2n AVDD AVSS sigil_clkgen_nand2
+Xe1 e1n e1 AVDD AVSS sigil_clkgen_inv
+Xe2 e2n e2 AVDD AVSS sigil_clkgen_inv
+
+* PHASE DRIVERS
+* Sized for 150 fF each.
+XoP1 n1 P1 AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
+XoP1B p1i P1B AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
+XoP2 n2 P2 AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
+XoP2B p2i P2B AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
+XoP1E e1n P1E AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
+XoP1EB e1 P1EB AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
+XoP2E e2n P2E AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
+XoP2EB e2 P2EB AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
+
+* STROBE
+* High from the fall of P2E until CLK falls, so the comparator decides in the gap before P1 and is precharged in P2.
+* RST is also sampled at the start of each P2 and a strobe needs it low there. The strobe that ends the reset cycle
+* would otherwise race the release of RST. The master follows RST while P2 is low and the slave opens only while
+* P2E is high, so the early delay separates the two. With both on P2 a RST edge just after CLK rose leaked through
+* at ss_cold.
+Xtr1 RST mx2 n2 p2i AVDD AVSS sigil_clkgen_tgate
+Xmb2 mx2 EN mb2 AVDD AVSS sigil_clkgen_nand2
+Xmf2 mb2 mf2 AVDD AVSS sigil_clkgen_inv l=0.3 lp=0.3
+Xtr2 mf2 mx2 p2i n2 AVDD AVSS sigil_clkgen_tgate
+Xts3 mb2 sx2 e2 e2n AVDD AVSS sigil_clkgen_tgate
+Xsb2 sx2 EN rstheld AVDD AVSS sigil_clkgen_nand2
+Xsf2 rstheld sf2 AVDD AVSS sigil_clkgen_inv l=0.3 lp=0.3
+Xts4 sf2 sx2 e2n e2 AVDD AVSS sigil_clkgen_tgate
+Xstbok RST rstheld stbok AVDD AVSS sigil_clkgen_nor2
+* The strobe waits for the P2E line itself to fall, so the input node is open before the comparator samples.
+Xp2elow P2E p2elow AVDD AVSS sigil_clkgen_inv
+Xstbn clkp p2elow stbok stbn AVDD AVSS sigil_clkgen_nand3
+XoSTB stbn STB AVDD AVSS sigil_clkgen_inv wn=0.84 wp=1.68
+
+* BOOST PULSE
+* The boost delay senses a rising ramp. The sense inverter trips lower in VDD at the slow corners, which shortens
+* the delay there and offsets part of the RC spread across the passive corners. The ramp is not cleared between
+* pulses. What is left of it after P1 is largest at ss_hot and trims the longest pulse, so the width depends on
+* the 1.024 MHz clock.
+Xbdrive n2 bdrive AVDD AVSS sigil_clkgen_inv
+XRb bdrive bramp AVSS sky130_fd_pr__res_high_po w=0.35 l=520   ;* about 520 kOhm, 105 ns at tt and 103 to 140 ns over corners
+XCb bramp AVSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xbsense bramp n2late AVDD AVSS sigil_clkgen_inv wn=0.42 wp=1 l=0.5 lp=0.5
+Xn2lateb n2late n2lateb AVDD AVSS sigil_clkgen_inv
+Xbn n2 n2lateb boostb AVDD AVSS sigil_clkgen_nor2
+Xb boostb boostn AVDD AVSS sigil_clkgen_inv
+XoBOOST boostn BOOST AVDD AVSS sigil_clkgen_inv wn=1 wp=2
+
+* CHOPPER DIVIDER
+* The master follows while P1 is low and the slave only while P1E is high, so CH toggles as P1E rises, inside P1.
+* Clocking both from P1 let the toggle race through at ff_hot and skip a cycle. RST or EN low clears it to CH = 0.
+Xclrb RST enb clrb AVDD AVSS sigil_clkgen_nor2
+Xtm1 q mx n1 p1i AVDD AVSS sigil_clkgen_tgate
+Xmb mx clrb mb AVDD AVSS sigil_clkgen_nand2
+Xmf mb mf AVDD AVSS sigil_clkgen_inv l=0.3 lp=0.3
+Xtm2 mf mx p1i n1 AVDD AVSS sigil_clkgen_tgate
+Xts1 mb sx e1 e1n AVDD AVSS sigil_clkgen_tgate
+Xqb sx clrb qb AVDD AVSS sigil_clkgen_nand2
+Xsf qb sf AVDD AVSS sigil_clkgen_inv l=0.3 lp=0.3
+Xts2 sf sx e1n e1 AVDD AVSS sigil_clkgen_tgate
+Xq qb q AVDD AVSS sigil_clkgen_inv
+XoCH qb CH AVDD AVSS sigil_clkgen_inv wn=1 wp=2
+XoCHB q CHB AVDD AVSS sigil_clkgen_inv wn=1 wp=2
+
+.ends sigil_clkgen
