@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure import wrdata
-from measure.conv import falling_edges, logic_level
+from measure.signal import falling_edges, logic_level
 from measure.wrdata import MeasureError
 
 CYCLES = 16

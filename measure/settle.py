@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure import wrdata
-from measure.conv import falling_edges, rising_edges
+from measure.signal import falling_edges, rising_edges
 from measure.wrdata import MeasureError
 
 BAND = 1e-3

@@ -22,14 +22,28 @@ def rising_crossing(time, signal, level):
     return time[index - 1] + fraction * (time[index] - time[index - 1])
 
 
-def start_time(time, avdd, ibias, i_started):
-    """Microseconds from AVDD at 99 % to the last entry of ibias into its 1 % band, or None."""
-    time, avdd, ibias = (np.asarray(vector, dtype=float) for vector in (time, avdd, ibias))
+def average(time, signal, window):
+    """Mean of signal over a centred window, at the samples a whole window away from both ends."""
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)])
+    inside = (time >= time[0] + window / 2) & (time <= time[-1] - window / 2)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the run is shorter than the {window * 1e6:.3g} us averaging window")
+    centres = time[inside]
+    later = np.interp(centres + window / 2, time, charge)
+    earlier = np.interp(centres - window / 2, time, charge)
+    return centres, (later - earlier) / window
+
+
+def settling_time(time, ibias, origin, i_started, window=None):
+    """Microseconds from origin to the last entry of ibias into its 1 % band, or None.
+
+    The settled value is the last sample, or with a window (s) the last centred average over it.
+    """
+    time, ibias = (np.asarray(vector, dtype=float) for vector in (time, ibias))
+    if window:
+        time, ibias = average(time, ibias, window)
     settled = ibias[-1]
     if not settled >= 0.5 * abs(i_started) or settled <= 0:
-        return None
-    supply_ready = rising_crossing(time, avdd, 0.99 * avdd[-1])
-    if supply_ready is None:
         return None
 
     # last entry into the band
@@ -42,11 +56,20 @@ def start_time(time, avdd, ibias, i_started):
         fraction = error[last] / (error[last] - error[last + 1])
         entry = time[last] + fraction * (time[last + 1] - time[last])
 
-    return max(entry - supply_ready, 0.0) * 1e6
+    return max(entry - origin, 0.0) * 1e6
+
+
+def start_time(time, avdd, ibias, i_started):
+    """Microseconds from AVDD at 99 % to the last entry of ibias into its 1 % band, or None."""
+    time, avdd = np.asarray(time, dtype=float), np.asarray(avdd, dtype=float)
+    supply_ready = rising_crossing(time, avdd, 0.99 * avdd[-1])
+    if supply_ready is None:
+        return None
+    return settling_time(time, ibias, supply_ready, i_started)
 
 
 def worst(values):
-    """Largest start time, or None when any ramp gave none."""
+    """Largest of the times, or None when any of them is None."""
     if any(value is None for value in values):
         return None
     return max(values)
