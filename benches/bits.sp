@@ -7,7 +7,9 @@ SIGIL charge of each reference and baseline bit
 .param refcode=0
 .param basecode=0
 .param vdrvh={vdd}
+.param vdrvl=0
 .param vtest=0
+.param tcal=1
 .param chop=1
 .param tperiod=976.6n
 .param thigh=488.3n
@@ -17,7 +19,7 @@ SIGIL charge of each reference and baseline bit
 
 .include integrator.inc
 
-.tran 2n {tafter+20n}
+.tran 20n {tafter+20n}
 .meas tran out_before find v(out) at={tbefore}
 .meas tran out_after find v(out) at={tafter}
 

@@ -3,7 +3,7 @@ VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {dvdd}
 VDRVH vdrvh_src 0 {vdrvh}
 RDRVH vdrvh_src vdrvh 5
-VDRVL vdrvl_src 0 0
+VDRVL vdrvl_src 0 {vdrvl}
 RDRVL vdrvl_src vdrvl 5
 VCMS vcm_src 0 {vcm}
 RVCM vcm_src vcm 20
@@ -72,8 +72,8 @@ XSW avdd 0 vcm vdrvh vdrvl cs1 cs2 csc sum out p1 p1b p1e p1eb p2 p2b p2e p2eb d
 + ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 base0 base1 base2 base3 base4 base5 base6 base7
 + sigil_swnet
 
-* Bench offset in series with the OTA's non-inverting input, zero unless a deck sets it
-VTEST vcm_ota vcm {vtest}
+* Bench offset in series with the OTA's non-inverting input, stepped to vtest at tcal
+VTEST vcm_ota vcm pwl(0 0 {tcal} 0 {tcal+10n} {vtest})
 
 * Chopper drive, frozen at CH = 0 when chop = 0
 RCH ch ch_ota {chop > 0.5 ? 1 : 1e12}

@@ -1,39 +1,43 @@
 SIGIL residual offset of the chopped integrator
 .include ../circuit/sigil.spice
 
-* Drives at rest: both drive levels at ground, so no plate moves and only offset integrates.
-* The drift of OUT over 16 cycles is referred to the OTA input by a second run with a known
-* 1 mV in series with INP, which goes through the same input and feedback capacitance.
+* Drives at rest: both drive levels at VCM, so every plate driver holds its plate there, no
+* plate moves and only offset integrates.
+* OUT drifts over 16 cycles (an even number, so both chopper states count alike). A 1 mV step
+* in series with INP then integrates for two more cycles through the same input and feedback
+* capacitance, which refers the drift to the OTA input.
 .param dc=0
 .param refcode=100
 .param basecode=0
-.param vdrvh=0
-.param vtest=0
+.param vdrvh={vcm}
+.param vdrvl={vcm}
+.param vtest=1m
 .param chop=1
 .param tperiod=976.6n
 .param thigh=488.3n
-.param treset={2*tperiod+3n}
-.param tfirst={3*tperiod+450n}
-.param tlast={19*tperiod+450n}
+.param treset={tperiod+3n}
+.param tfirst={tperiod+450n}
+.param tlast={17*tperiod+450n}
+.param tcal={17*tperiod+460n}
+.param tcalfirst={18*tperiod+450n}
+.param tcallast={20*tperiod+450n}
 
 .include integrator.inc
 
-.tran 2n {tlast+20n}
-.meas tran out_first find v(out) at={tfirst}
-.meas tran out_last find v(out) at={tlast}
+.tran 20n {tcallast+20n}
+.meas tran ofirst find v(out) at={tfirst}
+.meas tran olast find v(out) at={tlast}
+.meas tran cfirst find v(out) at={tcalfirst}
+.meas tran clast find v(out) at={tcallast}
 
 .control
 save v(out)
 run
-let drift0 = out_last - out_first
-set drift0 = $&drift0
-alterparam vtest = 1m
-reset
-run
-let drift1 = out_last - out_first
-let offset = 1000 * $drift0 / (drift1 - $drift0)
-let drift_mv = 1000 * $drift0
-echo "drift_mv = $&drift_mv"
+let drift = (olast - ofirst) / 16
+let gain = ((clast - cfirst) / 2 - drift) / 1e-3
+let offset = 1e6 * drift / gain
+let drift_uv = 1e6 * drift
+echo "drift_uv = $&drift_uv"
 echo "offset_uv = $&offset"
 .endc
 .end

@@ -7,7 +7,9 @@ SIGIL integrator settling of the full-scale packet
 .param refcode=100
 .param basecode=0
 .param vdrvh={vdd}
+.param vdrvl=0
 .param vtest=0
+.param tcal=1
 .param chop=1
 .param tperiod=3u
 .param thigh=488.3n
@@ -22,7 +24,7 @@ VCAL cal_in 0 pwl(0 0 10n 0 20n 1)
 XCAL cal_in cal_top sigil_cref128
 VCALM cal_top 0 0
 
-.tran 1n 6.2u
+.tran 2n 6.2u
 
 .control
 set wr_singlescale
@@ -36,8 +38,8 @@ echo "ref_code = $&code"
 alterparam refcode = $&code
 reset
 
-save time v(out) v(sum) v(p2) v(p2e)
+save time v(out) v(sum) v(p2) v(p2e) v(rst)
 run
-wrdata settle.txt v(out) v(sum) v(p2) v(p2e)
+wrdata settle.txt v(out) v(sum) v(p2) v(p2e) v(rst)
 .endc
 .end

@@ -82,8 +82,8 @@ X1 TOP BOT sigil_cbase64
 * PLATE DRIVER
 * Tri-state inverter between the drive levels. The L = 1 um output pair sets the edge: its
 * saturation current (about 117 uA/um n, 22 uA/um p at tt) over the plate capacitance gives
-* roughly 50 ns for the large groups. Small groups keep minimum devices and switch faster,
-* which is harmless because their charge is small.
+* roughly 25 ns at tt and 50 ns at ss_cold for the large groups. Small groups keep minimum
+* devices and switch faster, which is harmless because their charge is small.
 .subckt sigil_swnet_drv A Y EN ENB VH VL AVSS wn=0.42 wp=0.42
 XPE ph ENB VH VH sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 XPO Y A ph VH sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -150,10 +150,16 @@ XSV CSC P1EB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd
 XSS CSC P2EB SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * Half-size dummies on both sides of each switch, clocked in antiphase
-XDV1 CSC P1E CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XDV2 VCM P1E VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XDS1 CSC P2E CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XDS2 SUM P2E SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
+* Each dummy's gate is the local inverse of its switch's gate, so the dummy turns on only after
+* the switch is off and absorbs the charge that the switch left on its node. Driven from P1E
+* and P2E instead, the dummies led by one inverter delay and took their charge through the
+* still-closed switch, which left about 30 fC per cycle on Cf at tt.
+XDGV P1EB p1dummy AVDD AVSS sigil_swnet_inv wn=1 wp=2
+XDGS P2EB p2dummy AVDD AVSS sigil_swnet_inv wn=1 wp=2
+XDV1 CSC p1dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XDV2 VCM p1dummy VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XDS1 CSC p2dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XDS2 SUM p2dummy SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
 * Reset switch across Cf
 * RST or PD closes it. 10/0.35 lvt is about 1.7 kOhm at ss_cold, tau 50 ns with Cf.
@@ -161,9 +167,11 @@ XRN RST PD rstb AVDD AVSS sigil_swnet_nor2
 XSR OUT rstb SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * Sensor drivers
-* CS1 is high in P2, CS2 low. 5 pF plates: 1.5/1 n and 8/1 p give about 50 ns edges at tt.
-XDRV1 P2B CS1 AVDD AVSS VDRVH VDRVL AVSS sigil_swnet_drv wn=1.5 wp=8
-XDRV2 P2 CS2 AVDD AVSS VDRVH VDRVL AVSS sigil_swnet_drv wn=1.5 wp=8
+* CS1 is high in P2, CS2 low. 5 pF plates: 3/1 n and 16/1 p give about 25 ns edges at tt and
+* 50 ns at ss_cold. Half that strength gave 50 ns at tt but 170 ns at the slow corners, whose
+* tail alone broke the settling time.
+XDRV1 P2B CS1 AVDD AVSS VDRVH VDRVL AVSS sigil_swnet_drv wn=3 wp=16
+XDRV2 P2 CS2 AVDD AVSS VDRVH VDRVL AVSS sigil_swnet_drv wn=3 wp=16
 
 * Reference plate level
 * High in P1 and low in P2 when D = 1, the other way round when D = 0.
@@ -185,10 +193,10 @@ XDR0 xrefb rp0 REF0 rb0 VDRVH VDRVL AVSS sigil_swnet_drv
 XDR1 xrefb rp1 REF1 rb1 VDRVH VDRVL AVSS sigil_swnet_drv
 XDR2 xrefb rp2 REF2 rb2 VDRVH VDRVL AVSS sigil_swnet_drv
 XDR3 xrefb rp3 REF3 rb3 VDRVH VDRVL AVSS sigil_swnet_drv
-XDR4 xrefb rp4 REF4 rb4 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=0.5
-XDR5 xrefb rp5 REF5 rb5 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1
-XDR6 xrefb rp6 REF6 rb6 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=2
-XDR7 xrefb rp7 REF7 rb7 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.8 wp=4
+XDR4 xrefb rp4 REF4 rb4 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1
+XDR5 xrefb rp5 REF5 rb5 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=2
+XDR6 xrefb rp6 REF6 rb6 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.84 wp=4
+XDR7 xrefb rp7 REF7 rb7 VDRVH VDRVL AVSS sigil_swnet_drv wn=1.6 wp=8
 XR0 CSC rp0 sigil_cref1
 XR1 CSC rp1 sigil_cref2
 XR2 CSC rp2 sigil_cref4
@@ -213,9 +221,9 @@ XDB1 P2 bp1 BASE1 bb1 VDRVH VDRVL AVSS sigil_swnet_drv
 XDB2 P2 bp2 BASE2 bb2 VDRVH VDRVL AVSS sigil_swnet_drv
 XDB3 P2 bp3 BASE3 bb3 VDRVH VDRVL AVSS sigil_swnet_drv
 XDB4 P2 bp4 BASE4 bb4 VDRVH VDRVL AVSS sigil_swnet_drv
-XDB5 P2 bp5 BASE5 bb5 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=0.5
-XDB6 P2 bp6 BASE6 bb6 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1
-XDB7 P2 bp7 BASE7 bb7 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=2
+XDB5 P2 bp5 BASE5 bb5 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1
+XDB6 P2 bp6 BASE6 bb6 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=2
+XDB7 P2 bp7 BASE7 bb7 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.84 wp=4
 XB0 CSC bp0 sigil_cbase1
 XB1 CSC bp1 sigil_cbase2
 XB2 CSC bp2 sigil_cbase4

@@ -1,0 +1,132 @@
+SIGIL integrator loop gain and OTA open-loop gain
+
+.param ph1=0 ph2=1 rst=0 ch=0
+
+* SUPPLIES AND LEVELS
+VDD AVDD 0 {vdd}
+VSS AVSS 0 0
+VCM VCM 0 {vcm}
+VDH VDRVH 0 {vdd}
+VDL VDRVL 0 0
+
+* STATIC CONTROLS
+* Every pin is driven through 1 kOhm. The phase is set by alterparam in the control block.
+VP1 sp1 0 {vdd*ph1}
+VP1B sp1b 0 {vdd*(1-ph1)}
+VP2 sp2 0 {vdd*ph2}
+VP2B sp2b 0 {vdd*(1-ph2)}
+VRST srst 0 {vdd*rst}
+VCH sch 0 {vdd*ch}
+VCHB schb 0 {vdd*(1-ch)}
+VLO slo 0 0
+VHI shi 0 {vdd}
+RP1 sp1 P1 1k
+RP1E sp1 P1E 1k
+RP1B sp1b P1B 1k
+RP1EB sp1b P1EB 1k
+RP2 sp2 P2 1k
+RP2E sp2 P2E 1k
+RP2B sp2b P2B 1k
+RP2EB sp2b P2EB 1k
+RRST srst RST 1k
+RCH sch CH 1k
+RCHB schb CHB 1k
+RBOOST slo BOOST 1k
+RPD slo PD 1k
+RSTB slo STB 1k
+
+* REFERENCE CODE 100, BASELINE 0
+RREF0 slo REF0 1k
+RREF1 slo REF1 1k
+RREF2 shi REF2 1k
+RREF3 slo REF3 1k
+RREF4 slo REF4 1k
+RREF5 shi REF5 1k
+RREF6 shi REF6 1k
+RREF7 slo REF7 1k
+RBASE0 slo BASE0 1k
+RBASE1 slo BASE1 1k
+RBASE2 slo BASE2 1k
+RBASE3 slo BASE3 1k
+RBASE4 slo BASE4 1k
+RBASE5 slo BASE5 1k
+RBASE6 slo BASE6 1k
+RBASE7 slo BASE7 1k
+
+* SENSOR
+C1 CS1 CSC 5p
+C2 CS2 CSC 5p
+
+* INTEGRATOR
+XBIAS AVDD AVSS PD VBN VBNC VBP VBPC sigil_bias
+XOTA AVDD AVSS VCM INN OUT CH CHB BOOST VBN VBNC VBP VBPC PD sigil_ota
+XSW AVDD AVSS VCM VDRVH VDRVL CS1 CS2 CSC SUM OUT P1 P1B P1E P1EB P2 P2B P2E P2EB D DB RST PD
++ REF0 REF1 REF2 REF3 REF4 REF5 REF6 REF7 BASE0 BASE1 BASE2 BASE3 BASE4 BASE5 BASE6 BASE7
++ sigil_swnet
+XCMP AVDD AVSS VCM OUT STB RST D DB sigil_comp
+
+* LOOP BREAK
+* Series injection at the OTA's inverting input, whose side is only gate capacitance.
+VINJ INN SUM dc 0 ac 1
+
+* DC CLOSURE
+* The integrator has no DC path around Cf in P1 and P2, so the operating point that reset leaves is held
+* by this inductor. It is a short at DC and open from well below 1 kHz, far under every crossover.
+LDC OUT SUM 1e9
+
+.control
+set noaskquit
+let pm_worst = 1000
+let gain_worst = 1000
+
+* SIX LOOP CASES
+* Integration (p2) has the input node on SUM, hold (p1) leaves SUM with its minimum load,
+* and reset shorts OUT to SUM in the hold phase. Each runs in both chopper states.
+foreach phase p2 p1 reset
+  strcmp is_p2 $phase p2
+  strcmp is_reset $phase reset
+  let ph2_level = 0
+  let rst_level = 0
+  if $is_p2 = 0
+    let ph2_level = 1
+  end
+  if $is_reset = 0
+    let rst_level = 1
+  end
+  let ph1_level = 1 - ph2_level
+  foreach chop 0 1
+    alterparam ph1 = $&ph1_level
+    alterparam ph2 = $&ph2_level
+    alterparam rst = $&rst_level
+    alterparam ch = $chop
+    reset
+    ac dec 20 1 1e9
+    let loop = -v(sum)/v(inn)
+    let loop_db = db(loop)
+    let loop_deg = 180/pi*ph(loop)
+    meas ac unity when loop_db=0 fall=last
+    meas ac phase find loop_deg at=unity
+    let pm = 180 - abs(phase)
+    let unity_mhz = unity/1e6
+    echo pm_{$phase}_ch{$chop}_deg = $&pm
+    echo unity_{$phase}_ch{$chop}_mhz = $&unity_mhz
+    if pm < pm_worst
+      let pm_worst = pm
+    end
+
+    * The open-loop gain is read in reset, where OUT sits at VCM and the feedback factor is 1 at DC.
+    if $is_reset = 0
+      meas ac gain find loop_db at=1
+      echo gain_ch{$chop}_db = $&gain
+      if gain < gain_worst
+        let gain_worst = gain
+      end
+    end
+    destroy all
+  end
+end
+
+echo pm_deg = $&pm_worst
+echo gain_db = $&gain_worst
+.endc
+.end
