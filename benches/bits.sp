@@ -19,14 +19,18 @@ SIGIL charge of each reference and baseline bit
 
 .include integrator.inc
 
+* Only the first of several .meas results reaches .control as a vector, so the times come
+* across as .csparam and the measures are taken in .control.
+.csparam tbefore={tbefore}
+.csparam tafter={tafter}
 .tran 20n {tafter+20n}
-.meas tran out_before find v(out) at={tbefore}
-.meas tran out_after find v(out) at={tafter}
 
 .control
 * Vectors belong to the plot of each run, so loop state is kept in variables.
 save v(out)
 run
+meas tran out_before find v(out) at=$&tbefore
+meas tran out_after find v(out) at=$&tafter
 let zero = out_after - out_before
 set zero = $&zero
 set bit = 0
@@ -37,12 +41,16 @@ repeat 8
   alterparam basecode = 0
   reset
   run
+  meas tran out_before find v(out) at=$&tbefore
+  meas tran out_after find v(out) at=$&tafter
   let step = 1000 * (out_after - out_before - $zero)
   echo "ref_step_mv_$bit = $&step"
   alterparam refcode = 0
   alterparam basecode = $code
   reset
   run
+  meas tran out_before find v(out) at=$&tbefore
+  meas tran out_after find v(out) at=$&tafter
   let step = 1000 * (out_after - out_before - $zero)
   echo "base_step_mv_$bit = $&step"
   let next = $bit + 1

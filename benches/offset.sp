@@ -24,15 +24,21 @@ SIGIL residual offset of the chopped integrator
 
 .include integrator.inc
 
+* Only the first of several .meas results reaches .control as a vector, so the times come
+* across as .csparam and the measures are taken in .control.
+.csparam tfirst={tfirst}
+.csparam tlast={tlast}
+.csparam tcalfirst={tcalfirst}
+.csparam tcallast={tcallast}
 .tran 20n {tcallast+20n}
-.meas tran ofirst find v(out) at={tfirst}
-.meas tran olast find v(out) at={tlast}
-.meas tran cfirst find v(out) at={tcalfirst}
-.meas tran clast find v(out) at={tcallast}
 
 .control
 save v(out)
 run
+meas tran ofirst find v(out) at=$&tfirst
+meas tran olast find v(out) at=$&tlast
+meas tran cfirst find v(out) at=$&tcalfirst
+meas tran clast find v(out) at=$&tcallast
 let drift = (olast - ofirst) / 16
 let gain = ((clast - cfirst) / 2 - drift) / 1e-3
 let offset = 1e6 * drift / gain

@@ -31,10 +31,14 @@ XMPA Y A mid VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29}
 XMPB mid B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends sigil_clkgen_nor2
 
-.subckt sigil_clkgen_tgate A Y EN ENB VDD VSS
-XMN A EN Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP A ENB Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends sigil_clkgen_tgate
+.subckt sigil_clkgen_latch D G CLRB Q QB VDD VSS
+* Static NAND latch, transparent while G is high; CLRB low forces Q = 0.
+Xi D db VDD VSS sigil_clkgen_inv
+Xs D G CLRB sn VDD VSS sigil_clkgen_nand3
+Xr db G rn VDD VSS sigil_clkgen_nand2
+Xq sn QB Q VDD VSS sigil_clkgen_nand2
+Xqb rn Q CLRB QB VDD VSS sigil_clkgen_nand3
+.ends sigil_clkgen_latch
 
 * RC delay, non-inverting. A res_high_po and a MIM capacitor set it, so it tracks the passives and not the
 * transistor corner. The receiving inverter has a long channel to limit its crowbar current on the slow ramp.
@@ -98,15 +102,12 @@ XoP2EB e2 P2EB AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
 * RST is also sampled at the start of each P2 and a strobe needs it low there. The strobe that ends the reset cycle
 * would otherwise race the release of RST. The master follows RST while P2 is low and the slave opens only while
 * P2E is high, so the early delay separates the two. With both on P2 a RST edge just after CLK rose leaked through
-* at ss_cold.
-Xtr1 RST mx2 n2 p2i AVDD AVSS sigil_clkgen_tgate
-Xmb2 mx2 EN mb2 AVDD AVSS sigil_clkgen_nand2
-Xmf2 mb2 mf2 AVDD AVSS sigil_clkgen_inv l=0.3 lp=0.3
-Xtr2 mf2 mx2 p2i n2 AVDD AVSS sigil_clkgen_tgate
-Xts3 mb2 sx2 e2 e2n AVDD AVSS sigil_clkgen_tgate
-Xsb2 sx2 EN rstheld AVDD AVSS sigil_clkgen_nand2
-Xsf2 rstheld sf2 AVDD AVSS sigil_clkgen_inv l=0.3 lp=0.3
-Xts4 sf2 sx2 e2n e2 AVDD AVSS sigil_clkgen_tgate
+* at ss_cold. Both this flop and the chopper divider use static NAND latches: the first cut's transmission-gate
+* latches with weak feedback lost their state at clock edges in whole-converter runs, which froze the chopper for
+* cycles at a time and once dropped a strobe.
+Xrstn RST rstn AVDD AVSS sigil_clkgen_inv
+Xsm rstn n2 EN okm okmb AVDD AVSS sigil_clkgen_latch
+Xss okm e2 EN okq rstheld AVDD AVSS sigil_clkgen_latch
 Xstbok RST rstheld stbok AVDD AVSS sigil_clkgen_nor2
 * The strobe waits for the P2E line itself to fall, so the input node is open before the comparator samples.
 Xp2elow P2E p2elow AVDD AVSS sigil_clkgen_inv
@@ -131,15 +132,8 @@ XoBOOST boostn BOOST AVDD AVSS sigil_clkgen_inv wn=1 wp=2
 * The master follows while P1 is low and the slave only while P1E is high, so CH toggles as P1E rises, inside P1.
 * Clocking both from P1 let the toggle race through at ff_hot and skip a cycle. RST or EN low clears it to CH = 0.
 Xclrb RST enb clrb AVDD AVSS sigil_clkgen_nor2
-Xtm1 q mx n1 p1i AVDD AVSS sigil_clkgen_tgate
-Xmb mx clrb mb AVDD AVSS sigil_clkgen_nand2
-Xmf mb mf AVDD AVSS sigil_clkgen_inv l=0.3 lp=0.3
-Xtm2 mf mx p1i n1 AVDD AVSS sigil_clkgen_tgate
-Xts1 mb sx e1 e1n AVDD AVSS sigil_clkgen_tgate
-Xqb sx clrb qb AVDD AVSS sigil_clkgen_nand2
-Xsf qb sf AVDD AVSS sigil_clkgen_inv l=0.3 lp=0.3
-Xts2 sf sx e1n e1 AVDD AVSS sigil_clkgen_tgate
-Xq qb q AVDD AVSS sigil_clkgen_inv
+Xdm qb n1 clrb mq mqb AVDD AVSS sigil_clkgen_latch
+Xds mq e1 clrb q qb AVDD AVSS sigil_clkgen_latch
 XoCH qb CH AVDD AVSS sigil_clkgen_inv wn=1 wp=2
 XoCHB q CHB AVDD AVSS sigil_clkgen_inv wn=1 wp=2
 

@@ -80,16 +80,33 @@ X1 TOP BOT sigil_cbase64
 .ends sigil_cbase128
 
 * PLATE DRIVER
-* Tri-state inverter between the drive levels. The L = 1 um output pair sets the edge: its
-* saturation current (about 117 uA/um n, 22 uA/um p at tt) over the plate capacitance gives
-* roughly 25 ns at tt and 50 ns at ss_cold for the large groups. Small groups keep minimum
-* devices and switch faster, which is harmless because their charge is small.
-.subckt sigil_swnet_drv A Y EN ENB VH VL AVSS wn=0.42 wp=0.42
+* Tri-state inverter between the drive levels, with a res_high_po in series that sets the edge.
+* The resistor, not the transistors, dominates the source resistance, so rising and falling
+* edges have the same shape and C1 and C2 move in exact antiphase. Edges set by saturation
+* current differed between p and n, and the unmatched charge of the two 5 pF plates pushed OUT
+* past 300 mV; they also slowed threefold at the slow corners.
+* The series resistance is about 0.95 kOhm + 1 kOhm per um of length at w = 0.35.
+.subckt sigil_swnet_drv A Y EN ENB VH VL AVSS wn=0.42 wp=1 rl=46
 XPE ph ENB VH VH sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-XPO Y A ph VH sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-XNO Y A nl AVSS sky130_fd_pr__nfet_01v8 w={wn} l=1 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XPO yd A ph VH sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XNO yd A nl AVSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 XNE nl EN VL AVSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XR yd Y AVSS sky130_fd_pr__res_high_po w=0.35 l={rl}
 .ends sigil_swnet_drv
+
+* Slope-limited driver with a clamp
+* Once the edge is mostly done, CL closes a strong path straight to the plate. Left on its
+* resistor, the plate formed a 15 ns doublet with the input node that stretched the integrator's
+* 0.1 % settling past 400 ns at the slow corners.
+.subckt sigil_swnet_drvc A Y EN ENB CL CLB VH VL AVSS wn=0.42 wp=1 rl=46 wcn=1 wcp=3
+XS A Y EN ENB VH VL AVSS sigil_swnet_drv wn={wn} wp={wp} rl={rl}
+XPE pe ENB VH VH sky130_fd_pr__pfet_01v8 w={wcp} l=0.25 ad={wcp*0.29} as={wcp*0.29} pd={2*wcp+0.58} ps={2*wcp+0.58}
+XPC pc CLB pe VH sky130_fd_pr__pfet_01v8 w={wcp} l=0.25 ad={wcp*0.29} as={wcp*0.29} pd={2*wcp+0.58} ps={2*wcp+0.58}
+XPO Y A pc VH sky130_fd_pr__pfet_01v8 w={wcp} l=0.25 ad={wcp*0.29} as={wcp*0.29} pd={2*wcp+0.58} ps={2*wcp+0.58}
+XNO Y A nc AVSS sky130_fd_pr__nfet_01v8 w={wcn} l=0.15 ad={wcn*0.29} as={wcn*0.29} pd={2*wcn+0.58} ps={2*wcn+0.58}
+XNC nc CL ne AVSS sky130_fd_pr__nfet_01v8 w={wcn} l=0.15 ad={wcn*0.29} as={wcn*0.29} pd={2*wcn+0.58} ps={2*wcn+0.58}
+XNE ne EN VL AVSS sky130_fd_pr__nfet_01v8 w={wcn} l=0.15 ad={wcn*0.29} as={wcn*0.29} pd={2*wcn+0.58} ps={2*wcn+0.58}
+.ends sigil_swnet_drvc
 
 * LOGIC GATES
 * Every pfet is at L = 0.25 because at ff_hot an off pfet_01v8 of L = 0.15 leaks about
@@ -143,8 +160,9 @@ XCS0 SUM AVSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XCS1 SUM AVSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * Input-node switches
-* The VCM and SUM switches are identical so their charge injection matches. A pfet_01v8_lvt of
-* W/L = 2/0.35 is 8.5 kOhm at ss_cold with 0.9 V on it, so W = 60 gives about 280 Ohm.
+* The VCM and SUM switches are identical so their charge injection matches. At ss_cold with
+* 0.9 V on it, pfet_01v8_lvt W/L = 60/0.35 measured 410 Ohm (2/0.35 measured 13 kOhm). That is
+* over the 300 Ohm budget, but the settling row holds, and a wider switch injects more charge.
 * nfet_01v8 is useless at 0.9 V and ss_cold, so there is no n half.
 XSV CSC P1EB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XSS CSC P2EB SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
@@ -166,12 +184,22 @@ XDS2 SUM p2dummy SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 
 XRN RST PD rstb AVDD AVSS sigil_swnet_nor2
 XSR OUT rstb SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
+* Clamp timing
+* CL is high in P1 and from about 100 ns into P2 (101 kOhm on 1.28 pF). It is low in the gaps
+* and the first part of P2, so every edge that reaches the input node is slope-limited.
+XCLD1 P2 cld1 AVDD AVSS sigil_swnet_inv wn=0.42 wp=0.84
+XCLR cld1 cldr AVSS sky130_fd_pr__res_high_po w=0.35 l=100
+XCLC cldr AVSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCLD2 cldr p2late AVDD AVSS sigil_swnet_inv wn=0.42 wp=0.84
+XCLN1 P2 p2late cln1 AVDD AVSS sigil_swnet_nand2
+XCLN2 P1B cln1 CL AVDD AVSS sigil_swnet_nand2
+XCLI CL CLB AVDD AVSS sigil_swnet_inv wn=1 wp=2
+
 * Sensor drivers
-* CS1 is high in P2, CS2 low. 5 pF plates: 3/1 n and 16/1 p give about 25 ns edges at tt and
-* 50 ns at ss_cold. Half that strength gave 50 ns at tt but 170 ns at the slow corners, whose
-* tail alone broke the settling time.
-XDRV1 P2B CS1 AVDD AVSS VDRVH VDRVL AVSS sigil_swnet_drv wn=3 wp=16
-XDRV2 P2 CS2 AVDD AVSS VDRVH VDRVL AVSS sigil_swnet_drv wn=3 wp=16
+* CS1 is high in P2, CS2 low. 3 kOhm on 5 pF is a 15 ns time constant; the switches add about
+* 0.3 kOhm at tt.
+XDRV1 P2B CS1 AVDD AVSS CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=4 wp=12 rl=2.05 wcn=4 wcp=12
+XDRV2 P2 CS2 AVDD AVSS CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=4 wp=12 rl=2.05 wcn=4 wcp=12
 
 * Reference plate level
 * High in P1 and low in P2 when D = 1, the other way round when D = 0.
@@ -181,6 +209,8 @@ XX3 xn1 xn2 xref AVDD AVSS sigil_swnet_nand2
 XX4 xref xrefb AVDD AVSS sigil_swnet_inv wn=1 wp=2
 
 * Reference array, 8 binary groups of 20 fF units
+* Drivers keep the sensor's 15 ns time constant down to the 16-unit group; the smaller groups
+* share its resistor and settle faster.
 XER0 REF0 rb0 AVDD AVSS sigil_swnet_inv
 XER1 REF1 rb1 AVDD AVSS sigil_swnet_inv
 XER2 REF2 rb2 AVDD AVSS sigil_swnet_inv
@@ -189,14 +219,14 @@ XER4 REF4 rb4 AVDD AVSS sigil_swnet_inv
 XER5 REF5 rb5 AVDD AVSS sigil_swnet_inv
 XER6 REF6 rb6 AVDD AVSS sigil_swnet_inv
 XER7 REF7 rb7 AVDD AVSS sigil_swnet_inv
-XDR0 xrefb rp0 REF0 rb0 VDRVH VDRVL AVSS sigil_swnet_drv
-XDR1 xrefb rp1 REF1 rb1 VDRVH VDRVL AVSS sigil_swnet_drv
-XDR2 xrefb rp2 REF2 rb2 VDRVH VDRVL AVSS sigil_swnet_drv
-XDR3 xrefb rp3 REF3 rb3 VDRVH VDRVL AVSS sigil_swnet_drv
-XDR4 xrefb rp4 REF4 rb4 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1
-XDR5 xrefb rp5 REF5 rb5 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=2
-XDR6 xrefb rp6 REF6 rb6 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.84 wp=4
-XDR7 xrefb rp7 REF7 rb7 VDRVH VDRVL AVSS sigil_swnet_drv wn=1.6 wp=8
+XDR0 xrefb rp0 REF0 rb0 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDR1 xrefb rp1 REF1 rb1 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDR2 xrefb rp2 REF2 rb2 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDR3 xrefb rp3 REF3 rb3 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDR4 xrefb rp4 REF4 rb4 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=1 rl=46 wcn=0.42 wcp=1
+XDR5 xrefb rp5 REF5 rb5 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=1.5 rl=22.5 wcn=0.6 wcp=2
+XDR6 xrefb rp6 REF6 rb6 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=1 wp=3 rl=10.8 wcn=1 wcp=3
+XDR7 xrefb rp7 REF7 rb7 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=2 wp=6 rl=4.9 wcn=2 wcp=6
 XR0 CSC rp0 sigil_cref1
 XR1 CSC rp1 sigil_cref2
 XR2 CSC rp2 sigil_cref4
@@ -216,14 +246,14 @@ XEB4 BASE4 bb4 AVDD AVSS sigil_swnet_inv
 XEB5 BASE5 bb5 AVDD AVSS sigil_swnet_inv
 XEB6 BASE6 bb6 AVDD AVSS sigil_swnet_inv
 XEB7 BASE7 bb7 AVDD AVSS sigil_swnet_inv
-XDB0 P2 bp0 BASE0 bb0 VDRVH VDRVL AVSS sigil_swnet_drv
-XDB1 P2 bp1 BASE1 bb1 VDRVH VDRVL AVSS sigil_swnet_drv
-XDB2 P2 bp2 BASE2 bb2 VDRVH VDRVL AVSS sigil_swnet_drv
-XDB3 P2 bp3 BASE3 bb3 VDRVH VDRVL AVSS sigil_swnet_drv
-XDB4 P2 bp4 BASE4 bb4 VDRVH VDRVL AVSS sigil_swnet_drv
-XDB5 P2 bp5 BASE5 bb5 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1
-XDB6 P2 bp6 BASE6 bb6 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=2
-XDB7 P2 bp7 BASE7 bb7 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.84 wp=4
+XDB0 P2 bp0 BASE0 bb0 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB1 P2 bp1 BASE1 bb1 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB2 P2 bp2 BASE2 bb2 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB3 P2 bp3 BASE3 bb3 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB4 P2 bp4 BASE4 bb4 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB5 P2 bp5 BASE5 bb5 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=1 rl=46 wcn=0.42 wcp=1
+XDB6 P2 bp6 BASE6 bb6 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=1.5 rl=22.5 wcn=0.6 wcp=2
+XDB7 P2 bp7 BASE7 bb7 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=1 wp=3 rl=10.8 wcn=1 wcp=3
 XB0 CSC bp0 sigil_cbase1
 XB1 CSC bp1 sigil_cbase2
 XB2 CSC bp2 sigil_cbase4
