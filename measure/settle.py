@@ -40,9 +40,13 @@ def time_beyond(time, signal, level, start, end, limit):
 
 def figures(record, supply, vcm, linear_limit):
     time = record["time"]
+    releases = falling_edges(time, record["v(rst)"], supply / 2)
+    if len(releases) == 0:
+        raise MeasureError("RST is never released")
     starts = rising_edges(time, record["v(p2)"], supply / 2)
+    starts = starts[starts > releases[0]]
     if len(starts) == 0:
-        raise MeasureError("P2 never rises")
+        raise MeasureError("P2 never rises after RST is released")
     start = starts[0]
     ends = falling_edges(time, record["v(p2e)"], supply / 2)
     ends = ends[ends > start]
@@ -59,7 +63,7 @@ def figures(record, supply, vcm, linear_limit):
 
 def main():
     try:
-        record = wrdata.read(wrdata.run_dir() / "settle.txt", ["v(out)", "v(sum)", "v(p2)", "v(p2e)"])
+        record = wrdata.read(wrdata.run_dir() / "settle.txt", ["v(out)", "v(sum)", "v(p2)", "v(p2e)", "v(rst)"])
         supply = float(os.environ["SIGNOFF_VDD"])
         vcm = float(os.environ["SIGNOFF_VCM"])
         for name, value in figures(record, supply, vcm, LINEAR_LIMIT).items():

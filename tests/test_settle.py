@@ -15,7 +15,10 @@ def record(tau=40e-9, delay=50e-9, step=-0.23, start=1e-6, length=2.5e-6):
     summing = VCM + np.where((time > start) & (time < start + 100e-9), 0.2, 0.0)
     p2 = np.where((time > start) & (time < start + length), SUPPLY, 0.0)
     p2e = np.where((time > start) & (time < start + length - 5e-9), SUPPLY, 0.0)
-    return {"time": time, "v(out)": out, "v(sum)": summing, "v(p2)": p2, "v(p2e)": p2e}
+    # an earlier P2 inside the reset, with no step, must be passed over
+    p2 = np.where(time < start - 0.5e-6, SUPPLY, p2)
+    rst = np.where(time < start - 0.1e-6, SUPPLY, 0.0)
+    return {"time": time, "v(out)": out, "v(sum)": summing, "v(p2)": p2, "v(p2e)": p2e, "v(rst)": rst}
 
 
 def test_exponential_step_settles_at_tau_ln_1000():
@@ -54,6 +57,13 @@ def test_no_step_fails():
 def test_no_p2_fails():
     data = record()
     data["v(p2)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        settle.figures(data, SUPPLY, VCM, 0.11)
+
+
+def test_rst_never_released_fails():
+    data = record()
+    data["v(rst)"] = np.full_like(data["time"], SUPPLY)
     with pytest.raises(MeasureError):
         settle.figures(data, SUPPLY, VCM, 0.11)
 
