@@ -195,18 +195,26 @@ XCLN1 P2 p2late cln1 AVDD AVSS sigil_swnet_nand2
 XCLN2 P1B cln1 CL AVDD AVSS sigil_swnet_nand2
 XCLI CL CLB AVDD AVSS sigil_swnet_inv wn=1 wp=2
 
+* Plate timing
+* Every plate driver takes its edge from this one local pair. Driven straight from P2 and P2B,
+* CS2 began to fall about 3 ns before CS1 began to rise, and the 5 pF plates' unmatched charge
+* dipped SUM by 90 mV at the start of every P2.
+XPT1 P2 p2n AVDD AVSS sigil_swnet_inv wn=3 wp=6
+XPT2 p2n p2d AVDD AVSS sigil_swnet_inv wn=3 wp=6
+
 * Sensor drivers
-* CS1 is high in P2, CS2 low. 3 kOhm on 5 pF is a 15 ns time constant; the switches add about
-* 0.3 kOhm at tt.
-XDRV1 P2B CS1 AVDD AVSS CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=4 wp=12 rl=2.05 wcn=4 wcp=12
-XDRV2 P2 CS2 AVDD AVSS CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=4 wp=12 rl=2.05 wcn=4 wcp=12
+* CS1 is high in P2, CS2 low. 3 kOhm on 5 pF is a 15 ns time constant. The slope pfets are
+* three times the width that their resistance alone needs, because a pull-up that turned on
+* later than the pull-down left the falling plate ahead by 2 to 3 ns and dipped SUM 90 mV.
+XDRV1 p2n CS1 AVDD AVSS CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=4 wp=36 rl=2.05 wcn=4 wcp=12
+XDRV2 p2d CS2 AVDD AVSS CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=4 wp=36 rl=2.05 wcn=4 wcp=12
 
 * Reference plate level
 * High in P1 and low in P2 when D = 1, the other way round when D = 0.
-XX1 P2 DB xn1 AVDD AVSS sigil_swnet_nand2
-XX2 P2B D xn2 AVDD AVSS sigil_swnet_nand2
+XX1 p2d DB xn1 AVDD AVSS sigil_swnet_nand2
+XX2 p2n D xn2 AVDD AVSS sigil_swnet_nand2
 XX3 xn1 xn2 xref AVDD AVSS sigil_swnet_nand2
-XX4 xref xrefb AVDD AVSS sigil_swnet_inv wn=1 wp=2
+XX4 xref xrefb AVDD AVSS sigil_swnet_inv wn=2 wp=4
 
 * Reference array, 8 binary groups of 20 fF units
 * Drivers keep the sensor's 15 ns time constant down to the 16-unit group; the smaller groups
@@ -223,10 +231,10 @@ XDR0 xrefb rp0 REF0 rb0 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
 XDR1 xrefb rp1 REF1 rb1 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
 XDR2 xrefb rp2 REF2 rb2 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
 XDR3 xrefb rp3 REF3 rb3 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDR4 xrefb rp4 REF4 rb4 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=1 rl=46 wcn=0.42 wcp=1
-XDR5 xrefb rp5 REF5 rb5 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=1.5 rl=22.5 wcn=0.6 wcp=2
-XDR6 xrefb rp6 REF6 rb6 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=1 wp=3 rl=10.8 wcn=1 wcp=3
-XDR7 xrefb rp7 REF7 rb7 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=2 wp=6 rl=4.9 wcn=2 wcp=6
+XDR4 xrefb rp4 REF4 rb4 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=3 rl=46 wcn=0.42 wcp=1
+XDR5 xrefb rp5 REF5 rb5 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=4.5 rl=22.5 wcn=0.6 wcp=2
+XDR6 xrefb rp6 REF6 rb6 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=1 wp=9 rl=10.8 wcn=1 wcp=3
+XDR7 xrefb rp7 REF7 rb7 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=2 wp=18 rl=4.9 wcn=2 wcp=6
 XR0 CSC rp0 sigil_cref1
 XR1 CSC rp1 sigil_cref2
 XR2 CSC rp2 sigil_cref4
@@ -246,14 +254,14 @@ XEB4 BASE4 bb4 AVDD AVSS sigil_swnet_inv
 XEB5 BASE5 bb5 AVDD AVSS sigil_swnet_inv
 XEB6 BASE6 bb6 AVDD AVSS sigil_swnet_inv
 XEB7 BASE7 bb7 AVDD AVSS sigil_swnet_inv
-XDB0 P2 bp0 BASE0 bb0 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDB1 P2 bp1 BASE1 bb1 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDB2 P2 bp2 BASE2 bb2 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDB3 P2 bp3 BASE3 bb3 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDB4 P2 bp4 BASE4 bb4 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDB5 P2 bp5 BASE5 bb5 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=1 rl=46 wcn=0.42 wcp=1
-XDB6 P2 bp6 BASE6 bb6 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=1.5 rl=22.5 wcn=0.6 wcp=2
-XDB7 P2 bp7 BASE7 bb7 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=1 wp=3 rl=10.8 wcn=1 wcp=3
+XDB0 p2d bp0 BASE0 bb0 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB1 p2d bp1 BASE1 bb1 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB2 p2d bp2 BASE2 bb2 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB3 p2d bp3 BASE3 bb3 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB4 p2d bp4 BASE4 bb4 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB5 p2d bp5 BASE5 bb5 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=3 rl=46 wcn=0.42 wcp=1
+XDB6 p2d bp6 BASE6 bb6 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=4.5 rl=22.5 wcn=0.6 wcp=2
+XDB7 p2d bp7 BASE7 bb7 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=1 wp=9 rl=10.8 wcn=1 wcp=3
 XB0 CSC bp0 sigil_cbase1
 XB1 CSC bp1 sigil_cbase2
 XB2 CSC bp2 sigil_cbase4

@@ -25,8 +25,9 @@ specification.
      - The comparator takes VCM on INP and OUT on INN, so D = 1 when OUT is below VCM.
        The same convention holds in the netlist and, later, in the model.
      - Rows ``conv_pos``, ``conv_neg``, ``conv_full_pos``, ``conv_full_neg`` at tt;
-       pytest ``tests/test_loop_sign.py`` (16-cycle transient at dC = +0.5 pF, D density
-       3/4, OUT within 0.3 V). The model test of the first two cycles is still to come.
+       project rows ``loop_sign_density`` and ``loop_sign_swing`` (bench ``loop``: the first
+       16 decisions at dC = +0.5 pF have 11 to 13 ones and OUT stays within 0.3 V of VCM).
+       The model test of the first two cycles is still to come.
    * - R2
      - Settling. The full-scale packet of up to 7.13 pC with a 40 uA tail and 330 uS takes
        420 to 540 ns to reach 0.1 % against 400 ns, because slewing alone is Q/I.
@@ -93,3 +94,14 @@ specification.
      - OSR passes two flops and is sampled in the reset cycle; STB is gated off in reset;
        DOUT holds from one EOC to the next.
      - In the RTL and the clock generator now. The logic bench cases are still to come.
+   * - S1
+     - Baseline array never exercised. No bench sets BASE away from 0, so plates wired with
+       the wrong polarity (dC = +0.5 pF against a 1.0 pF baseline counting about 128 instead
+       of 64), a dead group or a misweighted group would pass every row. Reference codes
+       run only from about 85 to 120, so REF[7] is never used either.
+     - major
+     - A conversion with the baseline in use, and a charge check of every bit of both
+       arrays on its own. The model's charge equation gets Cbase.
+     - Project rows ``conv_base`` (dC = +0.5 pF, BASE = 100, 64 +- 2 at tt) and
+       ``ref_bits`` and ``base_bits`` (bench ``bits``: each bit alone against 2^bit units,
+       within 5 %, at tt). Cbase in the model is still to come with the model.

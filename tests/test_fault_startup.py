@@ -1,0 +1,45 @@
+"""The planted start-up fault leaves the bias dead, and the startup bench gives no value.
+
+signoff counts a run with no value as an error, not as a caught fault, so this test stands in
+for the [[fault]] entry: the startup bench at tt must give start_us on a clean copy of the
+project and none on a copy with the patch applied.
+"""
+
+import os
+import sys
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests/faults/bias_startup_gate.patch"
+
+
+def project_copy(destination):
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True)
+    for name in files.stdout.split():
+        target = destination / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target)
+    return destination
+
+
+def startup_at_tt(project):
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}:{os.environ['PATH']}")
+    result = subprocess.run(
+        ["signoff", "sim", "signoff/sigil.toml", "startup", "--corner", "tt", "--samples", "0"],
+        cwd=project, capture_output=True, text=True, env=environment, timeout=600)
+    return result.stdout + result.stderr
+
+
+def test_clean_bias_starts(tmp_path):
+    printed = startup_at_tt(project_copy(tmp_path / "clean"))
+    assert "start_us=" in printed, printed
+
+
+def test_planted_fault_gives_no_value(tmp_path):
+    project = project_copy(tmp_path / "fault")
+    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=project, check=True, capture_output=True)
+    printed = startup_at_tt(project)
+    assert "start_us=" not in printed, printed
+    assert "bias ends below half of its started current" in printed, printed

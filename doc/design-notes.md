@@ -41,8 +41,60 @@ bench and corner that showed them; all are schematic simulations.
   rising ramp that is not cleared between pulses gives 102 to 140 ns. Note that the width
   then depends on the length of P1, so on the 1.024 MHz clock.
 
+## Switch network
+
+- **Dummies led their switches.** The half-size dummies of the input-node switches were first
+  clocked from P1E and P2E, which the clock generator makes one inverter ahead of P1EB and
+  P2EB. Each dummy turned on while its switch was still closed and drew its charge through it,
+  and the switch then dumped its own charge on the node: about 30 fC per cycle on Cf at tt,
+  the same sign every cycle (offset bench, drives at rest, 2.3 mV per cycle of OUT drift).
+  Each dummy gate is now the local inverse of its own switch's gate, so it turns on only
+  after the switch is off.
+- **Input-node switch over its budget.** pfet_01v8_lvt W/L = 60/0.35 measured 410 Ohm at
+  ss_cold with 0.9 V across it (2/0.35 measured 13 kOhm, not the 8.5 kOhm assumed in the
+  plan). We kept W = 60, because the settling row holds and a wider switch injects more
+  charge. A trial at W = 30 ran while the chopper divider was still unreliable (below), so
+  its offset (-1.29 mV) says nothing about the switch and is still to be repeated.
+- **Plate drivers set by saturation current.** Long-channel (L = 1) tri-state inverters gave
+  about 50 ns edges at tt but about 170 ns to come within 55 mV at ss, which took the
+  full-scale settling to 408 to 541 ns at the slow corners. Twice the strength met settling
+  (341 ns at ss_cold) but took the peak output excursion at tt to 349 mV, because p and n
+  edges of different shape left part of the 5 pF plates' charge unbalanced during the edge.
+  The drivers are now strong switches with a res_high_po in series (15 ns time constant for
+  the sensor and the large groups), so rising and falling edges have the same shape. On the
+  resistor alone the plate formed a 15 ns doublet with the input node (settling 337 ns at tt,
+  430 ns at ss_hot), so a clamp closes a direct path once the edge is mostly done, from about
+  100 ns into P2 and in the whole of P1. Settling is now 283 ns at tt and 358 ns at ss_hot
+  (settle bench).
+- **Floating plates with the drives at rest.** With both drive levels at ground the plate
+  drivers' pull-ups could not conduct, so every plate that should have been high floated,
+  and the offset bench read a calibration gain of 0.28 instead of about 0.45. The offset
+  bench now holds both drive levels at VCM, where one device of each driver conducts.
+
+- **Falling plates ahead of rising ones.** With the resistor drivers the peak output
+  excursion at tt and dC = +0.8 pF was still 316 mV. At the start of each P2 the falling
+  plates (CS2 and the reference plates for D = 1) moved 2 to 3 ns ahead of CS1, because the
+  pull-up pair turned on later and weaker than the pull-down, and SUM dipped 95 mV. Taking
+  every plate edge from one local inverter pair alone did not change it (317 mV). The slope
+  pfets of the sensor and large reference and baseline groups are now three times wider, and
+  the excursion is 281 mV (conv bench, tt, dC = +0.8 pF).
+
+## Clock generator in the converter
+
+- **Latches that lost their state.** The chopper divider and the strobe-gating flop were
+  master-slave pairs of transmission-gate latches with weak long-channel feedback. In the
+  offset bench CH stayed at one level for up to three cycles at a time, and in one 128-cycle
+  conversion at tt a strobe was lost, so D kept a wrong value for a cycle at 134 mV of
+  overdrive and OUT swung 446 mV. The block bench, with its lighter loads, never showed it.
+  Both are now static NAND latches; the block bench still passes at every corner (gaps 6.4
+  to 12.3 ns, early phases at least 4.3 ns, boost 103 to 139 ns, 5.0 uA at tt).
+
 ## Converter
 
+- **RST lost at power-up.** d_cosim starts every controller output at 0 and reports only
+  changes, so the controller's RST, which leaves reset at 1, was never seen until it first
+  fell and rose again; the integrator was out of reset before the first conversion. RST now
+  crosses the wrapper inverted and is restored by a sky130_fd_sc_hd__inv_2.
 - **Simulation time.** ngspice cuts its truncation-error tolerance trtol from 7 to 1 wherever
   XSPICE devices are present (here the controller's bridges), so a 20 us stretch of the
   converter took 132 s on one thread. The option xtrtol=7 restores the usual timestep
