@@ -25,21 +25,25 @@ def project_copy(destination):
 
 
 def startup_at_tt(project):
+    """What signoff printed, and what the startup measurement wrote to its post.log."""
     environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}:{os.environ['PATH']}")
     result = subprocess.run(
         ["signoff", "sim", "signoff/sigil.toml", "startup", "--corner", "tt", "--samples", "0"],
         cwd=project, capture_output=True, text=True, env=environment, timeout=600)
-    return result.stdout + result.stderr
+    post = project / "build/signoff/sigil.sim.startup/spec/startup/tt/post.log"
+    return result.stdout + result.stderr, post.read_text() if post.is_file() else ""
 
 
 def test_clean_bias_starts(tmp_path):
-    printed = startup_at_tt(project_copy(tmp_path / "clean"))
+    printed, post = startup_at_tt(project_copy(tmp_path / "clean"))
     assert "start_us=" in printed, printed
+    assert "start_us = " in post, post
 
 
 def test_planted_fault_gives_no_value(tmp_path):
     project = project_copy(tmp_path / "fault")
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=project, check=True, capture_output=True)
-    printed = startup_at_tt(project)
+    printed, post = startup_at_tt(project)
     assert "start_us=" not in printed, printed
-    assert "bias ends below half of its started current" in printed, printed
+    assert "start_us = " not in post, post
+    assert "bias ends below half of its started current" in post, post
