@@ -81,8 +81,8 @@ X1 TOP BOT sigil_cbase64
 
 * PLATE DRIVER
 * Tri-state inverter between the drive levels, with a res_high_po in series that sets the edge.
-* The resistor, not the transistors, dominates the source resistance, so rising and falling
-* edges have the same shape and C1 and C2 move in exact antiphase. Edges set by saturation
+* Once the switches are on, the resistor dominates the source resistance, so rising and falling
+* edges have nearly the same shape and C1 and C2 move in antiphase. Edges set by saturation
 * current differed between p and n, and the unmatched charge of the two 5 pF plates pushed OUT
 * past 300 mV; they also slowed threefold at the slow corners.
 * The series resistance is about 0.95 kOhm + 1 kOhm per um of length at w = 0.35.
@@ -180,7 +180,8 @@ XDS1 CSC p2dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 
 XDS2 SUM p2dummy SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
 * Reset switch across Cf
-* RST or PD closes it. 10/0.35 lvt is about 1.7 kOhm at ss_cold, tau 50 ns with Cf.
+* RST or PD closes it. 10/0.35 lvt is about 2.6 kOhm at ss_cold (scaled from 2/0.35), so the
+* reset cycle lasts about 13 time constants (73 ns) of Cf.
 XRN RST PD rstb AVDD AVSS sigil_swnet_nor2
 XSR OUT rstb SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
@@ -196,9 +197,8 @@ XCLN2 P1B cln1 CL AVDD AVSS sigil_swnet_nand2
 XCLI CL CLB AVDD AVSS sigil_swnet_inv wn=1 wp=2
 
 * Plate timing
-* Every plate driver takes its edge from this one local pair. Driven straight from P2 and P2B,
-* CS2 began to fall about 3 ns before CS1 began to rise, and the 5 pF plates' unmatched charge
-* dipped SUM by 90 mV at the start of every P2.
+* Every plate driver takes its edge from this one local pair, so the sensor and reference plates
+* start within one gate delay of each other.
 XPT1 P2 p2n AVDD AVSS sigil_swnet_inv wn=3 wp=6
 XPT2 p2n p2d AVDD AVSS sigil_swnet_inv wn=3 wp=6
 
