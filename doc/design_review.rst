@@ -47,9 +47,10 @@ specification.
      - Swing. The kick at the plate edge takes OUT 0.36 to 0.46 V from 0.9 V, and the
        settled step at 1.98 V with low cap is 308 mV.
      - major
-     - Cf is 28 pF and the plate drivers are slope-limited to about 50 ns.
-     - Row ``swing`` at tt (peak over 128 cycles at +-0.8 pF); ``conv`` prints the
-       extremes of OUT and SUM at every corner.
+     - Cf is 28 pF, and the plate drivers are slope-limited: a res_high_po sets a 15 ns time
+       constant, and a clamp closes about 100 ns into P2.
+     - Row ``swing`` at tt (peak over 128 cycles at +-0.8 pF), still missed at 313 mV and on
+       the pending list; ``conv`` prints the extremes of OUT and SUM at every corner.
    * - R5
      - Start-up origin. Counting from the start of a 20 us ramp fails by construction, and
        a bias that never starts is within 1 % of its own last sample.
@@ -69,9 +70,11 @@ specification.
      - Offset from the input-node switches. Their charge injection has the same sign every
        cycle and is not chopped: 400 to 600 uV referred to the 15 pF input node.
      - major
-     - Identical VCM and SUM switches with matched edges and half-size dummies.
-     - Bench ``offset`` (row ``offset``, 24 mismatch samples at every corner); the same
-       bench without mismatch, chopper running and frozen, in the design notes.
+     - Identical VCM and SUM switches with matched edges and half-size dummies, each dummy
+       clocked by the local inverse of its own switch's gate.
+     - Bench ``offset`` (row ``offset``, 24 mismatch samples at every corner, still missed and
+       on the pending list); the same bench without mismatch, chopper running and frozen, in
+       the design notes.
    * - R8
      - Stability outside P2. In P1 and reset the OTA drives about 0.6 pF and crosses over
        at 55 to 80 MHz with about 21 degrees of margin.

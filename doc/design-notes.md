@@ -99,3 +99,38 @@ bench and corner that showed them; all are schematic simulations.
   XSPICE devices are present (here the controller's bridges), so a 20 us stretch of the
   converter took 132 s on one thread. The option xtrtol=7 restores the usual timestep
   control for the analog part: 45 s for the same stretch.
+
+## Offset, chopper running and frozen
+
+The offset bench refers the drift of OUT over 16 cycles, with the drives at rest, to the OTA
+input through the loop's own input and feedback capacitance. Run once each at tt with no
+mismatch, outside CI (`signoff sim signoff/sigil.toml offset --corner tt --samples 0`, and the
+same with `--at chop=0`):
+
+| Chopper | Offset at tt, no mismatch |
+|---|---|
+| running | +405 uV (before the drivers' last change: +316 uV) |
+| frozen at CH = 0 | -1246 uV |
+
+The chopper removes the OTA's own systematic offset, about -1.5 mV, and what is left is the
+unchopped charge of the input-node switches, about 5 fC per cycle. The 24-sample mismatch
+run in CI gives:
+
+| Corner | Mean (uV) | Sigma (uV) | Samples (uV) |
+|---|---|---|---|
+| tt | -497 | 746 | -1561 to 418 |
+| ss_cold | -3650 | 1238 | -6507 to -1874 |
+| ss_hot | -1274 | 926 | -2515 to 82 |
+| ff_hot | 54 | 789 | -2148 to 1473 |
+
+A sigma of 0.75 to 1.2 mV means mismatch is not being chopped away as it should, and the mean
+moves by 3.7 mV between corners. Both are open, and the offset row stays on the pending list
+with these figures.
+
+## Still open at this cut
+
+- **Peak output excursion.** At tt the row's worst case is 313 mV at dC = -0.8 pF (limit
+  300). SUM is kicked at the start of P2 because the rising and falling plate edges do not
+  start together. At dC = -0.5 pF, which no row judges, the conv bench shows 452 mV at tt and
+  522 mV at ff_hot, more than the settled steps explain; a lost or wrong decision, as seen
+  once before the latches were changed, is the first suspect and has not been checked yet.
