@@ -91,11 +91,12 @@ item, and CI prints it.
 
 ## CPU time
 
-A 128-cycle conversion, from PD release to EOC with the gain trim, takes CONV_TT of CPU time on
-one thread at tt and CONV_SS at ss_cold (ngspice 45, timed with /usr/bin/time on this machine
-while it was otherwise idle). That is over the 2 minute target. About 130 accepted time
-points per 976.6 ns cycle are needed for the clock, phase and plate edges, at roughly 10 ms
-each for the 418 BSIM4 devices, and ngspice by default cuts its truncation tolerance to 1
+A 128-cycle conversion, from PD release to EOC with the gain trim, took 488 s of CPU time on
+one thread at tt and 519 s at ss_cold (the decks of the CI run above at dC = +0.5 pF, run by
+ngspice 45 under /usr/bin/time on this machine while it was otherwise idle). That is four
+times the 2 minute target. About 130 accepted time points per 976.6 ns cycle are needed for
+the clock, phase and plate edges, each costing several Newton iterations over 542
+BSIM4 devices, and ngspice by default cuts its truncation tolerance to 1
 wherever XSPICE devices are present; signoff/sigil.toml restores the usual value with the
 option xtrtol=7, which made the converter three times faster.
 
