@@ -67,9 +67,11 @@ bench and corner that showed them; all are schematic simulations.
   100 ns into P2 and in the whole of P1. Settling is now 283 ns at tt and 358 ns at ss_hot
   (settle bench).
 - **Floating plates with the drives at rest.** With both drive levels at ground the plate
-  drivers' pull-ups could not conduct, so every plate that should have been high floated,
-  and the offset bench read a calibration gain of 0.28 instead of about 0.45. The offset
-  bench now holds both drive levels at VCM, where one device of each driver conducts.
+  drivers' pull-ups could not conduct, so every plate that should have been high floated.
+  The offset bench now holds both drive levels at VCM, where one device of each driver
+  conducts. Its calibration gain (OUT drift per cycle per volt at INP) read 0.28 with the
+  saturation-current drivers and 0.45 with the resistor drivers, close to the input over the
+  feedback capacitance; why the first drivers gave less was not found.
 
 - **Falling plates ahead of rising ones.** With the resistor drivers the peak output
   excursion at tt and dC = +0.8 pF was still 316 mV. At the start of each P2 the falling
