@@ -47,7 +47,8 @@ bench and corner that showed them; all are schematic simulations.
   clocked from P1E and P2E, which the clock generator makes one inverter ahead of P1EB and
   P2EB. Each dummy turned on while its switch was still closed and drew its charge through it,
   and the switch then dumped its own charge on the node: about 30 fC per cycle on Cf at tt,
-  the same sign every cycle (offset bench, drives at rest, 2.3 mV per cycle of OUT drift).
+  the same sign every cycle (offset bench, drives at rest at VCM, 1.1 mV per cycle of OUT
+  drift; 0.075 mV per cycle once the dummies followed their switches).
   Each dummy gate is now the local inverse of its own switch's gate, so it turns on only
   after the switch is off.
 - **Input-node switch over its budget.** pfet_01v8_lvt W/L = 60/0.35 measured 410 Ohm at
@@ -64,8 +65,8 @@ bench and corner that showed them; all are schematic simulations.
   the sensor and the large groups), so rising and falling edges have the same shape. On the
   resistor alone the plate formed a 15 ns doublet with the input node (settling 337 ns at tt,
   430 ns at ss_hot), so a clamp closes a direct path once the edge is mostly done, from about
-  100 ns into P2 and in the whole of P1. Settling is now 283 ns at tt and 358 ns at ss_hot
-  (settle bench).
+  100 ns into P2 and in the whole of P1. With the wider pull-ups below, settling is 267 ns at
+  tt and 346 ns at ss_hot (CI run).
 - **Floating plates with the drives at rest.** With both drive levels at ground the plate
   drivers' pull-ups could not conduct, so every plate that should have been high floated.
   The offset bench now holds both drive levels at VCM, where one device of each driver
@@ -79,7 +80,8 @@ bench and corner that showed them; all are schematic simulations.
   pull-up pair turned on later and weaker than the pull-down, and SUM dipped 95 mV. Taking
   every plate edge from one local inverter pair alone did not change it (317 mV). The slope
   pfets of the sensor and large reference and baseline groups are now three times wider, and
-  the excursion is 281 mV (conv bench, tt, dC = +0.8 pF).
+  the excursion at dC = +0.8 pF is 281 mV, but at -0.8 pF it has grown to 313 mV (CI run), so
+  the row is still missed.
 
 ## Clock generator in the converter
 
