@@ -1,6 +1,5 @@
 """Worst error of the reference and baseline bits against their binary weights."""
 
-import os
 import re
 import sys
 
@@ -55,9 +54,9 @@ def main():
         log = wrdata.run_dir() / "run.log"
         if not log.is_file():
             raise MeasureError(f"{log}: no such file")
-        for name, value in figures(log.read_text(), float(os.environ["SIGNOFF_VDD"])).items():
+        for name, value in figures(log.read_text(), wrdata.corner_value("VDD")).items():
             print(wrdata.figure(name, value))
-    except (MeasureError, KeyError) as error:
+    except MeasureError as error:
         print(f"bits: {error}", file=sys.stderr)
         return 1
     return 0

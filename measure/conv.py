@@ -1,6 +1,5 @@
 """Figures of a whole-converter conversion: count, swing, extremes and AVDD current."""
 
-import os
 import sys
 
 import numpy as np
@@ -80,20 +79,13 @@ def figures(analog, logic, supply, vcm):
     }
 
 
-def corner_value(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if value is None:
-        raise MeasureError(f"SIGNOFF_{name} is not set")
-    return float(value)
-
-
 def main():
     folder = wrdata.run_dir()
     try:
         analog = wrdata.read(folder / "conv_analog.txt", ["v(xdut.out)", "v(xdut.sum)", "i(vavdd)"])
         names = ["v(eoc)", "v(xdut.rst)"] + [f"v(dout{bit})" for bit in range(BITS)]
         logic = wrdata.read(folder / "conv_logic.txt", names)
-        values = figures(analog, logic, corner_value("DVDD"), corner_value("VCM"))
+        values = figures(analog, logic, wrdata.corner_value("DVDD"), wrdata.corner_value("VCM"))
         for name, value in values.items():
             print(wrdata.figure(name, value))
     except MeasureError as error:

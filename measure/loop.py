@@ -1,6 +1,5 @@
 """Decision pattern and output excursion over the first cycles of a conversion."""
 
-import os
 import sys
 
 import numpy as np
@@ -36,10 +35,10 @@ def figures(record, supply, vcm):
 def main():
     try:
         record = wrdata.read(wrdata.run_dir() / "loop.txt", ["v(xdut.out)", "v(clk)", "v(xdut.d)", "v(xdut.rst)"])
-        values = figures(record, float(os.environ["SIGNOFF_DVDD"]), float(os.environ["SIGNOFF_VCM"]))
+        values = figures(record, wrdata.corner_value("DVDD"), wrdata.corner_value("VCM"))
         for name, value in values.items():
             print(wrdata.figure(name, value))
-    except (MeasureError, KeyError) as error:
+    except MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,6 +1,5 @@
 """Settling time of the integrator output to 0.1 % of a step."""
 
-import os
 import sys
 
 import numpy as np
@@ -64,11 +63,11 @@ def figures(record, supply, vcm, linear_limit):
 def main():
     try:
         record = wrdata.read(wrdata.run_dir() / "settle.txt", ["v(out)", "v(sum)", "v(p2)", "v(p2e)", "v(rst)"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-        vcm = float(os.environ["SIGNOFF_VCM"])
+        supply = wrdata.corner_value("VDD")
+        vcm = wrdata.corner_value("VCM")
         for name, value in figures(record, supply, vcm, LINEAR_LIMIT).items():
             print(wrdata.figure(name, value))
-    except (MeasureError, KeyError) as error:
+    except MeasureError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
     return 0

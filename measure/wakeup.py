@@ -1,4 +1,3 @@
-import os
 import sys
 
 import numpy as np
@@ -52,11 +51,8 @@ def measure(folder, supply):
 
 def main():
     try:
-        supply = os.environ.get("SIGNOFF_DVDD")
-        if supply is None:
-            raise MeasureError("SIGNOFF_DVDD is not set")
-        result = measure(wrdata.run_dir(), float(supply))
-    except (MeasureError, ValueError) as error:
+        result = measure(wrdata.run_dir(), wrdata.corner_value("DVDD"))
+    except MeasureError as error:
         sys.exit(f"wakeup: {error}")
     for name in ("bias_us", "rst_us", "wakeup_us"):
         if result[name] is not None:

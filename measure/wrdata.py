@@ -16,6 +16,17 @@ def run_dir():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
+def corner_value(name):
+    """A corner parameter that signoff sets as $SIGNOFF_<NAME>, such as VDD, DVDD or VCM."""
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_{name} is not a number: {value!r}") from None
+
+
 def read(path, names=()):
     """Return {vector name: numpy array} from one wrdata file.
 

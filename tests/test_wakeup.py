@@ -157,12 +157,16 @@ def test_pd_rising_is_not_a_release():
 
 # BAD FILES
 
-def test_missing_file(tmp_path):
+def assert_no_value(folder):
     with pytest.raises(MeasureError):
-        wakeup.measure(tmp_path, SUPPLY)
-    result = run_post(tmp_path)
+        wakeup.measure(folder, SUPPLY)
+    result = run_post(folder)
     assert result.returncode != 0
     assert "wakeup_us" not in result.stdout
+
+
+def test_missing_file(tmp_path):
+    assert_no_value(tmp_path)
 
 
 def test_garbled_file(tmp_path):
@@ -171,11 +175,7 @@ def test_garbled_file(tmp_path):
     lines = path.read_text().splitlines()
     lines[20] = "1.0e-06 nan-garbage"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError):
-        wakeup.measure(tmp_path, SUPPLY)
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "wakeup_us" not in result.stdout
+    assert_no_value(tmp_path)
 
 
 def test_reference_never_starts(tmp_path):
