@@ -8,9 +8,6 @@ SIGIL charge of each reference and baseline bit
 .param basecode=0
 .param vdrvh={vdd}
 .param vdrvl=0
-.param vtest=0
-.param tcal=1
-.param chop=1
 .param tperiod=976.6n
 .param thigh=488.3n
 .param treset={2*tperiod+3n}
@@ -18,6 +15,10 @@ SIGIL charge of each reference and baseline bit
 .param tafter={3*tperiod+450n}
 
 .include integrator.inc
+
+VDRVH vdrvh_src 0 {vdrvh}
+VDRVL vdrvl_src 0 {vdrvl}
+VCLK clk_src 0 pulse(0 {dvdd} 0 2n 2n {thigh-2n} {tperiod})
 
 * Only the first of several .meas results reaches .control as a vector, so the times come
 * across as .csparam and the measures are taken in .control.

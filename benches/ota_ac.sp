@@ -1,6 +1,6 @@
 SIGIL integrator loop gain and OTA open-loop gain
 
-.param ph1=0 ph2=1 rst=0 ch=0
+.param ph1=0 ph2=1 rst=0 ch=0 boost=0
 
 * SUPPLIES AND LEVELS
 VDD AVDD 0 {vdd}
@@ -19,6 +19,7 @@ VRST srst 0 {vdd*rst}
 VCH sch 0 {vdd*ch}
 VCHB schb 0 {vdd*(1-ch)}
 VLO slo 0 0
+VBST sboost 0 {vdd*boost}
 VHI shi 0 {vdd}
 RP1 sp1 P1 1k
 RP1E sp1 P1E 1k
@@ -31,7 +32,7 @@ RP2EB sp2b P2EB 1k
 RRST srst RST 1k
 RCH sch CH 1k
 RCHB schb CHB 1k
-RBOOST slo BOOST 1k
+RBOOST sboost BOOST 1k
 RPD slo PD 1k
 RSTB slo STB 1k
 
@@ -54,8 +55,12 @@ RBASE6 slo BASE6 1k
 RBASE7 slo BASE7 1k
 
 * SENSOR
+* As in the converter benches: 2 x 5 pF with 0.5 pF of pad and trace on each pin.
 C1 CS1 CSC 5p
 C2 CS2 CSC 5p
+CP1 CS1 0 0.5p
+CP2 CS2 0 0.5p
+CPC CSC 0 0.5p
 
 * INTEGRATOR
 XBIAS AVDD AVSS PD VBN VBNC VBP VBPC sigil_bias
@@ -65,13 +70,23 @@ XSW AVDD AVSS VCM VDRVH VDRVL CS1 CS2 CSC SUM OUT P1 P1B P1E P1EB P2 P2B P2E P2E
 + sigil_swnet
 XCMP AVDD AVSS VCM OUT STB RST D DB sigil_comp
 
+* BIAS PROBE
+* One N unit with its cascode, as the OTA uses it, carries the bias current that the deck prints.
+VPROBEN AVDD probe_n_top 0
+XPNC probe_n_top VBNC probe_n AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPN probe_n VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * LOOP BREAK
-* Series injection at the OTA's inverting input, whose side is only gate capacitance.
+* The loop is broken between two blocks, the switch network's SUM and the OTA's INN, and not inside either.
+* INN is the gate side of the input chopper and the pair, so it loads the break with gate capacitance only
+* and a series voltage injection there reads the whole loop gain, the chopper switches included. The
+* source is 0 V at DC and exists only in this AC bench.
 VINJ INN SUM dc 0 ac 1
 
 * DC CLOSURE
-* The integrator has no DC path around Cf in P1 and P2, so the operating point that reset leaves is held
-* by this inductor. It is a short at DC and open from well below 1 kHz, far under every crossover.
+* The integrator has no DC path around Cf in P1 and P2, so the operating point is undefined without one.
+* This inductor is a short at DC and open from well below 1 kHz, far under every crossover, so the loop
+* gain above 10 kHz is that of the converter. It is a bench element and takes no part in any transient.
 LDC OUT SUM 1e9
 
 .control
@@ -79,16 +94,23 @@ set noaskquit
 let pm_worst = 1000
 let gain_worst = 1000
 
-* SIX LOOP CASES
+* LOOP CASES
 * Integration (p2) has the input node on SUM, hold (p1) leaves SUM with its minimum load,
-* and reset shorts OUT to SUM in the hold phase. Each runs in both chopper states.
-foreach phase p2 p1 reset
+* and reset shorts OUT to SUM in the hold phase. Each runs in both chopper states, and the
+* integration phase once more with the boost on, as in the first 120 ns of each P2.
+foreach phase p2 p2boost p1 reset
   strcmp is_p2 $phase p2
+  strcmp is_boost $phase p2boost
   strcmp is_reset $phase reset
   let ph2_level = 0
   let rst_level = 0
+  let boost_level = 0
   if $is_p2 = 0
     let ph2_level = 1
+  end
+  if $is_boost = 0
+    let ph2_level = 1
+    let boost_level = 1
   end
   if $is_reset = 0
     let rst_level = 1
@@ -98,8 +120,13 @@ foreach phase p2 p1 reset
     alterparam ph1 = $&ph1_level
     alterparam ph2 = $&ph2_level
     alterparam rst = $&rst_level
+    alterparam boost = $&boost_level
     alterparam ch = $chop
     reset
+    op
+    let ibias_ua = abs(i(vproben)) * 1e6
+    echo ibias_{$phase}_ch{$chop}_ua = $&ibias_ua
+    set ibias_last = $&ibias_ua
     ac dec 20 1 1e9
     let loop = -v(sum)/v(inn)
     let loop_db = db(loop)
@@ -126,6 +153,7 @@ foreach phase p2 p1 reset
   end
 end
 
+echo ibias_ua = $ibias_last
 echo pm_deg = $&pm_worst
 echo gain_db = $&gain_worst
 .endc

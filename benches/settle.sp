@@ -1,45 +1,79 @@
-SIGIL integrator settling of the full-scale packet
+SIGIL integrator settling of both full-scale packets in both chopper states
 .include ../circuit/sigil.spice
 
-* dC = +0.8 pF with D = 0 from reset: (1.6 + 2.0) pF x VDRV in one packet.
-* P2 is stretched to 2.5 us so the final value is settled far below 0.1 %.
+* Four runs: dC = +0.8 pF with D = 0 (OUT falls by (1.6 + 2.0) pF x VDRV) and dC = -0.8 pF with
+* D = 1 (OUT rises by as much), each with one or two cycles between reset and the packet, so
+* the packet meets both chopper states. Those cycles run with the drives at rest, and the last
+* of them takes a known charge from CINJ that sets D for the packet. The drives come up during
+* the packet's P1, and its P2 is stretched to 2.5 us so the final value is settled far below
+* 0.1 %.
 .param dc=0.8p
+.param npre=1
+.param inject=-1
 .param refcode=100
 .param basecode=0
-.param vdrvh={vdd}
-.param vdrvl=0
-.param vtest=0
-.param tcal=1
-.param chop=1
-.param tperiod=3u
+.param tperiod=976.6n
 .param thigh=488.3n
-.param treset={tperiod+3n}
+.param tstretch=2.5u
+.param tpacket={3*tperiod}
+.param treset={(3-npre)*tperiod+3n}
+.param tend={tpacket+thigh+tstretch}
 
 .include integrator.inc
 
-* GAIN-TRIM CALIBRATION
-* A copy of the 128-unit reference group, ramped 1 V in 10 ns: its current gives the unit
-* capacitance at this corner, and the code nearest 2.00 pF is chosen from it.
-VCAL cal_in 0 pwl(0 0 10n 0 20n 1)
-XCAL cal_in cal_top sigil_cref128
-VCALM cal_top 0 0
+* CLOCK
+* Three ordinary cycles, then the packet's P1 and its stretched P2, then one more P1 edge.
+* The first cycle is always in reset, because the phase generator starts in its middle.
+VCLK clk_src 0 pwl(0 0 2n {dvdd} {thigh} {dvdd} {thigh+2n} 0
++ {tperiod} 0 {tperiod+2n} {dvdd} {tperiod+thigh} {dvdd} {tperiod+thigh+2n} 0
++ {2*tperiod} 0 {2*tperiod+2n} {dvdd} {2*tperiod+thigh} {dvdd} {2*tperiod+thigh+2n} 0
++ {tpacket} 0 {tpacket+2n} {dvdd} {tpacket+thigh} {dvdd} {tpacket+thigh+2n} 0
++ {tend} 0 {tend+2n} {dvdd})
 
-.tran 2n 6.2u
+* DRIVES
+* At VCM until the packet's P1, when the input node is held at VCM, then VDD and ground.
+VDRVH vdrvh_src 0 pwl(0 {vcm} {tpacket+100n} {vcm} {tpacket+150n} {vdd})
+VDRVL vdrvl_src 0 pwl(0 {vcm} {tpacket+100n} {vcm} {tpacket+150n} 0)
+
+* DECISION CHARGE
+* 0.3 pF stepped by 1 V in the P2 before the packet moves OUT by about 10 mV, well past the
+* comparator's offset; inject = -1 raises OUT for D = 0, +1 lowers it for D = 1. The step
+* back comes in the packet's P1, when the input node is on VCM.
+VINJ inj_src 0 pwl(0 0 {2*tperiod+thigh+200n} 0 {2*tperiod+thigh+210n} {inject}
++ {tpacket+200n} {inject} {tpacket+210n} 0)
+CINJ inj_src csc 0.3p
+
+.include trim.inc
+
+.tran 5n {tend+50n}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vcalm)
-tran 0.1n 18n
-meas tran ical avg i(vcalm) from=12n to=18n
-let cunit = abs(ical) * 10e-9 / 128
-let code = floor(2e-12 / cunit + 0.5)
-echo "ref_code = $&code"
-alterparam refcode = $&code
-reset
+save time v(out) v(sum) v(p2) v(p2e) v(rst) v(ch) i(vproben)
 
-save time v(out) v(sum) v(p2) v(p2e) v(rst)
-run
-wrdata settle.txt v(out) v(sum) v(p2) v(p2e) v(rst)
+* one run per packet sign and chopper state
+set case = 0
+foreach packet pos neg
+  foreach pre 1 2
+    strcmp is_neg $packet neg
+    alterparam dc = 0.8p
+    alterparam inject = -1
+    if $is_neg = 0
+      alterparam dc = -0.8p
+      alterparam inject = 1
+    end
+    alterparam npre = $pre
+    reset
+    run
+    wrdata settle_{$packet}_{$pre}.txt v(out) v(sum) v(p2) v(p2e) v(rst) v(ch)
+    if $case = 0
+      meas tran ibias avg i(vproben) from=0.5u to=1.5u
+      let ibias_ua = abs(ibias) * 1e6
+      echo "ibias_ua = $&ibias_ua"
+    end
+    set case = 1
+  end
+end
 .endc
 .end

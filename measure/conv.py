@@ -55,11 +55,11 @@ def swing_mv(analog, start, end, vcm):
     return 1e3 * float(np.max(np.abs(analog["v(xdut.out)"][mask] - vcm)))
 
 
-def average_current_ua(analog, start, end):
-    """Time average of the current drawn from AVDD over the conversion, in uA."""
+def average_current_ua(analog, start, end, name):
+    """Time average of the current drawn from the source `name` over the conversion, in uA."""
     time = analog["time"]
     mask = window_mask(time, start, end)
-    drawn = -analog["i(vavdd)"][mask]
+    drawn = -analog[name][mask]
     return 1e6 * float(np.trapezoid(drawn, time[mask]) / (time[mask][-1] - time[mask][0]))
 
 
@@ -68,21 +68,26 @@ def figures(analog, logic, supply, vcm):
     mask = window_mask(analog["time"], start, end)
     out = analog["v(xdut.out)"][mask]
     summing = analog["v(xdut.sum)"][mask]
-    return {
+    values = {
         "count": count_at_eoc(logic, supply),
         "swing_mv": swing_mv(analog, start, end, vcm),
         "out_min_v": float(out.min()),
         "out_max_v": float(out.max()),
         "sum_min_v": float(summing.min()),
         "sum_max_v": float(summing.max()),
-        "iavdd_ua": average_current_ua(analog, start, end),
+        "iavdd_only_ua": average_current_ua(analog, start, end, "i(vavdd)"),
+        "ivdrvh_ua": average_current_ua(analog, start, end, "i(vdrvh)"),
     }
+    # The array drive comes through VDRVH, so the converting current counts all of it with AVDD,
+    # the sensor's own drive included, which makes the figure stricter than the analog supply alone.
+    values["iavdd_ua"] = values["iavdd_only_ua"] + values["ivdrvh_ua"]
+    return values
 
 
 def main():
     folder = wrdata.run_dir()
     try:
-        analog = wrdata.read(folder / "conv_analog.txt", ["v(xdut.out)", "v(xdut.sum)", "i(vavdd)"])
+        analog = wrdata.read(folder / "conv_analog.txt", ["v(xdut.out)", "v(xdut.sum)", "i(vavdd)", "i(vdrvh)"])
         names = ["v(eoc)", "v(xdut.rst)"] + [f"v(dout{bit})" for bit in range(BITS)]
         logic = wrdata.read(folder / "conv_logic.txt", names)
         values = figures(analog, logic, wrdata.corner_value("DVDD"), wrdata.corner_value("VCM"))

@@ -1,14 +1,16 @@
-"""Settling time of the integrator output to 0.1 % of a step."""
+"""Settling time of the integrator output to 0.1 % of a full-scale packet, both signs and chopper states."""
 
 import sys
 
 import numpy as np
 
-from measure import wrdata
-from measure.signal import falling_edges, rising_edges
+from measure import bias, wrdata
+from measure.signal import falling_edges, logic_level, rising_edges
 from measure.wrdata import MeasureError
 
 BAND = 1e-3
+PACKETS = ("pos", "neg")
+LEADS = ("1", "2")              # cycles between reset and the packet
 FINAL_BEFORE_EDGE = 50e-9     # final value taken this long before P2E falls
 LINEAR_LIMIT = 0.11           # V; tail current over gm of the input pair at tt
 
@@ -38,6 +40,7 @@ def time_beyond(time, signal, level, start, end, limit):
 
 
 def figures(record, supply, vcm, linear_limit):
+    """Settling of the last P2 in the record, which is the stretched one that carries the packet."""
     time = record["time"]
     releases = falling_edges(time, record["v(rst)"], supply / 2)
     if len(releases) == 0:
@@ -46,27 +49,57 @@ def figures(record, supply, vcm, linear_limit):
     starts = starts[starts > releases[0]]
     if len(starts) == 0:
         raise MeasureError("P2 never rises after RST is released")
-    start = starts[0]
+    start = starts[-1]
     ends = falling_edges(time, record["v(p2e)"], supply / 2)
     ends = ends[ends > start]
     if len(ends) == 0:
-        raise MeasureError("P2E never falls after P2 rises")
+        raise MeasureError("P2E never falls after the last P2 rises")
     end = ends[0] - FINAL_BEFORE_EDGE
     settle, step = settle_time(time, record["v(out)"], start, end)
-    return {
+    values = {
         "settle_ns": settle * 1e9,
         "step_mv": step * 1e3,
         "sum_nonlinear_ns": time_beyond(time, record["v(sum)"], vcm, start, end, linear_limit) * 1e9,
     }
+    if "v(ch)" in record:
+        values["chop"] = logic_level(float(np.interp(start, time, record["v(ch)"])), supply)
+    return values
+
+
+def packet_figures(records, supply, vcm, linear_limit):
+    """Worst settling over {(packet, lead): record}; each packet must meet both chopper states."""
+    values = {}
+    for packet in PACKETS:
+        states = set()
+        for lead in LEADS:
+            case = figures(records[(packet, lead)], supply, vcm, linear_limit)
+            if "chop" not in case:
+                raise MeasureError(f"the {packet} packet record has no CH")
+            if (packet == "pos") != (case["step_mv"] < 0):
+                raise MeasureError(f"the {packet} packet stepped OUT by {case['step_mv']:.1f} mV, the wrong way")
+            states.add(case["chop"])
+            values[f"settle_{packet}_ch{case['chop']}_ns"] = case["settle_ns"]
+            values[f"step_{packet}_ch{case['chop']}_mv"] = case["step_mv"]
+        if states != {0, 1}:
+            raise MeasureError(f"both {packet} packets saw CH = {states.pop()}")
+    values["settle_ns"] = max(value for name, value in values.items() if name.startswith("settle_"))
+    return values
 
 
 def main():
     try:
-        record = wrdata.read(wrdata.run_dir() / "settle.txt", ["v(out)", "v(sum)", "v(p2)", "v(p2e)", "v(rst)"])
+        folder = wrdata.run_dir()
+        names = ["v(out)", "v(sum)", "v(p2)", "v(p2e)", "v(rst)", "v(ch)"]
+        records = {(packet, lead): wrdata.read(folder / f"settle_{packet}_{lead}.txt", names)
+                   for packet in PACKETS for lead in LEADS}
         supply = wrdata.corner_value("VDD")
         vcm = wrdata.corner_value("VCM")
-        for name, value in figures(record, supply, vcm, LINEAR_LIMIT).items():
+        for name, value in packet_figures(records, supply, vcm, LINEAR_LIMIT).items():
             print(wrdata.figure(name, value))
+        log = folder / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"{log}: no such file")
+        print(wrdata.figure("ibias_ratio", bias.ratio(log.read_text(), wrdata.corner_name())))
     except MeasureError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

@@ -8,6 +8,7 @@ from measure.wrdata import MeasureError
 RAMPS = ("20u", "1m")
 PROBES = ("ibias_n", "ibias_p")
 BAND = 0.01
+STARTED_BAND = 0.03  # the settled current must be this close to the started operating point, both sides
 STARTED_MIN = 0.1e-6  # A, below this the kicked reference run did not start either
 
 
@@ -38,12 +39,13 @@ def settling_time(time, ibias, origin, i_started, window=None):
     """Microseconds from origin to the last entry of ibias into its 1 % band, or None.
 
     The settled value is the last sample, or with a window (s) the last centred average over it.
+    A bias that settles away from its started operating point, low or high, gives None.
     """
     time, ibias = (np.asarray(vector, dtype=float) for vector in (time, ibias))
     if window:
         time, ibias = average(time, ibias, window)
     settled = ibias[-1]
-    if not settled >= 0.5 * abs(i_started) or settled <= 0:
+    if not abs(settled - abs(i_started)) <= STARTED_BAND * abs(i_started) or settled <= 0:
         return None
 
     # last entry into the band
@@ -108,7 +110,7 @@ def main():
     print(wrdata.figure("ibias_ua", result["ibias_ua"]))
     print(wrdata.figure("iavdd_ua", result["iavdd_ua"]))
     if failed:
-        sys.exit(f"startup: bias ends below half of its started current after the {', '.join(failed)} ramp")
+        sys.exit(f"startup: bias settles more than {STARTED_BAND:.0%} away from its started current after the {', '.join(failed)} ramp")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import numpy as np
 
 from measure import wrdata
 from measure.signal import falling_edges
-from measure.startup import PROBES, STARTED_MIN, settling_time, worst
+from measure.startup import PROBES, STARTED_BAND, STARTED_MIN, settling_time, worst
 from measure.wrdata import MeasureError
 
 # The running converter puts a clock-rate ripple of about 10 % on the bias lines, so the bias
@@ -58,7 +58,7 @@ def main():
         if result[name] is not None:
             print(wrdata.figure(name, result[name]))
     if result["bias_us"] is None:
-        sys.exit("wakeup: bias ends below half of its started current or is still settling at the end of the run")
+        sys.exit(f"wakeup: bias settles more than {STARTED_BAND:.0%} away from its started current or is still settling at the end of the run")
     if result["rst_us"] is None:
         sys.exit("wakeup: RST is never released after PD falls")
 

@@ -27,6 +27,14 @@ def corner_value(name):
         raise MeasureError(f"SIGNOFF_{name} is not a number: {value!r}") from None
 
 
+def corner_name():
+    """Name of the corner that signoff runs, $SIGNOFF_CORNER."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise MeasureError("SIGNOFF_CORNER is not set")
+    return name
+
+
 def read(path, names=()):
     """Return {vector name: numpy array} from one wrdata file.
 

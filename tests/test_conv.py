@@ -19,7 +19,7 @@ def logic_record(count, release=10e-6, eoc_rise=135e-6, eoc_fall=136e-6, step=20
     return record
 
 
-def analog_record(low=-0.25, high=0.1, current=100e-6):
+def analog_record(low=-0.25, high=0.1, current=100e-6, drive=20e-6):
     time = np.linspace(0, 140e-6, 14001)
     out = np.full_like(time, VCM)
     out[(time > 50e-6) & (time < 51e-6)] = VCM + low
@@ -28,7 +28,8 @@ def analog_record(low=-0.25, high=0.1, current=100e-6):
     summing = np.full_like(time, VCM)
     summing[(time > 60e-6) & (time < 61e-6)] = VCM + 0.05
     drawn = np.where((time > 10e-6) & (time < 135e-6), current, 1e-3)
-    return {"time": time, "v(xdut.out)": out, "v(xdut.sum)": summing, "i(vavdd)": -drawn}
+    driven = np.where((time > 10e-6) & (time < 135e-6), drive, 1e-3)
+    return {"time": time, "v(xdut.out)": out, "v(xdut.sum)": summing, "i(vavdd)": -drawn, "i(vdrvh)": -driven}
 
 
 def test_count_read_from_dout_at_eoc():
@@ -78,7 +79,8 @@ def test_swing_takes_the_larger_side_in_both_orders():
 
 def test_average_current_inside_the_window_and_sign():
     record = analog_record(current=120e-6)
-    assert conv.average_current_ua(record, 10.5e-6, 134.5e-6) == pytest.approx(120, rel=1e-3)
+    assert conv.average_current_ua(record, 10.5e-6, 134.5e-6, "i(vavdd)") == pytest.approx(120, rel=1e-3)
+    assert conv.average_current_ua(record, 10.5e-6, 134.5e-6, "i(vdrvh)") == pytest.approx(20, rel=1e-3)
 
 
 def test_figures_of_a_whole_record():
@@ -88,7 +90,9 @@ def test_figures_of_a_whole_record():
     assert values["out_min_v"] == pytest.approx(0.65)
     assert values["out_max_v"] == pytest.approx(1.0)
     assert values["sum_max_v"] == pytest.approx(0.95)
-    assert values["iavdd_ua"] == pytest.approx(100, rel=0.01)
+    assert values["iavdd_ua"] == pytest.approx(120, rel=0.01)
+    assert values["iavdd_only_ua"] == pytest.approx(100, rel=0.01)
+    assert values["ivdrvh_ua"] == pytest.approx(20, rel=0.01)
 
 
 def test_main_fails_without_files(tmp_path, monkeypatch):

@@ -46,4 +46,4 @@ def test_planted_fault_gives_no_value(tmp_path):
     printed, post = startup_at_tt(project)
     assert "start_us=" not in printed, printed
     assert "start_us = " not in post, post
-    assert "bias ends below half of its started current" in post, post
+    assert "bias settles more than 3% away from its started current" in post, post

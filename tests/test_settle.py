@@ -73,3 +73,45 @@ def test_main_fails_without_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_VCM", "0.9")
     assert settle.main() == 1
+
+
+def packet_records(pos=(40e-9, 40e-9), neg=(40e-9, 40e-9), states=((0, 1), (0, 1))):
+    """Four packet records with the given time constants and chopper states."""
+    records = {}
+    for packet, taus, chops, step in (("pos", pos, states[0], -0.23), ("neg", neg, states[1], 0.23)):
+        for lead, tau, chop in zip(settle.LEADS, taus, chops):
+            data = record(tau=tau, delay=0, step=step)
+            data["v(ch)"] = np.full_like(data["time"], SUPPLY * chop)
+            records[(packet, lead)] = data
+    return records
+
+
+def test_worst_packet_is_taken_in_both_orders():
+    slow_first = settle.packet_figures(packet_records(neg=(80e-9, 40e-9)), SUPPLY, VCM, 0.11)
+    slow_last = settle.packet_figures(packet_records(neg=(40e-9, 80e-9)), SUPPLY, VCM, 0.11)
+    expected = 80 * np.log(1000)
+    assert slow_first["settle_ns"] == pytest.approx(expected, abs=1)
+    assert slow_last["settle_ns"] == pytest.approx(expected, abs=1)
+    assert slow_first["settle_neg_ch0_ns"] == pytest.approx(expected, abs=1)
+    assert slow_last["settle_neg_ch1_ns"] == pytest.approx(expected, abs=1)
+
+
+def test_packets_in_one_chopper_state_fail():
+    with pytest.raises(MeasureError):
+        settle.packet_figures(packet_records(states=((0, 1), (1, 1))), SUPPLY, VCM, 0.11)
+
+
+def test_packet_of_the_wrong_sign_fails():
+    records = packet_records()
+    records[("neg", "1")] = packet_records()[("pos", "1")]
+    with pytest.raises(MeasureError):
+        settle.packet_figures(records, SUPPLY, VCM, 0.11)
+
+
+def test_stretched_packet_is_the_last_p2():
+    data = record(tau=40e-9, delay=0, start=2e-6)
+    early = (data["time"] > 1.0e-6) & (data["time"] < 1.4e-6)
+    data["v(p2)"] = np.where(early, SUPPLY, data["v(p2)"])
+    data["v(p2e)"] = np.where(early, SUPPLY, data["v(p2e)"])
+    data["v(rst)"] = np.where(data["time"] < 0.5e-6, SUPPLY, 0.0)
+    assert settle.figures(data, SUPPLY, VCM, 0.11)["settle_ns"] == pytest.approx(40 * np.log(1000), abs=1)

@@ -74,9 +74,16 @@ def test_never_starts():
     assert startup.start_time(time, avdd, ibias, CURRENT) is None
 
 
-def test_ends_below_half_of_started_current():
+@pytest.mark.parametrize("ratio", [0.45, 0.96, 1.04, 4.0])
+def test_ends_away_from_started_current(ratio):
     time, avdd, ibias = ramp_run(20e-6, 3e-6)
-    assert startup.start_time(time, avdd, 0.45 * ibias, CURRENT) is None
+    assert startup.start_time(time, avdd, ratio * ibias, CURRENT) is None
+
+
+@pytest.mark.parametrize("ratio", [0.98, 1.02])
+def test_ends_near_started_current(ratio):
+    time, avdd, ibias = ramp_run(20e-6, 3e-6)
+    assert startup.start_time(time, avdd, ratio * ibias, CURRENT) == pytest.approx(3.0, abs=0.05)
 
 
 def test_ringing_counts_from_last_entry():

@@ -113,9 +113,11 @@ def test_never_starts():
     assert result["wakeup_us"] is None
 
 
-def test_ends_below_half_of_started_current():
+def test_ends_away_from_started_current():
     assert times(run_waveforms(1.5e-6, 7.7e-6), started=2.2 * CURRENT)["wakeup_us"] is None
-    assert times(run_waveforms(1.5e-6, 7.7e-6), started=1.8 * CURRENT)["wakeup_us"] is not None
+    assert times(run_waveforms(1.5e-6, 7.7e-6), started=1.05 * CURRENT)["wakeup_us"] is None
+    assert times(run_waveforms(1.5e-6, 7.7e-6), started=0.95 * CURRENT)["wakeup_us"] is None
+    assert times(run_waveforms(1.5e-6, 7.7e-6), started=1.02 * CURRENT)["wakeup_us"] is not None
 
 
 def test_still_settling_at_end_of_run():
