@@ -27,6 +27,11 @@ $(VENV)/.done: requirements.txt
 	$(VPY) -m pip install --quiet -r requirements.txt
 	touch $@
 
+# LAYOUT
+.PHONY: layout
+layout: venv
+	$(VPY) layout/sigil_ota.py build/gds/sigil_ota.gds
+
 # GM/ID TABLES
 tables:
 	$(PYTHON) sizing/gmid.py

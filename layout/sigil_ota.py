@@ -1,0 +1,366 @@
+import math
+import pathlib
+import sys
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+
+# RULES AND PITCHES (um)
+CONTACT_REGION = 0.36  # source or drain between two gates
+DEVICE_GAP = 1.2
+BAR_GAP = 0.26
+BAR_HEIGHT = 0.35
+CUT = 0.17
+MET1_WIDTH = 0.26
+TRACK_WIDTH = 0.32
+TRACK_PITCH = 0.6
+SPINE_WIDTH = 0.4
+SPINE_PITCH = 0.8
+RING_WIDTH = 0.5
+RING_MARGIN = 1.0
+REGION_GAP = 3.0
+
+PORTS = "AVDD AVSS INP INN OUT CH CHB BOOST VBN VBNC VBP VBPC PD".split()
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def cut_row(start, stop, size, space):
+    """Centres of as many cuts as fit between start and stop."""
+    count = max(1, int((stop - start - size) // (size + space)) + 1)
+    span = count * size + (count - 1) * space
+    first = start + (stop - start - span) / 2 + size / 2
+    return [first + index * (size + space) for index in range(count)]
+
+
+class Segment:
+    """Fingers of one device on one diffusion; drain, gate, source as in the schematic."""
+
+    def __init__(self, kind, width, length, fingers, drain, gate, source, lvt=False):
+        self.kind = kind
+        self.width = width
+        self.length = length
+        self.fingers = fingers
+        self.nets = {"d": drain, "g": gate, "s": source}
+        self.lvt = lvt
+
+    def span(self):
+        return self.fingers * (self.length + CONTACT_REGION) + CONTACT_REGION
+
+    def top(self):
+        return self.width + BAR_GAP + BAR_HEIGHT
+
+
+def device(kind, width, length, fingers, drain, gate, source, split=1, lvt=False):
+    per = fingers // split
+    return [Segment(kind, width / fingers, length, per, drain, gate, source, lvt) for _ in range(split)]
+
+
+def dummy(kind, width, length, fingers):
+    rail = "AVSS" if kind == "n" else "AVDD"
+    return Segment(kind, width, length, fingers, rail, rail, rail)
+
+
+def interleave(pattern, first, second):
+    pieces = {"A": iter(first), "B": iter(second)}
+    return [next(pieces[letter]) for letter in pattern]
+
+
+# FLOORPLAN
+# Rows from the bottom. Sources and gates go up to the channel above a row, drains down.
+def floorplan():
+    input_pair = interleave(
+        "ABBAABBA",
+        device("n", 160, 0.5, 16, "fold1", "gate1", "tail", split=4),
+        device("n", 160, 0.5, 16, "fold2", "gate2", "tail", split=4),
+    )
+    mirror = interleave(
+        "ABBA",
+        device("n", 20, 2, 2, "nbot1", "mirror", "AVSS", split=2),
+        device("n", 20, 2, 2, "nbot2", "mirror", "AVSS", split=2),
+    )
+    ncascode = interleave(
+        "ABBA",
+        device("n", 40, 0.5, 4, "mirror", "VBNC", "ncas1", split=2),
+        device("n", 40, 0.5, 4, "OUT", "VBNC", "ncas2", split=2),
+    )
+    source = interleave(
+        "ABBA",
+        device("p", 80, 2, 8, "fold1", "VBP", "AVDD", split=2),
+        device("p", 80, 2, 8, "fold2", "VBP", "AVDD", split=2),
+    )
+    boost_one = device("p", 160, 2, 16, "foldboost1", "VBP", "AVDD", split=4)
+    boost_two = device("p", 160, 2, 16, "foldboost2", "VBP", "AVDD", split=4)
+    pcascode = interleave(
+        "ABBAABBA",
+        device("p", 160, 0.5, 16, "mirror", "VBPC", "pcas1", split=4),
+        device("p", 160, 0.5, 16, "OUT", "VBPC", "pcas2", split=4),
+    )
+
+    nmos = [
+        # input pair, common centroid
+        [dummy("n", 10, 0.5, 2)] + input_pair + [dummy("n", 10, 0.5, 2)],
+        # tails and mirror
+        device("n", 40, 2, 4, "tail", "VBN", "AVSS")
+        + device("n", 80, 2, 8, "tailboost", "VBN", "AVSS")
+        + device("n", 16, 0.15, 2, "tail", "BOOST", "tailboost")
+        + [dummy("n", 10, 2, 1)] + mirror + [dummy("n", 10, 2, 1)],
+        # cascodes, mirror chopper, clamps and inverters
+        [dummy("n", 10, 0.5, 2)] + ncascode + [dummy("n", 10, 0.5, 2)]
+        + device("n", 4, 0.15, 1, "ncas1", "CHB", "nbot1")
+        + device("n", 4, 0.15, 1, "ncas1", "CH", "nbot2")
+        + device("n", 4, 0.15, 1, "ncas2", "CH", "nbot1")
+        + device("n", 4, 0.15, 1, "ncas2", "CHB", "nbot2")
+        + device("n", 0.42, 0.15, 1, "mirror", "PD", "AVSS")
+        + device("n", 0.42, 0.15, 1, "nbot1", "PD", "AVSS")
+        + device("n", 0.42, 0.15, 1, "nbot2", "PD", "AVSS")
+        + device("n", 0.42, 0.15, 1, "boostb", "BOOST", "AVSS")
+        + device("n", 0.42, 0.15, 1, "pdb", "PD", "AVSS"),
+    ]
+    pmos = [
+        # folding sources
+        [dummy("p", 10, 2, 1)] + source + [dummy("p", 10, 2, 1)],
+        # boost sources, two rows crossed for a common centroid
+        [dummy("p", 10, 2, 1)] + interleave("ABBA", boost_one[:2], boost_two[:2]) + [dummy("p", 10, 2, 1)],
+        [dummy("p", 10, 2, 1)] + interleave("BAAB", boost_one[2:], boost_two[2:]) + [dummy("p", 10, 2, 1)],
+        # cascodes
+        [dummy("p", 10, 0.5, 2)] + pcascode + [dummy("p", 10, 0.5, 2)],
+        # folding chopper, boost switches, clamps and inverters
+        device("p", 8, 0.15, 2, "fold1", "CH", "pcas1")
+        + device("p", 8, 0.15, 2, "fold1", "CHB", "pcas2")
+        + device("p", 8, 0.15, 2, "fold2", "CHB", "pcas1")
+        + device("p", 8, 0.15, 2, "fold2", "CH", "pcas2")
+        + device("p", 16, 0.15, 2, "fold1", "boostb", "foldboost1")
+        + device("p", 16, 0.15, 2, "fold2", "boostb", "foldboost2")
+        + device("p", 1, 0.15, 1, "tail", "pdb", "AVDD")
+        + device("p", 1, 0.15, 1, "fold1", "pdb", "AVDD")
+        + device("p", 1, 0.15, 1, "fold2", "pdb", "AVDD")
+        + device("p", 1.26, 0.15, 1, "boostb", "BOOST", "AVDD")
+        + device("p", 1.26, 0.15, 1, "pdb", "PD", "AVDD"),
+        # input chopper, the two states at mirrored places
+        device("p", 36, 0.35, 3, "INP", "CH", "gate1", lvt=True)
+        + device("p", 36, 0.35, 3, "INP", "CHB", "gate2", lvt=True)
+        + device("p", 36, 0.35, 3, "INN", "CHB", "gate1", lvt=True)
+        + device("p", 36, 0.35, 3, "INN", "CH", "gate2", lvt=True)
+        + device("p", 0.42, 0.35, 1, "OUT", "pdb", "INP", lvt=True),
+    ]
+    return nmos, pmos
+
+
+# DEVICE
+def draw_segment(cell, segment, x0, y0):
+    """Draws one segment and returns its terminals as (net, x, y, direction)."""
+    width, length = segment.width, segment.length
+    right = x0 + segment.span()
+    rect(cell, DIFF, x0, y0, right, y0 + width)
+    implant = NSDM if segment.kind == "n" else PSDM
+    rect(cell, implant, x0 - 0.13, y0 - 0.13, right + 0.13, y0 + width + 0.13)
+    if segment.lvt:
+        rect(cell, LVTN, x0 - 0.18, y0 - 0.33, right + 0.18, y0 + width + 0.33)
+
+    # gates and their bar
+    bar_y = y0 + width + BAR_GAP
+    for finger in range(segment.fingers):
+        gate_x = x0 + CONTACT_REGION + finger * (length + CONTACT_REGION)
+        rect(cell, POLY, gate_x, y0 - 0.15, gate_x + length, bar_y + BAR_HEIGHT)
+    rect(cell, POLY, x0 + CONTACT_REGION, bar_y, right + 0.5, bar_y + BAR_HEIGHT)
+
+    # gate contact beyond the diffusion
+    terminals = []
+    gate_x = right + 0.335
+    gate_y = bar_y + BAR_HEIGHT / 2
+    half = CUT / 2
+    rect(cell, LICON, gate_x - half, gate_y - half, gate_x + half, gate_y + half)
+    rect(cell, NPC, gate_x - half - 0.1, gate_y - half - 0.1, gate_x + half + 0.1, gate_y + half + 0.1)
+    rect(cell, LI, gate_x - half - 0.08, gate_y - half - 0.08, gate_x + half + 0.08, gate_y + half + 0.08)
+    rect(cell, MCON, gate_x - half, gate_y - half, gate_x + half, gate_y + half)
+    terminals.append((segment.nets["g"], gate_x, gate_y - half - 0.06, "up"))
+
+    # source and drain strips
+    licon_y = cut_row(y0 + 0.1, y0 + width - 0.1, CUT, CUT)
+    li_low, li_high = licon_y[0] - half - 0.08, licon_y[-1] + half + 0.08
+    if li_high - li_low < 0.5:
+        middle = (li_low + li_high) / 2
+        li_low, li_high = middle - 0.25, middle + 0.25
+    mcon_y = cut_row(li_low + 0.03, li_high - 0.03, CUT, 0.19)
+    for region in range(segment.fingers + 1):
+        center = x0 + CONTACT_REGION / 2 + region * (length + CONTACT_REGION)
+        for y in licon_y:
+            rect(cell, LICON, center - half, y - half, center + half, y + half)
+        rect(cell, LI, center - half, li_low, center + half, li_high)
+        for y in mcon_y:
+            rect(cell, MCON, center - half, y - half, center + half, y + half)
+        if region % 2 == 0:
+            terminals.append((segment.nets["s"], center, mcon_y[0] - half - 0.06, "up"))
+        else:
+            terminals.append((segment.nets["d"], center, mcon_y[-1] + half + 0.06, "down"))
+    return terminals, right + DEVICE_GAP
+
+
+# TAP RING
+def draw_ring(cell, x0, y0, x1, y1, kind):
+    implant = PSDM if kind == "p" else NSDM
+    sides = [
+        (x0, y0, x1, y0 + RING_WIDTH),
+        (x0, y1 - RING_WIDTH, x1, y1),
+        (x0, y0, x0 + RING_WIDTH, y1),
+        (x1 - RING_WIDTH, y0, x1, y1),
+    ]
+    for side in sides:
+        rect(cell, TAP, *side)
+        rect(cell, LI, *side)
+        rect(cell, MET1, *side)
+    rect(cell, implant, x0 - 0.13, y0 - 0.13, x1 + 0.13, y0 + RING_WIDTH + 0.13)
+    rect(cell, implant, x0 - 0.13, y1 - RING_WIDTH - 0.13, x1 + 0.13, y1 + 0.13)
+    rect(cell, implant, x0 - 0.13, y0 - 0.13, x0 + RING_WIDTH + 0.13, y1 + 0.13)
+    rect(cell, implant, x1 - RING_WIDTH - 0.13, y0 - 0.13, x1 + 0.13, y1 + 0.13)
+    half = CUT / 2
+    middle = RING_WIDTH / 2
+    for x in cut_row(x0 + 0.6, x1 - 0.6, CUT, CUT):
+        for y in (y0 + middle, y1 - middle):
+            rect(cell, LICON, x - half, y - half, x + half, y + half)
+    for y in cut_row(y0 + 0.6, y1 - 0.6, CUT, CUT):
+        for x in (x0 + middle, x1 - middle):
+            rect(cell, LICON, x - half, y - half, x + half, y + half)
+    for x in cut_row(x0 + 0.6, x1 - 0.6, CUT, 0.19):
+        for y in (y0 + middle, y1 - middle):
+            rect(cell, MCON, x - half, y - half, x + half, y + half)
+    for y in cut_row(y0 + 0.6, y1 - 0.6, CUT, 0.19):
+        for x in (x0 + middle, x1 - middle):
+            rect(cell, MCON, x - half, y - half, x + half, y + half)
+
+
+# ROWS AND CHANNELS
+def place_rows(cell, rows, y_start):
+    """Draws rows upwards from y_start; returns the tracks (net, y, x list) and the top."""
+    tracks = []
+    cursor = y_start
+    x_right = 0.0
+    for row in rows:
+        sample = []
+        for segment in row:
+            for role, direction in (("s", "up"), ("g", "up"), ("d", "down")):
+                sample.append((segment.nets[role], direction))
+        down_nets = list(dict.fromkeys(net for net, direction in sample if direction == "down"))
+        up_nets = list(dict.fromkeys(net for net, direction in sample if direction == "up"))
+
+        row_y = cursor + len(down_nets) * TRACK_PITCH + 0.8
+        down_y = {net: row_y - 0.9 - index * TRACK_PITCH for index, net in enumerate(down_nets)}
+        up_base = row_y + max(segment.top() for segment in row) + 0.4
+        up_y = {net: up_base + 0.3 + index * TRACK_PITCH for index, net in enumerate(up_nets)}
+
+        x = 0.0
+        reach = {}
+        for segment in row:
+            terminals, x = draw_segment(cell, segment, x, row_y)
+            for net, tx, ty, direction in terminals:
+                track_y = up_y[net] if direction == "up" else down_y[net]
+                if direction == "up":
+                    rect(cell, MET1, tx - MET1_WIDTH / 2, ty, tx + MET1_WIDTH / 2, track_y + 0.16)
+                else:
+                    rect(cell, MET1, tx - MET1_WIDTH / 2, track_y - 0.16, tx + MET1_WIDTH / 2, ty)
+                rect(cell, VIA1, tx - 0.075, track_y - 0.075, tx + 0.075, track_y + 0.075)
+                reach.setdefault((net, track_y), []).append(tx)
+        x_right = max(x_right, x - DEVICE_GAP + 0.5)
+        for (net, track_y), xs in reach.items():
+            tracks.append((net, track_y, xs))
+        cursor = up_base + len(up_nets) * TRACK_PITCH + 0.6
+    return tracks, cursor, x_right
+
+
+def main(out_path):
+    library = gdstk.Library("sigil_ota", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("sigil_ota")
+    nmos, pmos = floorplan()
+
+    # NMOS REGION ON AVSS
+    n_bottom = RING_MARGIN + RING_WIDTH
+    n_tracks, n_top, n_right = place_rows(cell, nmos, n_bottom)
+
+    # PMOS REGION IN ITS WELL ON AVDD
+    p_bottom = n_top + RING_MARGIN + RING_WIDTH + REGION_GAP + RING_WIDTH + RING_MARGIN
+    p_tracks, p_top, p_right = place_rows(cell, pmos, p_bottom)
+
+    right = max(n_right, p_right)
+    left = -RING_MARGIN - RING_WIDTH
+    ring_right = right + RING_MARGIN + RING_WIDTH
+    draw_ring(cell, left, 0, ring_right, n_top + RING_MARGIN + RING_WIDTH, "p")
+    p_ring_bottom = p_bottom - RING_MARGIN - RING_WIDTH
+    p_ring_top = p_top + RING_MARGIN + RING_WIDTH
+    draw_ring(cell, left, p_ring_bottom, ring_right, p_ring_top, "n")
+    rect(cell, NWELL, left - 0.4, p_ring_bottom - 0.4, ring_right + 0.4, p_ring_top + 0.4)
+
+    # SPINES
+    # One met3 spine a net, placed near the middle of its terminals. The met2 tracks reach it.
+    tracks = n_tracks + p_tracks
+    nets = {}
+    for net, track_y, xs in tracks:
+        nets.setdefault(net, []).extend(xs)
+    order = sorted(nets, key=lambda net: sum(nets[net]) / len(nets[net]))
+    spine_x = {}
+    slot = 0.5
+    free = right - 0.5 - SPINE_PITCH * (len(order) - 1)
+    for index, net in enumerate(order):
+        wanted = sum(nets[net]) / len(nets[net])
+        latest = free + index * SPINE_PITCH
+        slot = min(max(slot, wanted), latest)
+        spine_x[net] = slot
+        slot += SPINE_PITCH
+
+    top = p_ring_top + 1.0
+    for net, x in spine_x.items():
+        ys = [track_y for name, track_y, _ in tracks if name == net]
+        low, high = min(ys) - 0.3, max(ys) + 0.3
+        if net in PORTS:
+            high = top
+        if high - low < 1.0:
+            high = low + 1.0
+        rect(cell, MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
+        if net in PORTS:
+            rect(cell, MET3_PIN, x - SPINE_WIDTH / 2, high - 1.0, x + SPINE_WIDTH / 2, high)
+            cell.add(gdstk.Label(net, (x, high - 0.5), layer=MET3_PIN[0], texttype=MET3_PIN[1]))
+        else:
+            cell.add(gdstk.Label(net, (x, low + 0.5), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+
+    # TRACKS
+    for net, track_y, xs in tracks:
+        x = spine_x[net]
+        low = min(xs + [x]) - 0.3
+        high = max(xs + [x]) + 0.3
+        if net in ("AVSS", "AVDD"):
+            low = left - 0.3
+            rect(cell, VIA1, left + RING_WIDTH / 2 - 0.075, track_y - 0.075,
+                 left + RING_WIDTH / 2 + 0.075, track_y + 0.075)
+        rect(cell, MET2, low, track_y - TRACK_WIDTH / 2, high, track_y + TRACK_WIDTH / 2)
+        rect(cell, VIA2, x - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
+
+    out = pathlib.Path(out_path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    box = cell.bounding_box()
+    print(f"{out}: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sigil_ota.gds")
