@@ -42,15 +42,23 @@ REGION_GAP = 3.0
 PORTS = "AVDD AVSS INP INN OUT CH CHB BOOST VBN VBNC VBP VBPC PD".split()
 
 
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
 def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    corners = (snap(x0), snap(y0)), (snap(x1), snap(y1))
+    cell.add(gdstk.rectangle(*corners, layer=layer[0], datatype=layer[1]))
 
 
 def cut_row(start, stop, size, space):
     """Centres of as many cuts as fit between start and stop."""
     count = max(1, int((stop - start - size) // (size + space)) + 1)
     span = count * size + (count - 1) * space
-    first = start + (stop - start - span) / 2 + size / 2
+    first = snap(start + (stop - start - span) / 2 + size / 2)
     return [first + index * (size + space) for index in range(count)]
 
 
@@ -218,7 +226,20 @@ def draw_segment(cell, segment, x0, y0):
     return terminals, right + DEVICE_GAP
 
 
-# TAP RING
+# TAPS
+# A strip between every two rows keeps each diffusion within the latch-up distance of a tap.
+def draw_strip(cell, x0, x1, y0, kind):
+    implant = PSDM if kind == "p" else NSDM
+    y1 = y0 + RING_WIDTH
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, LI, x0, y0, x1, y1)
+    rect(cell, implant, x0 - 0.13, y0 - 0.13, x1 + 0.13, y1 + 0.13)
+    half = CUT / 2
+    for x in cut_row(x0 + 0.6, x1 - 0.6, CUT, CUT):
+        y = y0 + RING_WIDTH / 2
+        rect(cell, LICON, x - half, y - half, x + half, y + half)
+
+
 def draw_ring(cell, x0, y0, x1, y1, kind):
     implant = PSDM if kind == "p" else NSDM
     sides = [
@@ -253,8 +274,9 @@ def draw_ring(cell, x0, y0, x1, y1, kind):
 
 # ROWS AND CHANNELS
 def place_rows(cell, rows, y_start):
-    """Draws rows upwards from y_start; returns the tracks (net, y, x list) and the top."""
+    """Draws rows upwards from y_start; returns the tracks (net, y, x list), tap strips and the top."""
     tracks = []
+    strips = []
     cursor = y_start
     x_right = 0.0
     for row in rows:
@@ -286,7 +308,10 @@ def place_rows(cell, rows, y_start):
         for (net, track_y), xs in reach.items():
             tracks.append((net, track_y, xs))
         cursor = up_base + len(up_nets) * TRACK_PITCH + 0.6
-    return tracks, cursor, x_right
+        if row is not rows[-1]:
+            strips.append(cursor)
+            cursor += RING_WIDTH + 0.6
+    return tracks, strips, cursor, x_right
 
 
 def main(out_path):
@@ -296,11 +321,11 @@ def main(out_path):
 
     # NMOS REGION ON AVSS
     n_bottom = RING_MARGIN + RING_WIDTH
-    n_tracks, n_top, n_right = place_rows(cell, nmos, n_bottom)
+    n_tracks, n_strips, n_top, n_right = place_rows(cell, nmos, n_bottom)
 
     # PMOS REGION IN ITS WELL ON AVDD
     p_bottom = n_top + RING_MARGIN + RING_WIDTH + REGION_GAP + RING_WIDTH + RING_MARGIN
-    p_tracks, p_top, p_right = place_rows(cell, pmos, p_bottom)
+    p_tracks, p_strips, p_top, p_right = place_rows(cell, pmos, p_bottom)
 
     right = max(n_right, p_right)
     left = -RING_MARGIN - RING_WIDTH
@@ -309,6 +334,10 @@ def main(out_path):
     p_ring_bottom = p_bottom - RING_MARGIN - RING_WIDTH
     p_ring_top = p_top + RING_MARGIN + RING_WIDTH
     draw_ring(cell, left, p_ring_bottom, ring_right, p_ring_top, "n")
+    for y in n_strips:
+        draw_strip(cell, left, ring_right, y, "p")
+    for y in p_strips:
+        draw_strip(cell, left, ring_right, y, "n")
     rect(cell, NWELL, left - 0.4, p_ring_bottom - 0.4, ring_right + 0.4, p_ring_top + 0.4)
 
     # SPINES
@@ -325,7 +354,7 @@ def main(out_path):
         wanted = sum(nets[net]) / len(nets[net])
         latest = free + index * SPINE_PITCH
         slot = min(max(slot, wanted), latest)
-        spine_x[net] = slot
+        spine_x[net] = snap(slot)
         slot += SPINE_PITCH
 
     top = p_ring_top + 1.0
