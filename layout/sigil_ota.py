@@ -154,7 +154,7 @@ def floorplan():
         [dummy("p", 10, 2, 1)] + interleave("BAAB", boost_one[2:], boost_two[2:]) + [dummy("p", 10, 2, 1)],
         # cascodes
         [dummy("p", 10, 0.5, 2)] + pcascode + [dummy("p", 10, 0.5, 2)],
-        # folding chopper, boost switches, clamps and inverters
+        # folding chopper, boost switches, clamps, inverters and the input chopper
         device("p", 8, 0.15, 2, "fold1", "CH", "pcas1")
         + device("p", 8, 0.15, 2, "fold1", "CHB", "pcas2")
         + device("p", 8, 0.15, 2, "fold2", "CHB", "pcas1")
@@ -165,9 +165,9 @@ def floorplan():
         + device("p", 1, 0.15, 1, "fold1", "pdb", "AVDD")
         + device("p", 1, 0.15, 1, "fold2", "pdb", "AVDD")
         + device("p", 1.26, 0.15, 1, "boostb", "BOOST", "AVDD")
-        + device("p", 1.26, 0.15, 1, "pdb", "PD", "AVDD"),
+        + device("p", 1.26, 0.15, 1, "pdb", "PD", "AVDD")
         # input chopper, the two states at mirrored places
-        device("p", 36, 0.35, 3, "INP", "CH", "gate1", lvt=True)
+        + device("p", 36, 0.35, 3, "INP", "CH", "gate1", lvt=True)
         + device("p", 36, 0.35, 3, "INP", "CHB", "gate2", lvt=True)
         + device("p", 36, 0.35, 3, "INN", "CHB", "gate1", lvt=True)
         + device("p", 36, 0.35, 3, "INN", "CH", "gate2", lvt=True)
