@@ -74,15 +74,34 @@ IPROBE 0 OUTF dc 0 ac {iprobe}
 * side of the probe to the input node, a short at DC and open from far below every crossover.
 LDC OUTF NIN 1e9
 
+* OPERATING POINT
+* The beta multiplier also has a state with no current. At ss_cold Newton found neither state in its
+* default 100 iterations and fell back on a transient operating point, where the inductor is no short.
+* The guesses steer it to the started state, the iteration limit lets it get there with the boost on,
+* and each case below checks that the closure holds.
+.option itl1=1000
+.nodeset v(vbn)=0.72 v(vbnc)=0.92 v(vbp)={vdd-1.27} v(vbpc)={vdd-1.37}
+.nodeset v(out)={vcm} v(outf)={vcm} v(nin)={vcm} v(sum)={vcm}
+
 .control
 set noaskquit
 let pm_worst = 1000
+let closed = 1
 
 * FOUR LOOP CASES
 foreach boost_level 0 1
   foreach chop 0 1
     alterparam ch = $chop
     alterparam boost = $boost_level
+
+    reset
+    op
+    let closure_mv = 1000*abs(v(outf) - v(nin))
+    if closure_mv > 1
+      echo no DC closure: OUTF and NIN differ by $&closure_mv mV
+      let closed = 0
+    end
+    destroy all
 
     alterparam vprobe = 1
     alterparam iprobe = 0
@@ -115,6 +134,9 @@ foreach boost_level 0 1
   end
 end
 
-echo pm_deg = $&pm_worst
+* A case without its DC closure voids the run.
+if closed = 1
+  echo pm_deg = $&pm_worst
+end
 .endc
 .end
