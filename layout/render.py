@@ -31,7 +31,8 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 420, 1120)
+box = view.active_cellview().cell.dbbox()
+view.save_image(png, 400, int(400 * box.height() / box.width()))
 
 # SOURCE NOTE
 # A tEXt chunk after the header names the script that drew the picture.

@@ -178,7 +178,7 @@ def floorplan():
 
 # DEVICE
 def draw_segment(cell, segment, x0, y0):
-    """Draws one segment and returns its terminals as (net, x, y, direction)."""
+    """Draws one segment and returns its terminals as (net, x, low end, high end, role)."""
     width, length = segment.width, segment.length
     right = x0 + segment.span()
     rect(cell, DIFF, x0, y0, right, y0 + width)
@@ -203,7 +203,8 @@ def draw_segment(cell, segment, x0, y0):
     rect(cell, NPC, gate_x - half - 0.1, gate_y - half - 0.1, gate_x + half + 0.1, gate_y + half + 0.1)
     rect(cell, LI, gate_x - half - 0.08, gate_y - half - 0.08, gate_x + half + 0.08, gate_y + half + 0.08)
     rect(cell, MCON, gate_x - half, gate_y - half, gate_x + half, gate_y + half)
-    terminals.append((segment.nets["g"], gate_x, gate_y - half - 0.06, "up"))
+    pad_y = gate_y - half - 0.06
+    terminals.append((segment.nets["g"], gate_x, pad_y, pad_y, "g"))
 
     # source and drain strips
     licon_y = cut_row(y0 + 0.1, y0 + width - 0.1, CUT, CUT)
@@ -219,10 +220,10 @@ def draw_segment(cell, segment, x0, y0):
         rect(cell, LI, center - half, li_low, center + half, li_high)
         for y in mcon_y:
             rect(cell, MCON, center - half, y - half, center + half, y + half)
-        if region % 2 == 0:
-            terminals.append((segment.nets["s"], center, mcon_y[0] - half - 0.06, "up"))
-        else:
-            terminals.append((segment.nets["d"], center, mcon_y[-1] + half + 0.06, "down"))
+        low, high = mcon_y[0] - half - 0.06, mcon_y[-1] + half + 0.06
+        rect(cell, MET1, center - MET1_WIDTH / 2, low, center + MET1_WIDTH / 2, high)
+        role = "s" if region % 2 == 0 else "d"
+        terminals.append((segment.nets[role], center, low, high, role))
     return terminals, right + DEVICE_GAP
 
 
@@ -272,7 +273,9 @@ def draw_ring(cell, x0, y0, x1, y1, kind):
             rect(cell, MCON, x - half, y - half, x + half, y + half)
 
 
-# ROWS AND CHANNELS
+# ROWS AND TRACKS
+# A row of wide fingers carries its source and drain tracks on met2 across the fingers. A row with
+# narrow devices takes them in channels, sources above and drains below. Gates always go up.
 def place_rows(cell, rows, y_start):
     """Draws rows upwards from y_start; returns the tracks (net, y, x list), tap strips and the top."""
     tracks = []
@@ -280,33 +283,47 @@ def place_rows(cell, rows, y_start):
     cursor = y_start
     x_right = 0.0
     for row in rows:
-        sample = []
-        for segment in row:
-            for role, direction in (("s", "up"), ("g", "up"), ("d", "down")):
-                sample.append((segment.nets[role], direction))
-        down_nets = list(dict.fromkeys(net for net, direction in sample if direction == "down"))
-        up_nets = list(dict.fromkeys(net for net, direction in sample if direction == "up"))
+        gate_nets = [segment.nets["g"] for segment in row]
+        source_nets = [segment.nets["s"] for segment in row]
+        drain_nets = [segment.nets["d"] for segment in row]
+        across = list(dict.fromkeys(source_nets + drain_nets))
+        narrowest = min(segment.width for segment in row)
+        over = narrowest >= len(across) * TRACK_PITCH + 1.0
+        if over:
+            up_nets = list(dict.fromkeys(gate_nets))
+            down_nets = []
+        else:
+            up_nets = list(dict.fromkeys(source_nets + gate_nets))
+            down_nets = list(dict.fromkeys(drain_nets))
 
         row_y = cursor + len(down_nets) * TRACK_PITCH + 0.8
-        down_y = {net: row_y - 0.9 - index * TRACK_PITCH for index, net in enumerate(down_nets)}
+        track_y = {}
+        if over:
+            pitch = (narrowest - 1.0) / max(1, len(across) - 1)
+            for index, net in enumerate(across):
+                track_y[("s", net)] = track_y[("d", net)] = row_y + 0.5 + index * pitch
+        for index, net in enumerate(down_nets):
+            track_y[("d", net)] = row_y - 0.9 - index * TRACK_PITCH
         up_base = row_y + max(segment.top() for segment in row) + 0.4
-        up_y = {net: up_base + 0.3 + index * TRACK_PITCH for index, net in enumerate(up_nets)}
+        for index, net in enumerate(up_nets):
+            for role in ("s", "g"):
+                track_y.setdefault((role, net), up_base + 0.3 + index * TRACK_PITCH)
 
         x = 0.0
         reach = {}
         for segment in row:
             terminals, x = draw_segment(cell, segment, x, row_y)
-            for net, tx, ty, direction in terminals:
-                track_y = up_y[net] if direction == "up" else down_y[net]
-                if direction == "up":
-                    rect(cell, MET1, tx - MET1_WIDTH / 2, ty, tx + MET1_WIDTH / 2, track_y + 0.16)
-                else:
-                    rect(cell, MET1, tx - MET1_WIDTH / 2, track_y - 0.16, tx + MET1_WIDTH / 2, ty)
-                rect(cell, VIA1, tx - 0.075, track_y - 0.075, tx + 0.075, track_y + 0.075)
-                reach.setdefault((net, track_y), []).append(tx)
+            for net, tx, low, high, role in terminals:
+                y = track_y[(role, net)]
+                if y > high:
+                    rect(cell, MET1, tx - MET1_WIDTH / 2, low, tx + MET1_WIDTH / 2, y + 0.16)
+                elif y < low:
+                    rect(cell, MET1, tx - MET1_WIDTH / 2, y - 0.16, tx + MET1_WIDTH / 2, high)
+                rect(cell, VIA1, tx - 0.075, y - 0.075, tx + 0.075, y + 0.075)
+                reach.setdefault((net, y), []).append(tx)
         x_right = max(x_right, x - DEVICE_GAP + 0.5)
-        for (net, track_y), xs in reach.items():
-            tracks.append((net, track_y, xs))
+        for (net, y), xs in reach.items():
+            tracks.append((net, y, xs))
         cursor = up_base + len(up_nets) * TRACK_PITCH + 0.6
         if row is not rows[-1]:
             strips.append(cursor)
