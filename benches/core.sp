@@ -42,7 +42,7 @@ XCF14 SUM OUTF sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
 XCF15 SUM OUTF sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
 
 * INPUT NODE
-* Sensor, arrays and wiring, 15 pF at tt, behind the SUM switch held on (about 300 Ohm).
+* Sensor, arrays and wiring, 15 pF at tt, behind the SUM switch held on (about 300 Ohm at ss_cold).
 XSW NIN AVSS SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=11.6 pd=64.4 ps=85.8
 XCIN0 NIN AVSS sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
 XCIN1 NIN AVSS sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
@@ -62,10 +62,11 @@ XCMIN1 SUM AVSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCMP OUTF AVSS sky130_fd_pr__cap_mim_m3_1 w=3.012 l=3.012
 
 * LOOP BREAK
-* OUT is the high-impedance side of the loop, so one series voltage would misread the gain there.
-* A voltage and a current injection are made at the same point and combined (Tian), which gives
-* the loop gain whatever the impedances on either side. The probe sits between the OTA's output
-* pin and the network, so the core keeps its own nodes and the full load.
+* The loop is broken at the output pin, with the whole network of the integration phase on one side
+* and the core on the other, so no ideal element touches the core's input or inner nodes.
+* OUT is the high-impedance side, where one series voltage would misread the gain, so a voltage
+* and a current injection at the same point are combined as in Tian's method, which holds whatever
+* the impedances on either side.
 VPROBE OUT OUTF dc 0 ac {vprobe}
 IPROBE 0 OUTF dc 0 ac {iprobe}
 
@@ -75,10 +76,10 @@ IPROBE 0 OUTF dc 0 ac {iprobe}
 LDC OUTF NIN 1e9
 
 * OPERATING POINT
-* The beta multiplier also has a state with no current. At ss_cold Newton found neither state in its
-* default 100 iterations and fell back on a transient operating point, where the inductor is no short.
-* The guesses steer it to the started state, the iteration limit lets it get there with the boost on,
-* and each case below checks that the closure holds.
+* The beta multiplier also has a state with no current. At ss_cold Newton did not converge in its
+* default 100 iterations and ngspice fell back on a transient operating point, in which the inductor
+* is no short. The guesses steer Newton to the started state (the VBN and VBP of a power-up transient),
+* the larger limit lets it converge with the boost on, and each case below checks the closure.
 .option itl1=1000
 .nodeset v(vbn)=0.72 v(vbnc)=0.92 v(vbp)={vdd-1.27} v(vbpc)={vdd-1.37}
 .nodeset v(out)={vcm} v(outf)={vcm} v(nin)={vcm} v(sum)={vcm}
