@@ -1,4 +1,3 @@
-import math
 import pathlib
 import sys
 
@@ -38,11 +37,9 @@ SPINE_PITCH = 0.8
 RING_WIDTH = 0.5
 RING_MARGIN = 1.0
 REGION_GAP = 3.0
+GRID = 0.005
 
 PORTS = "AVDD AVSS INP INN OUT CH CHB BOOST VBN VBNC VBP VBPC PD".split()
-
-
-GRID = 0.005
 
 
 def snap(value):
@@ -96,7 +93,7 @@ def interleave(pattern, first, second):
 
 
 # FLOORPLAN
-# Rows from the bottom. Sources and gates go up to the channel above a row, drains down.
+# Each region lists its rows from the bottom, and each row its segments from the left.
 def floorplan():
     input_pair = interleave(
         "ABBAABBA",
