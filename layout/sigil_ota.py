@@ -25,7 +25,7 @@ LVTN = (125, 44)
 
 # RULES AND PITCHES (um)
 CONTACT_REGION = 0.36  # source or drain between two gates
-DEVICE_GAP = 1.2
+DEVICE_GAP = 0.8
 BAR_GAP = 0.26
 BAR_HEIGHT = 0.35
 CUT = 0.17
