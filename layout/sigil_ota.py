@@ -271,8 +271,8 @@ def draw_ring(cell, x0, y0, x1, y1, kind):
 
 
 # ROWS AND TRACKS
-# A row of wide fingers carries its source and drain tracks on met2 across the fingers. A row with
-# narrow devices takes them in channels, sources above and drains below. Gates always go up.
+# The wide segments of a row carry their source and drain tracks on met2 across the fingers. Narrow
+# ones take them in channels, sources above the row and drains below. Gates always go up.
 def place_rows(cell, rows, y_start):
     """Draws rows upwards from y_start; returns the tracks (net, y, x list), tap strips and the top."""
     tracks = []
@@ -280,38 +280,43 @@ def place_rows(cell, rows, y_start):
     cursor = y_start
     x_right = 0.0
     for row in rows:
-        gate_nets = [segment.nets["g"] for segment in row]
-        source_nets = [segment.nets["s"] for segment in row]
-        drain_nets = [segment.nets["d"] for segment in row]
-        across = list(dict.fromkeys(source_nets + drain_nets))
-        narrowest = min(segment.width for segment in row)
-        over = narrowest >= len(across) * TRACK_PITCH + 1.0
-        if over:
-            up_nets = list(dict.fromkeys(gate_nets))
-            down_nets = []
-        else:
-            up_nets = list(dict.fromkeys(source_nets + gate_nets))
-            down_nets = list(dict.fromkeys(drain_nets))
+        # the widest segments whose nets fit across the narrowest of them, all of one width or none
+        over = []
+        for width in sorted({segment.width for segment in row}, reverse=True):
+            trial = over + [segment for segment in row if segment.width == width]
+            nets = {part.nets[role] for part in trial for role in "sd"}
+            if width < len(nets) * TRACK_PITCH + 1.0:
+                break
+            over = trial
+        across = list(dict.fromkeys(part.nets[role] for part in row if part in over for role in "sd"))
+        up_nets = list(dict.fromkeys(
+            part.nets[role] for part in row for role in "sg" if role == "g" or part not in over))
+        down_nets = list(dict.fromkeys(part.nets["d"] for part in row if part not in over))
 
         row_y = cursor + len(down_nets) * TRACK_PITCH + 0.8
         track_y = {}
         if over:
+            narrowest = min(part.width for part in over)
             pitch = (narrowest - 1.0) / max(1, len(across) - 1)
             for index, net in enumerate(across):
-                track_y[("s", net)] = track_y[("d", net)] = row_y + 0.5 + index * pitch
+                track_y[("across", net)] = row_y + 0.5 + index * pitch
         for index, net in enumerate(down_nets):
-            track_y[("d", net)] = row_y - 0.9 - index * TRACK_PITCH
+            track_y[("down", net)] = row_y - 0.9 - index * TRACK_PITCH
         up_base = row_y + max(segment.top() for segment in row) + 0.4
         for index, net in enumerate(up_nets):
-            for role in ("s", "g"):
-                track_y.setdefault((role, net), up_base + 0.3 + index * TRACK_PITCH)
+            track_y[("up", net)] = up_base + 0.3 + index * TRACK_PITCH
 
         x = 0.0
         reach = {}
         for segment in row:
             terminals, x = draw_segment(cell, segment, x, row_y)
             for net, tx, low, high, role in terminals:
-                y = track_y[(role, net)]
+                if role == "g" or (role == "s" and segment not in over):
+                    y = track_y[("up", net)]
+                elif segment in over:
+                    y = track_y[("across", net)]
+                else:
+                    y = track_y[("down", net)]
                 if y > high:
                     rect(cell, MET1, tx - MET1_WIDTH / 2, low, tx + MET1_WIDTH / 2, y + 0.16)
                 elif y < low:
