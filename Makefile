@@ -37,7 +37,7 @@ tables:
 	$(PYTHON) sizing/gmid.py
 
 # 128-CYCLE CONVERSION AT TT
-sim: venv rtl
+sim: venv rtl layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/sigil.toml conv --corner tt --samples 0
 
 # WHAT CI RUNS
@@ -45,12 +45,14 @@ pytest: venv rtl
 	$(VPY) -m pytest -q tests
 
 # The benches' measurement scripts run as python3, so the environment goes first on PATH.
-signoff: venv rtl
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/sigil.toml
+# The drawn core is checked on its own first, then the converter runs on its extraction.
+signoff: venv rtl layout
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/sigil_ota.toml; core=$$?; \
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/sigil.toml; converter=$$?; \
+	echo "unmet and pending (signoff/pending):"; cat signoff/pending; \
+	test $$core -eq 0 && test $$converter -eq 0
 
 test: pytest signoff
-	@echo "unmet and pending (signoff/pending):"
-	@cat signoff/pending
 
 clean:
 	rm -rf build
