@@ -6,7 +6,7 @@ VPY       := $(VENV)/bin/python
 CTRL_SO   := build/rtl/sigil_ctrl_cosim.so
 RTL       := rtl/sigil_ctrl.sv rtl/sigil_ctrl_cosim.v
 
-.PHONY: all rtl venv sim test pytest signoff tables clean
+.PHONY: all rtl venv sim test pytest signoff tables crossings clean
 
 all: rtl
 
@@ -53,6 +53,18 @@ signoff: venv rtl layout
 	test $$core -eq 0 && test $$converter -eq 0
 
 test: pytest signoff
+
+# CROSSED CORNERS, OUTSIDE CI
+# Each block's shortest bench at every corner of crossings/sigil_crossings.toml; the logs are read
+# into the crossings table of the design notes.
+CROSSING_BENCHES := startup ota_ac comp clkgen bits loop
+
+crossings: venv rtl layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    PATH=$(abspath $(VENV))/bin:$$PATH signoff sim crossings/sigil_crossings.toml $$bench --samples 0 \
+	        > build/crossings/$$bench.log 2>&1 || echo "$$bench: see build/crossings/$$bench.log"; \
+	done
 
 clean:
 	rm -rf build

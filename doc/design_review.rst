@@ -108,3 +108,119 @@ specification.
      - Project rows ``conv_base`` (dC = +0.5 pF, BASE = 100, 64 +- 2 at tt) and
        ``ref_bits`` and ``base_bits`` (bench ``bits``: each bit alone against 2^bit units,
        within 5 %, at tt). Cbase in the model is still to come with the model.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, with its converter run at points that no row
+names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Chopper divider races. In the offset bench without mismatch CH edges came in pairs a
+       few ns apart at tt (1.013/1.015, 4.012/4.015 and 6.013/6.014 cycles), and at ss_cold CH
+       stayed high from cycle 6 to cycle 10 (-3.07 mV of chopped offset with no mismatch). The
+       master latch was gated by n1 and the slave by e1, which rises from the inverse of n1, so
+       both were open for a moment at each edge. The strobe flop had the same structure.
+     - blocker
+     - The divider's master is open in P2 and its slave in the late part of P1E; the strobe
+       flop's master is open in P1E and its slave in P2E. The non-overlap gap lies between
+       each pair at every corner. CH and CHB are driven break-before-make, both high in the
+       overlap, so the pfet input chopper never shorts INP to INN.
+     - Project rows ``chopper_edges``, ``chopper_stuck``, ``strobe_min``, ``strobe_max`` at
+       every corner (bench ``loop``, 16 cycles in the converter); pytest
+       ``tests/test_loop.py`` and ``tests/test_signal.py`` (runt pulse, missing edge, double
+       strobe); the ``settle`` bench fails with no value when both runs of a packet meet the
+       same chopper state, which it did with the first cut's divider.
+   * - F2
+     - Unchopped charge that follows mismatch: in one mismatch sample at tt the chopped drift
+       was -0.79 mV per cycle on average over the cycles where CH did alternate, and the
+       chopped offsets of six samples followed their frozen offsets.
+     - blocker
+     - See the offset attempts in the design notes.
+     - Row ``offset`` (24 samples at every corner, on the extracted core).
+   * - F3
+     - The planted start-up fault gave no value, which signoff counts as an error, not a
+       catch, and a 'tool:' row stood for it.
+     - major
+     - A new fault swaps two digits of the bias resistor's length, which doubles the unit
+       current; the dead start-up stays as a pytest.
+     - ``[[fault]] bias_resistor_length`` on project row ``bias_current`` (startup bench, tt,
+       4.75 to 5.25 uA); pytest ``tests/test_fault_startup.py``.
+   * - F4
+     - Peak excursion at +-0.8 pF: 313 mV at tt, 402 mV at ss_cold and 351 mV at ff_hot,
+       where the settled steps explain about 231 mV.
+     - major
+     - See the swing attempts in the design notes.
+     - Row ``swing`` at tt; bench ``conv`` prints ``swing_mv`` at every corner it runs.
+   * - F5
+     - CPU time: 4.6 to 8 minutes for one conversion, 121 CPU-minutes for the whole CI.
+     - major
+     - Tolerances tried and kept where the figures held, a shorter offset sample, the CPU
+       total printed by .ci/run.
+     - The CPU time section of the README; the line that .ci/run prints at its end.
+   * - F6
+     - The gain-trim calibration was in two decks and the static-code block in two includes.
+     - minor
+     - ``benches/trim.inc`` and ``benches/codes.inc``.
+     - The conv, settle and offset decks include them.
+   * - F7
+     - Arrays that are off still kicked the input node through the tri-stated drivers: bit 0
+       read +1.85 % (reference) and +4.85 % (baseline), about 0.9 fC per edge.
+     - major
+     - See the switch network entry in the design notes.
+     - Rows ``ref_bits`` and ``base_bits`` (bench ``bits``); project row ``conv_base_full``
+       (BASE = 255 with dC moved by the baseline's weight, ideal 96, at tt).
+   * - F8
+     - Settling was timed on one packet sign in one chopper state.
+     - major
+     - The settle bench times both full-scale packets, each in both chopper states. A
+       bench capacitor on CSC sets D before the packet, and one or two cycles between reset
+       and the packet select the chopper state.
+     - Row ``settling``; pytest ``tests/test_settle.py`` (worst in both orders, packets in one
+       chopper state fail, a packet of the wrong sign fails).
+   * - F9
+     - Start-up accepted a bias that settled anywhere above half its started current, and
+       the benches that start from an operating point never checked the bias.
+     - major
+     - The settled current must lie within 3 % of the started current on both sides; the
+       settle, offset and ota_ac benches print the bias current against the startup bench's.
+     - Rows ``startup`` and ``wakeup``; project rows ``bias_op_settle``, ``bias_op_offset``
+       and ``bias_op_ota_ac`` at every corner (0.97 to 1.03); pytest
+       ``tests/test_startup.py``, ``tests/test_wakeup.py`` and ``tests/test_bias.py``.
+   * - F10
+     - Ideal elements between the blocks: a test source in series with the OTA's INP and a
+       resistor network that froze the chopper in the integrator benches; a series source and
+       a 1 GH inductor in the loop-gain bench.
+     - major
+     - CH and CHB come straight from the clock generator in every bench of the sign-off. The
+       offset bench is calibrated by a known charge from a bench capacitor on CSC. The loop
+       break stands between two blocks' pins and the inductor only closes the DC loop; the
+       bench says why.
+     - Benches ``offset``, ``settle``, ``bits`` and ``ota_ac`` as committed.
+   * - F11
+     - Stability was never checked with the boost on, and the P2 set-up left out the sensor's
+       pad capacitance.
+     - major
+     - ``ota_ac`` adds the boosted integration phase in both chopper states, with the pads.
+     - Row ``stability`` (worst of eight cases); row ``stability_core`` on the drawn core.
+   * - F12
+     - The converting current left out the array drive through VDRVH.
+     - minor
+     - ``conv.iavdd_ua`` is AVDD plus all of VDRVH, the sensor's own drive included.
+     - Row ``conv_current``; pytest ``tests/test_conv.py``.
+   * - F13
+     - A latched decision flipped 11 ns after its strobe, at the chopper's edge, in the
+       -0.5 pF conversion at tt, and the wrong reference charge caused a 452 mV peak.
+     - blocker
+     - The chopper now toggles after the comparator has decided (see F1 and the design notes).
+     - Project row ``stray_decisions`` at every corner (bench ``conv`` at +-0.5 pF: D edges
+       away from a strobe, expected 0) and ``d_stray16`` in bench ``loop``.
