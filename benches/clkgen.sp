@@ -21,7 +21,8 @@ XRrst rst_src RST 0 sky130_fd_pr__res_high_po w=1.41 l=3.5
 Xdut AVDD 0 CLK EN RST P1 P1B P1E P1EB P2 P2B P2E P2EB CH CHB BOOST STB sigil_clkgen
 
 * LOADS
-* Phase lines 150 fF, chopper and boost lines 100 fF, and the comparator itself on STB (own supply).
+* Phase lines 150 fF, chopper lines 300 fF (the gates of the OTA's three chopper sets), boost line 100 fF, and
+* the comparator itself on STB (own supply).
 XC1 P1 0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 XC2 P1B 0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 XC3 P1E 0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
@@ -30,15 +31,15 @@ XC5 P2 0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 XC6 P2B 0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 XC7 P2E 0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 XC8 P2EB 0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XC9 CH 0 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-XC10 CHB 0 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+XC9 CH 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XC10 CHB 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 XC11 BOOST 0 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 Xcomp vcomp 0 vcm_node vcm_node STB RST d_out db_out sigil_comp
 
 .tran 1n {tclk+9*tcyc}
 
 .control
-save v(AVDD) v(CLK) v(EN) v(RST) v(P1) v(P2) v(P1E) v(P2E) v(P1B) v(P2B) v(CH) v(BOOST) v(STB) i(Vavdd)
+save v(AVDD) v(CLK) v(EN) v(RST) v(P1) v(P2) v(P1E) v(P2E) v(P1B) v(P2B) v(CH) v(CHB) v(BOOST) v(STB) i(Vavdd)
 run
 let tcyc = 976.6e-9
 let tclk = 100e-9
@@ -104,6 +105,55 @@ while k lt 6
   let chprev = chnow
   let k = k + 1
 end
+
+* edges per cycle, from the first cycle after RST is released to EN falling
+* CH is counted at 10, 50 and 90 % of the supply, so a runt that crosses any of them adds an edge.
+let npts = length(time)
+let tstep = time[1,npts-1]
+let npts1 = npts - 1
+let ch_lo = v(CH) gt lo
+let ch_mid = v(CH) gt mid
+let ch_hi = v(CH) gt hi
+let stb_mid = v(STB) gt mid
+let edge_lo = abs(ch_lo[1,npts-1] - ch_lo[0,npts-2])
+let edge_mid = abs(ch_mid[1,npts-1] - ch_mid[0,npts-2])
+let edge_hi = abs(ch_hi[1,npts-1] - ch_hi[0,npts-2])
+let stb_rise = (stb_mid[1,npts-1] - stb_mid[0,npts-2]) gt 0
+let ch_edges = 0
+let ch_edges_ok = 1
+let stb_edges_ok = 1
+let k = 1
+while k lt 7
+  let tw1 = tclk + k*tcyc
+  let tw2 = tclk + (k + 1)*tcyc
+  if k eq 6
+    let tw2 = tclk + 6*tcyc + 200e-9
+  end
+  let window = (tstep ge tw1) * (tstep lt tw2)
+  let n_lo = floor(mean(edge_lo * window) * npts1 + 0.5)
+  let n_mid = floor(mean(edge_mid * window) * npts1 + 0.5)
+  let n_hi = floor(mean(edge_hi * window) * npts1 + 0.5)
+  let n_stb = floor(mean(stb_rise * window) * npts1 + 0.5)
+  let ch_edges = ch_edges + n_mid
+  let ch_edges_ok = ch_edges_ok * (n_lo eq 1) * (n_mid eq 1) * (n_hi eq 1)
+  if k gt 1
+    let stb_edges_ok = stb_edges_ok * (n_stb eq 1)
+  end
+  let k = k + 1
+end
+
+* break-before-make: the higher of CH and CHB never leaves the top of the supply
+let tbm1 = tclk + tcyc
+let tbm2 = tclk + 6*tcyc + 200e-9
+let ch_top = (v(CH) + v(CHB) + abs(v(CH) - v(CHB))) / 2
+meas tran ch_top_min min ch_top from=$&tbm1 to=$&tbm2
+let ch_break_pct = 100 * ch_top_min / vsup
+
+* chopper edge after the comparator's decision, and before the next P2
+meas tran ch_e1 when v(CH)=mid cross=1 from=$&stb_r1
+let ch_lag_ns = (ch_e1 - stb_r1) * 1e9
+let ch_lead_ns = (p2_r2 - ch_e1) * 1e9
+
 let tr1 = 0.35e-6
 let tr2 = tclk + tcyc
 meas tran ch_rst_max max v(CH) from=$&tr1 to=$&tr2
@@ -137,6 +187,12 @@ echo "iclk_ua = $&iclk_ua"
 echo "iclk_off_ua = $&iclk_off_ua"
 echo "stb_ok = $&stb_ok"
 echo "ch_alt = $&ch_alt"
+echo "ch_edges = $&ch_edges"
+echo "ch_edges_ok = $&ch_edges_ok"
+echo "stb_edges_ok = $&stb_edges_ok"
+echo "ch_break_pct = $&ch_break_pct"
+echo "ch_lag_ns = $&ch_lag_ns"
+echo "ch_lead_ns = $&ch_lead_ns"
 echo "rst_ok = $&rst_ok"
 echo "en_freeze_ok = $&en_freeze_ok"
 .endc

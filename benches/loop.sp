@@ -15,8 +15,8 @@ SIGIL loop sign, first 16 cycles at dC = +0.5 pF
 .control
 set wr_singlescale
 set wr_vecnames
-save time v(xdut.out) v(clk) v(xdut.d) v(xdut.rst)
+save time v(xdut.out) v(clk) v(xdut.d) v(xdut.rst) v(xdut.ch) v(xdut.chb) v(xdut.stb)
 run
-wrdata loop.txt v(xdut.out) v(clk) v(xdut.d) v(xdut.rst)
+wrdata loop.txt v(xdut.out) v(clk) v(xdut.d) v(xdut.rst) v(xdut.ch) v(xdut.chb) v(xdut.stb)
 .endc
 .end

@@ -99,14 +99,12 @@ XoP2EB e2 P2EB AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
 
 * STROBE
 * High from the fall of P2E until CLK falls, so the comparator decides in the gap before P1 and is precharged in P2.
-* RST is also sampled at the start of each P2 and a strobe needs it low there. The strobe that ends the reset cycle
-* would otherwise race the release of RST. The master follows RST while P2 is low and the slave opens only while
-* P2E is high, so the early delay separates the two. With both on P2 a RST edge just after CLK rose leaked through
-* at ss_cold. Both this flop and the chopper divider use static NAND latches: the first cut's transmission-gate
-* latches with weak feedback lost their state at clock edges in whole-converter runs, which froze the chopper for
-* cycles at a time and once dropped a strobe.
+* A strobe needs RST low now and at the middle of the previous cycle, which gates off the strobe that ends the
+* reset cycle without racing the release of RST at the CLK edge. The master is open in P1E and the slave in P2E,
+* so the gap and both early delays lie between them at every corner. A master on a level and a slave on its own
+* delayed copy raced in the first cut.
 Xrstn RST rstn AVDD AVSS sigil_clkgen_inv
-Xsm rstn n2 EN okm okmb AVDD AVSS sigil_clkgen_latch
+Xsm rstn e1 EN okm okmb AVDD AVSS sigil_clkgen_latch
 Xss okm e2 EN okq rstheld AVDD AVSS sigil_clkgen_latch
 Xstbok RST rstheld stbok AVDD AVSS sigil_clkgen_nor2
 * The strobe waits for the P2E line itself to fall, so the input node is open before the comparator samples.
@@ -129,12 +127,28 @@ Xb boostb boostn AVDD AVSS sigil_clkgen_inv
 XoBOOST boostn BOOST AVDD AVSS sigil_clkgen_inv wn=1 wp=2
 
 * CHOPPER DIVIDER
-* The master follows while P1 is low and the slave only while P1E is high, so CH toggles as P1E rises, inside P1.
-* Clocking both from P1 let the toggle race through at ff_hot and skip a cycle. RST or EN low clears it to CH = 0.
+* The master is open in P2 and the slave in the late part of P1E, so the two are never open together. The slave
+* opens about 60 ns after P1E rises, because a chopper edge while the comparator is still deciding kicks OUT
+* through the OTA. The slow corners need up to 20 ns for a 1 mV decision.
+* RST or EN low clears the slave to CH = 0. The master is cleared by EN alone and loads CH = 1 in the P2 of the
+* reset cycle, so CH toggles in the first cycle after RST is released.
 Xclrb RST enb clrb AVDD AVSS sigil_clkgen_nor2
-Xdm qb n1 clrb mq mqb AVDD AVSS sigil_clkgen_latch
-Xds mq e1 clrb q qb AVDD AVSS sigil_clkgen_latch
-XoCH qb CH AVDD AVSS sigil_clkgen_inv wn=1 wp=2
-XoCHB q CHB AVDD AVSS sigil_clkgen_inv wn=1 wp=2
+Xd1c e1 e1late AVDD AVSS sigil_clkgen_delay rlen=250 cside=12
+Xchopn e1 e1late chopn AVDD AVSS sigil_clkgen_nand2
+Xchop chopn chop AVDD AVSS sigil_clkgen_inv
+Xdm qb p2i EN mq mqb AVDD AVSS sigil_clkgen_latch
+Xds mq chop clrb q qb AVDD AVSS sigil_clkgen_latch
+
+* CHOPPER DRIVERS
+* Break-before-make with both lines high in the overlap. The input and folding choppers are pfets, so every one
+* of them is then off and INP is never shorted to INN, which would pull SUM towards VCM and move integrator
+* charge. The nfet mirror chopper then has all four switches on for that moment, which only averages the two
+* mirror currents. Each line falls only once the other is sensed high.
+Xchn q chblow chn AVDD AVSS sigil_clkgen_nor2
+Xchbn qb chlow chbn AVDD AVSS sigil_clkgen_nor2
+XoCH chn CH AVDD AVSS sigil_clkgen_inv wn=2 wp=4
+XoCHB chbn CHB AVDD AVSS sigil_clkgen_inv wn=2 wp=4
+Xchsense CH chlow AVDD AVSS sigil_clkgen_inv wn=0.42 wp=3 l=1   ;* weak nfet, so a line reads high only near AVDD
+Xchbsense CHB chblow AVDD AVSS sigil_clkgen_inv wn=0.42 wp=3 l=1
 
 .ends sigil_clkgen
