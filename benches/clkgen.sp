@@ -149,10 +149,12 @@ let ch_top = (v(CH) + v(CHB) + abs(v(CH) - v(CHB))) / 2
 meas tran ch_top_min min ch_top from=$&tbm1 to=$&tbm2
 let ch_break_pct = 100 * ch_top_min / vsup
 
-* chopper edge after the comparator's decision, and before the next P2
+* chopper edge after the strobe has ended, and before the next P2
 meas tran ch_e1 when v(CH)=mid cross=1 from=$&stb_r1
 let ch_lag_ns = (ch_e1 - stb_r1) * 1e9
 let ch_lead_ns = (p2_r2 - ch_e1) * 1e9
+let stb_width_ns = (stb_f1 - stb_r1) * 1e9
+let stb_to_ch_ns = (ch_e1 - stb_f1) * 1e9
 
 let tr1 = 0.35e-6
 let tr2 = tclk + tcyc
@@ -193,6 +195,8 @@ echo "stb_edges_ok = $&stb_edges_ok"
 echo "ch_break_pct = $&ch_break_pct"
 echo "ch_lag_ns = $&ch_lag_ns"
 echo "ch_lead_ns = $&ch_lead_ns"
+echo "stb_width_ns = $&stb_width_ns"
+echo "stb_to_ch_ns = $&stb_to_ch_ns"
 echo "rst_ok = $&rst_ok"
 echo "en_freeze_ok = $&en_freeze_ok"
 .endc

@@ -98,7 +98,7 @@ XoP2E e2n P2E AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
 XoP2EB e2 P2EB AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
 
 * STROBE
-* High from the fall of P2E until CLK falls, so the comparator decides in the gap before P1 and is precharged in P2.
+* High from the fall of P2E into the start of P1, so the comparator decides in the gap before P1.
 * A strobe needs RST low now and at the middle of the previous cycle, which gates off the strobe that ends the
 * reset cycle without racing the release of RST at the CLK edge. The master is open in P1E and the slave in P2E,
 * so the gap and both early delays lie between them at every corner. A master on a level and a slave on its own
@@ -109,7 +109,16 @@ Xss okm e2 EN okq rstheld AVDD AVSS sigil_clkgen_latch
 Xstbok RST rstheld stbok AVDD AVSS sigil_clkgen_nor2
 * The strobe waits for the P2E line itself to fall, so the input node is open before the comparator samples.
 Xp2elow P2E p2elow AVDD AVSS sigil_clkgen_inv
-Xstbn clkp p2elow stbok stbn AVDD AVSS sigil_clkgen_nand3
+
+* The strobe ends 20 to 40 ns after P1E rises, well after the decision and before the chopper toggles. The
+* comparator is then precharged and its set-reset latch alone holds D, with no path from OUT. With the strobe
+* held until CLK fell, the latched comparator came out of the transient step that held the chopper edge in its
+* other state, in 2 of 16 cycles at tt.
+Xd1s e1 e1mid AVDD AVSS sigil_clkgen_delay rlen=90 cside=12
+Xstbendn e1 e1mid stbendn AVDD AVSS sigil_clkgen_nand2
+Xstbgon stbok stbendn stbgon AVDD AVSS sigil_clkgen_nand2
+Xstbgo stbgon stbgo AVDD AVSS sigil_clkgen_inv
+Xstbn clkp p2elow stbgo stbn AVDD AVSS sigil_clkgen_nand3
 XoSTB stbn STB AVDD AVSS sigil_clkgen_inv wn=0.84 wp=1.68
 
 * BOOST PULSE
@@ -128,7 +137,7 @@ XoBOOST boostn BOOST AVDD AVSS sigil_clkgen_inv wn=1 wp=2
 
 * CHOPPER DIVIDER
 * The master is open in P2 and the slave in the late part of P1E, so the two are never open together. The slave
-* opens about 60 ns after P1E rises, because a chopper edge while the comparator is still deciding kicks OUT
+* opens 50 to 110 ns after P1E rises, because a chopper edge while the comparator is still deciding kicks OUT
 * through the OTA. The slow corners need up to 20 ns for a 1 mV decision.
 * RST or EN low clears the slave to CH = 0. The master is cleared by EN alone and loads CH = 1 in the P2 of the
 * reset cycle, so CH toggles in the first cycle after RST is released.
