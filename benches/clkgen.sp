@@ -36,9 +36,6 @@ XC10 CHB 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 XC11 BOOST 0 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 Xcomp vcomp 0 vcm_node vcm_node STB RST d_out db_out sigil_comp
 
-* chgtol from 1e-14 to 1e-16 C, so the truncation-error check sees the few fC on a logic node and the steps
-* resolve every edge and runt.
-.option chgtol=1e-16
 
 .tran 1n {tclk+9*tcyc}
 

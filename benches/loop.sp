@@ -10,12 +10,6 @@ SIGIL loop sign, first 16 cycles at dC = +0.5 pF
 
 .include converter.inc
 
-* TIMESTEP CONTROL
-* chgtol is cut from 1e-14 to 1e-16 C so that the truncation-error check sees the few fC on a logic node. With
-* the default, ngspice crossed a whole chain of gates in one step of up to 12 ns, and latches (the comparator,
-* its set-reset latch, the clock generator's flops) came out of such a step in their other state.
-.option chgtol=1e-16
-
 .tran 20n {tstop}
 
 .control

@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from measure import wrdata
-from measure.signal import falling_edges, logic_level, rising_edges
+from measure.loop import DECISION_WINDOW
+from measure.signal import crossings, falling_edges, logic_level, rising_edges, stray_edges
 from measure.wrdata import MeasureError
 
 BITS = 17
@@ -63,7 +64,19 @@ def average_current_ua(analog, start, end, name):
     return 1e6 * float(np.trapezoid(drawn, time[mask]) / (time[mask][-1] - time[mask][0]))
 
 
-def figures(analog, logic, supply, vcm):
+def stray_decisions(analog, start, end, avdd):
+    """D edges over the conversion that no strobe explains."""
+    time = analog["time"]
+    strobes = rising_edges(time, analog["v(xdut.stb)"], avdd / 2)
+    strobes = strobes[(strobes >= start) & (strobes < end)]
+    if len(strobes) == 0:
+        raise MeasureError("no strobe during the conversion")
+    edges = crossings(time, analog["v(xdut.d)"], avdd / 2)
+    edges = edges[(edges >= start) & (edges < end)]
+    return stray_edges(edges, strobes, DECISION_WINDOW)
+
+
+def figures(analog, logic, supply, vcm, avdd=None):
     start, end = conversion_window(logic, supply)
     mask = window_mask(analog["time"], start, end)
     out = analog["v(xdut.out)"][mask]
@@ -78,6 +91,8 @@ def figures(analog, logic, supply, vcm):
         "iavdd_only_ua": average_current_ua(analog, start, end, "i(vavdd)"),
         "ivdrvh_ua": average_current_ua(analog, start, end, "i(vdrvh)"),
     }
+    if avdd is not None:
+        values["d_stray"] = stray_decisions(analog, start, end, avdd)
     # The array drive comes through VDRVH, so the converting current counts all of it with AVDD,
     # the sensor's own drive included, which makes the figure stricter than the analog supply alone.
     values["iavdd_ua"] = values["iavdd_only_ua"] + values["ivdrvh_ua"]
@@ -87,10 +102,12 @@ def figures(analog, logic, supply, vcm):
 def main():
     folder = wrdata.run_dir()
     try:
-        analog = wrdata.read(folder / "conv_analog.txt", ["v(xdut.out)", "v(xdut.sum)", "i(vavdd)", "i(vdrvh)"])
+        analog = wrdata.read(folder / "conv_analog.txt", ["v(xdut.out)", "v(xdut.sum)", "i(vavdd)", "i(vdrvh)",
+                                                          "v(xdut.d)", "v(xdut.stb)"])
         names = ["v(eoc)", "v(xdut.rst)"] + [f"v(dout{bit})" for bit in range(BITS)]
         logic = wrdata.read(folder / "conv_logic.txt", names)
-        values = figures(analog, logic, wrdata.corner_value("DVDD"), wrdata.corner_value("VCM"))
+        values = figures(analog, logic, wrdata.corner_value("DVDD"), wrdata.corner_value("VCM"),
+                         wrdata.corner_value("VDD"))
         for name, value in values.items():
             print(wrdata.figure(name, value))
     except MeasureError as error:

@@ -115,7 +115,12 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
     monkeypatch.setenv("SIGNOFF_VCM", "0.9")
-    for name, record in (("conv_analog.txt", analog_record()), ("conv_logic.txt", logic_record(96))):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    analog = analog_record()
+    strobes = strobe_record([0, 2, 4])
+    analog["v(xdut.stb)"] = np.interp(analog["time"], strobes["time"], strobes["v(xdut.stb)"])
+    analog["v(xdut.d)"] = np.interp(analog["time"], strobes["time"], strobes["v(xdut.d)"])
+    for name, record in (("conv_analog.txt", analog), ("conv_logic.txt", logic_record(96))):
         names = list(record)
         rows = np.column_stack([record[key] for key in names])
         np.savetxt(tmp_path / name, rows, header=" ".join(names), comments="")
@@ -123,3 +128,33 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "count = 96\n" in printed
     assert "swing_mv = 250" in printed
+    assert "d_stray = 0\n" in printed
+
+
+def strobe_record(decisions, extra=()):
+    """STB once per cycle and D edges 5 ns after the strobes listed in `decisions`, plus `extra` edges."""
+    time = np.arange(0, 20e-6, 1e-9)
+    period = 976.6e-9
+    stb = np.where((time >= 1e-6) & (((time - 1e-6) % period) < 40e-9), SUPPLY, 0.0)
+    edges = sorted([1e-6 + k * period + 5e-9 for k in decisions] + list(extra))
+    level = np.zeros_like(time)
+    for edge in edges:
+        level = np.where(time >= edge, SUPPLY - level, level)
+    return {"time": time, "v(xdut.stb)": stb, "v(xdut.d)": level}
+
+
+def test_decisions_at_their_strobes_are_not_stray():
+    assert conv.stray_decisions(strobe_record([0, 1, 3, 7]), 0.5e-6, 19e-6, SUPPLY) == 0
+
+
+def test_edge_away_from_strobe_is_stray():
+    # one flip 300 ns after a strobe and back 20 ns later
+    record = strobe_record([0, 1, 3], extra=(1e-6 + 5 * 976.6e-9 + 300e-9, 1e-6 + 5 * 976.6e-9 + 320e-9))
+    assert conv.stray_decisions(record, 0.5e-6, 19e-6, SUPPLY) == 2
+
+
+def test_no_strobe_fails():
+    record = strobe_record([0])
+    record["v(xdut.stb)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError):
+        conv.stray_decisions(record, 0.5e-6, 19e-6, SUPPLY)
