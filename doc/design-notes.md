@@ -104,37 +104,58 @@ bench and corner that showed them; all are schematic simulations.
   converter took 132 s on one thread. The option xtrtol=7 restores the usual timestep
   control for the analog part: 45 s for the same stretch.
 
-## Offset, chopper running and frozen
+## Clock generator, second cut
 
-The offset bench refers the drift of OUT over 16 cycles, with the drives at rest, to the OTA
-input through the loop's own input and feedback capacitance. Run once each at tt with no
-mismatch, outside CI (`signoff sim signoff/sigil.toml offset --corner tt --samples 0`, and the
-same with `--at chop=0`):
+- **Divider and strobe flop raced.** Each master and its slave were opened by a level and its own
+  inverted copy, so both were open for a moment at every edge. In the offset bench at tt CH
+  edges came in pairs a few ns apart, and at ss_cold CH stayed high for four cycles. The
+  divider's master is now open in P2 and its slave only in the late part of P1E, 50 to 110 ns
+  after P1E rises, from an RC delay. The strobe flop's master is open in P1E and its slave in
+  P2E. The non-overlap gap lies between each pair at every corner.
+- **CH and CHB overlapped.** Both lines were low together for about 1 ns, which shorted INP to
+  INN through the pfet input chopper. They are now break-before-make with both lines high in
+  the overlap, each falling only once the other is sensed high. All four nfet mirror switches
+  then conduct for that moment, which only averages the two mirror currents.
+- **Decision changed after its strobe.** In the -0.5 pF conversion at tt a latched D flipped
+  at the chopper's edge. STB, the comparator's clock and OUT were all steady. The comparator's
+  latch nodes swapped inside a single 0.85 ns time step that also held the P1E rise and a CH
+  runt. The strobe now ends 20 to 40 ns after P1E rises, after the decision and before CH
+  toggles, so the comparator is precharged when the chopper kicks OUT.
+- **Latches that lost their state in one time step.** With the default chgtol of 1e-14 C,
+  ngspice crossed a whole chain of gates in one step of 1 to 12 ns, because the truncation
+  check allows about 70 fC on a node and a logic node carries 1 to 5 fC. Latches then came out
+  of such a step in their other state. Steps of 10 to 50 ps forced over the same edges removed
+  every flip. chgtol = 1e-16 C removes them too and is set for every simulation. A maximum step
+  of 2 ns and Gear integration did not help. One loss of the divider's master at tt (cycle 12
+  of the loop bench, clock low, inputs steady, inside a 3 ns step that held the chopper delay's
+  edge) is still seen with it.
 
-| Chopper | Offset at tt, no mismatch |
-|---|---|
-| running | +405 uV (before the drivers' last change: +316 uV) |
-| frozen at CH = 0 | -1246 uV |
+## Simulation time
 
-The chopper removes the OTA's own systematic offset, about -1.5 mV, and what is left is the
-unchopped charge of the input-node switches, about 5 fC per cycle. The 24-sample mismatch
-run in CI gives:
+A conversion is about 140 accepted time points per 976.6 ns cycle over 540 BSIM4 devices, and
+device evaluation sets the time (the KLU solver gave no gain). We counted iterations and time
+points, because CPU seconds moved by up to 50 % with the load that other runs put on the
+machine. Bench loop (27 us, the first cut's clock generator) at tt:
 
-| Corner | Mean (uV) | Sigma (uV) | Samples (uV) |
+| Options | Iterations | Accepted / rejected points | Effect on the figures |
 |---|---|---|---|
-| tt | -497 | 746 | -1561 to 418 |
-| ss_cold | -3650 | 1238 | -6507 to -1874 |
-| ss_hot | -1274 | 926 | -2515 to 82 |
-| ff_hot | 54 | 789 | -2148 to 1473 |
+| xtrtol = 7 (as signed off) | 27060 | 3773 / 1046 | reference |
+| reltol = 2e-3 | 19279 | 2851 / 319 | swing16 -0.9 mV |
+| reltol = 3e-3 | 18048 | 2603 / 160 | swing16 -1.6 mV |
+| reltol = 5e-3 | 16509 | 2356 / 121 | swing16 -8.7 mV |
+| reltol = 3e-3, bypass = 1 | 17974 | 2616 / 170 | see below |
+| method = gear | 46915 | 6536 / 2337 | twice the time |
+| maximum step 100 ns | 25821 | 3133 / 1124 | more rejected points |
+| vntol = 1e-5, abstol = 1e-10 | 27139 | 3804 / 1040 | none |
 
-A sigma of 0.75 to 1.2 mV means mismatch is not being chopped away as it should, and the mean
-moves by 3.7 mV between corners. Both are open, and the offset row stays on the pending list
-with these figures.
+For a whole conversion at tt, reltol = 3e-3 with bypass took 115549 iterations against 181621,
+and about half the CPU time. With the second cut's clock generator it broke the conversion at
+-0.8 pF: CH rang between time points, D flipped from 0 to 1 inside one 16 ns step with OUT
+100 mV above VCM, and the count came out 21 (ideal 12.8). None of the looser settings was kept.
+chgtol = 1e-16 C, which the latches need, doubles the time instead. A conversion therefore
+costs more than the 2 minutes of CPU that the plan set, and the README gives the time.
 
-## Still open at this cut
+The offset bench was shortened from 22 to 8 cycles. At tt without mismatch, reltol = 1e-4 moved
+its charge per cycle from -3.7 to -4.9 fC (about 70 uV at the input) and took four times as
+long, so the bench's own error is about 1 fC per cycle at the default reltol.
 
-- **Peak output excursion.** At tt the row's worst case is 313 mV at dC = -0.8 pF (limit
-  300). SUM is kicked at the start of P2 because the rising and falling plate edges do not
-  start together. At dC = -0.5 pF, which no row judges, the conv bench shows 452 mV at tt and
-  522 mV at ff_hot, more than the settled steps explain; a lost or wrong decision, as seen
-  once before the latches were changed, is the first suspect and has not been checked yet.
