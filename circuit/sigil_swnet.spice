@@ -98,14 +98,16 @@ XR yd Y AVSS sky130_fd_pr__res_high_po w=0.35 l={rl}
 * Once the edge is mostly done, CL closes a strong path straight to the plate. Left on its
 * resistor, the plate formed a 15 ns doublet with the input node that stretched the integrator's
 * 0.1 % settling past 400 ns at the slow corners.
+* The enable devices sit between the clamp and data devices, so a tri-stated driver keeps the
+* CL edges off its plate.
 .subckt sigil_swnet_drvc A Y EN ENB CL CLB VH VL AVSS wn=0.42 wp=1 rl=46 wcn=1 wcp=3
 XS A Y EN ENB VH VL AVSS sigil_swnet_drv wn={wn} wp={wp} rl={rl}
-XPE pe ENB VH VH sky130_fd_pr__pfet_01v8 w={wcp} l=0.25 ad={wcp*0.29} as={wcp*0.29} pd={2*wcp+0.58} ps={2*wcp+0.58}
-XPC pc CLB pe VH sky130_fd_pr__pfet_01v8 w={wcp} l=0.25 ad={wcp*0.29} as={wcp*0.29} pd={2*wcp+0.58} ps={2*wcp+0.58}
-XPO Y A pc VH sky130_fd_pr__pfet_01v8 w={wcp} l=0.25 ad={wcp*0.29} as={wcp*0.29} pd={2*wcp+0.58} ps={2*wcp+0.58}
-XNO Y A nc AVSS sky130_fd_pr__nfet_01v8 w={wcn} l=0.15 ad={wcn*0.29} as={wcn*0.29} pd={2*wcn+0.58} ps={2*wcn+0.58}
-XNC nc CL ne AVSS sky130_fd_pr__nfet_01v8 w={wcn} l=0.15 ad={wcn*0.29} as={wcn*0.29} pd={2*wcn+0.58} ps={2*wcn+0.58}
-XNE ne EN VL AVSS sky130_fd_pr__nfet_01v8 w={wcn} l=0.15 ad={wcn*0.29} as={wcn*0.29} pd={2*wcn+0.58} ps={2*wcn+0.58}
+XPC pc CLB VH VH sky130_fd_pr__pfet_01v8 w={wcp} l=0.25 ad={wcp*0.29} as={wcp*0.29} pd={2*wcp+0.58} ps={2*wcp+0.58}
+XPE pe ENB pc VH sky130_fd_pr__pfet_01v8 w={wcp} l=0.25 ad={wcp*0.29} as={wcp*0.29} pd={2*wcp+0.58} ps={2*wcp+0.58}
+XPO Y A pe VH sky130_fd_pr__pfet_01v8 w={wcp} l=0.25 ad={wcp*0.29} as={wcp*0.29} pd={2*wcp+0.58} ps={2*wcp+0.58}
+XNO Y A ne AVSS sky130_fd_pr__nfet_01v8 w={wcn} l=0.15 ad={wcn*0.29} as={wcn*0.29} pd={2*wcn+0.58} ps={2*wcn+0.58}
+XNE ne EN nc AVSS sky130_fd_pr__nfet_01v8 w={wcn} l=0.15 ad={wcn*0.29} as={wcn*0.29} pd={2*wcn+0.58} ps={2*wcn+0.58}
+XNC nc CL VL AVSS sky130_fd_pr__nfet_01v8 w={wcn} l=0.15 ad={wcn*0.29} as={wcn*0.29} pd={2*wcn+0.58} ps={2*wcn+0.58}
 .ends sigil_swnet_drvc
 
 * LOGIC GATES
@@ -116,11 +118,11 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} p
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends sigil_swnet_inv
 
-.subckt sigil_swnet_nand2 A B Y VDD VSS
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNA Y A nm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNB nm B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.subckt sigil_swnet_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XNA Y A nm VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB nm B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends sigil_swnet_nand2
 
 .subckt sigil_swnet_nor2 A B Y VDD VSS
@@ -161,23 +163,23 @@ XCS1 SUM AVSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * Input-node switches
 * The VCM and SUM switches are identical so their charge injection matches. At ss_cold with
-* 0.9 V on it, pfet_01v8_lvt W/L = 60/0.35 measured 410 Ohm (2/0.35 measured 13 kOhm). That is
-* over the 300 Ohm budget, but the settling row holds, and a wider switch injects more charge.
+* 0.9 V on it, pfet_01v8_lvt W/L = 60/0.35 measured 410 Ohm (2/0.35 measured 13 kOhm), so
+* W = 84 scales to about 293 Ohm. With the parked arrays the input node is about 18.5 pF.
 * nfet_01v8 is useless at 0.9 V and ss_cold, so there is no n half.
-XSV CSC P1EB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XSS CSC P2EB SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XSV CSC P1EB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=24.4 as=24.4 pd=168.6 ps=168.6
+XSS CSC P2EB SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=24.4 as=24.4 pd=168.6 ps=168.6
 
 * Half-size dummies on both sides of each switch, clocked in antiphase
 * Each dummy's gate is the local inverse of its switch's gate, so the dummy turns on only after
 * the switch is off and absorbs the charge that the switch left on its node. Driven from P1E
 * and P2E instead, the dummies led by one inverter delay and took their charge through the
 * still-closed switch, which left about 30 fC per cycle on Cf at tt.
-XDGV P1EB p1dummy AVDD AVSS sigil_swnet_inv wn=1 wp=2
-XDGS P2EB p2dummy AVDD AVSS sigil_swnet_inv wn=1 wp=2
-XDV1 CSC p1dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XDV2 VCM p1dummy VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XDS1 CSC p2dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XDS2 SUM p2dummy SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XDGV P1EB p1dummy AVDD AVSS sigil_swnet_inv wn=1.4 wp=2.8
+XDGS P2EB p2dummy AVDD AVSS sigil_swnet_inv wn=1.4 wp=2.8
+XDV1 CSC p1dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
+XDV2 VCM p1dummy VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
+XDS1 CSC p2dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
+XDS2 SUM p2dummy SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
 
 * Reset switch across Cf
 * RST or PD closes it. 10/0.35 lvt is about 2.6 kOhm at ss_cold (scaled from 2/0.35), so the
@@ -197,28 +199,46 @@ XCLN2 P1B cln1 CL AVDD AVSS sigil_swnet_nand2
 XCLI CL CLB AVDD AVSS sigil_swnet_inv wn=1 wp=2
 
 * Plate timing
-* Every plate driver takes its edge from this one local pair, so the sensor and reference plates
-* start within one gate delay of each other.
+* CS1 takes its edge from P2B and CS2 from P2, each through a pair of equal inverters, so the
+* rising and the falling sensor plate start together. A separate inverter feeds the array
+* logic, which keeps its load off the sensor pair.
 XPT1 P2 p2n AVDD AVSS sigil_swnet_inv wn=3 wp=6
 XPT2 p2n p2d AVDD AVSS sigil_swnet_inv wn=3 wp=6
+XPT3 P2B p2bn AVDD AVSS sigil_swnet_inv wn=3 wp=6
+XPT4 p2bn p2bd AVDD AVSS sigil_swnet_inv wn=3 wp=6
+XPT5 P2 p2l AVDD AVSS sigil_swnet_inv wn=1 wp=2
 
 * Sensor drivers
-* CS1 is high in P2, CS2 low. 3 kOhm on 5 pF is a 15 ns time constant. The slope pfets are
-* three times the width that their resistance alone needs, because a pull-up that turned on
-* later than the pull-down left the falling plate ahead by 2 to 3 ns and dipped SUM 90 mV.
-XDRV1 p2n CS1 AVDD AVSS CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=4 wp=36 rl=2.05 wcn=4 wcp=12
-XDRV2 p2d CS2 AVDD AVSS CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=4 wp=36 rl=2.05 wcn=4 wcp=12
+* CS1 is high in P2, CS2 low. About 1.7 kOhm on 5.5 pF (sensor and pad) is a 9 ns time
+* constant. At dC = +-0.8 pF the two plates differ by a third in load, so the sensor's net
+* charge builds up only as the lighter plate finishes, and slower edges only delayed it
+* (with 3 kOhm the settling at ss_hot came to 406 ns). The slope pfets are three times the width
+* that their resistance alone needs, because a pull-up that turned on later than the pull-down
+* left the falling plate ahead by 2 to 3 ns and dipped SUM 90 mV.
+XDRV1 p2bd CS1 AVDD AVSS CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=4 wp=36 rl=0.55 wcn=4 wcp=12
+XDRV2 p2d CS2 AVDD AVSS CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=4 wp=36 rl=0.55 wcn=4 wcp=12
 
 * Reference plate level
 * High in P1 and low in P2 when D = 1, the other way round when D = 0.
+* The reference plates follow the sensor plates by one RC of 10 kOhm on 0.34 pF. The reference
+* carries its full current from the first nanosecond, while the sensor's net charge starts from
+* zero, so started together the reference kicked OUT about 50 mV past its settled level at
+* dC = +-0.8 pF. Twice the delay overshot at +0.8 pF and cost 24 ns of settling at ss_hot.
 XX1 p2d DB xn1 AVDD AVSS sigil_swnet_nand2
-XX2 p2n D xn2 AVDD AVSS sigil_swnet_nand2
-XX3 xn1 xn2 xref AVDD AVSS sigil_swnet_nand2
-XX4 xref xrefb AVDD AVSS sigil_swnet_inv wn=2 wp=4
+XX2 p2l D xn2 AVDD AVSS sigil_swnet_nand2
+XX3 xn1 xn2 xref0 AVDD AVSS sigil_swnet_nand2
+XXR xref0 xrefr AVSS sky130_fd_pr__res_high_po w=0.35 l=9
+XXC xrefr AVSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XXD1 xrefr xrefi AVDD AVSS sigil_swnet_inv wn=0.42 wp=0.84
+XXD2 xrefi xref AVDD AVSS sigil_swnet_inv wn=2 wp=4
 
 * Reference array, 8 binary groups of 20 fF units
-* Drivers keep the sensor's 15 ns time constant down to the 16-unit group; the smaller groups
-* share its resistor and settle faster.
+* The groups down to 16 units have a 15 ns time constant; the smaller groups share the
+* 16-unit resistor and settle faster.
+* A group whose bit is 0 is parked: its gate holds the driver input high, the driver is
+* tri-stated and a static nfet holds the plate at AVSS, which carries no plate current. Left
+* floating with its input toggling, an off group coupled about 0.9 fC per edge into the input
+* node through the driver's own gate-drain capacitance.
 XER0 REF0 rb0 AVDD AVSS sigil_swnet_inv
 XER1 REF1 rb1 AVDD AVSS sigil_swnet_inv
 XER2 REF2 rb2 AVDD AVSS sigil_swnet_inv
@@ -227,14 +247,31 @@ XER4 REF4 rb4 AVDD AVSS sigil_swnet_inv
 XER5 REF5 rb5 AVDD AVSS sigil_swnet_inv
 XER6 REF6 rb6 AVDD AVSS sigil_swnet_inv
 XER7 REF7 rb7 AVDD AVSS sigil_swnet_inv
-XDR0 xrefb rp0 REF0 rb0 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDR1 xrefb rp1 REF1 rb1 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDR2 xrefb rp2 REF2 rb2 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDR3 xrefb rp3 REF3 rb3 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDR4 xrefb rp4 REF4 rb4 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=3 rl=46 wcn=0.42 wcp=1
-XDR5 xrefb rp5 REF5 rb5 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=4.5 rl=22.5 wcn=0.6 wcp=2
-XDR6 xrefb rp6 REF6 rb6 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=1 wp=9 rl=10.8 wcn=1 wcp=3
-XDR7 xrefb rp7 REF7 rb7 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=2 wp=18 rl=4.9 wcn=2 wcp=6
+XGR0 xref REF0 ra0 AVDD AVSS sigil_swnet_nand2
+XGR1 xref REF1 ra1 AVDD AVSS sigil_swnet_nand2
+XGR2 xref REF2 ra2 AVDD AVSS sigil_swnet_nand2
+XGR3 xref REF3 ra3 AVDD AVSS sigil_swnet_nand2
+XGR4 xref REF4 ra4 AVDD AVSS sigil_swnet_nand2
+XGR5 xref REF5 ra5 AVDD AVSS sigil_swnet_nand2
+XGR6 xref REF6 ra6 AVDD AVSS sigil_swnet_nand2 wn=1 wp=1
+XGR7 xref REF7 ra7 AVDD AVSS sigil_swnet_nand2 wn=2 wp=2
+XDR0 ra0 rp0 REF0 rb0 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDR1 ra1 rp1 REF1 rb1 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDR2 ra2 rp2 REF2 rb2 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDR3 ra3 rp3 REF3 rb3 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDR4 ra4 rp4 REF4 rb4 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=3 rl=46 wcn=0.42 wcp=1
+XDR5 ra5 rp5 REF5 rb5 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=4.5 rl=22.5 wcn=0.6 wcp=2
+XDR6 ra6 rp6 REF6 rb6 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=1 wp=9 rl=10.8 wcn=1 wcp=3
+XDR7 ra7 rp7 REF7 rb7 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=2 wp=18 rl=4.9 wcn=2 wcp=6
+* Park switches
+XPR0 rp0 rb0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPR1 rp1 rb1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPR2 rp2 rb2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPR3 rp3 rb3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPR4 rp4 rb4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPR5 rp5 rb5 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XPR6 rp6 rb6 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR7 rp7 rb7 AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR0 CSC rp0 sigil_cref1
 XR1 CSC rp1 sigil_cref2
 XR2 CSC rp2 sigil_cref4
@@ -245,7 +282,8 @@ XR6 CSC rp6 sigil_cref64
 XR7 CSC rp7 sigil_cref128
 
 * Baseline array, 8 binary groups of 10 fF units
-* Plates high in P1 and low in P2, so the baseline subtracts from C1 - C2.
+* Plates high in P1 and low in P2, so the baseline subtracts from C1 - C2. Off groups are
+* parked as in the reference array.
 XEB0 BASE0 bb0 AVDD AVSS sigil_swnet_inv
 XEB1 BASE1 bb1 AVDD AVSS sigil_swnet_inv
 XEB2 BASE2 bb2 AVDD AVSS sigil_swnet_inv
@@ -254,14 +292,30 @@ XEB4 BASE4 bb4 AVDD AVSS sigil_swnet_inv
 XEB5 BASE5 bb5 AVDD AVSS sigil_swnet_inv
 XEB6 BASE6 bb6 AVDD AVSS sigil_swnet_inv
 XEB7 BASE7 bb7 AVDD AVSS sigil_swnet_inv
-XDB0 p2d bp0 BASE0 bb0 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDB1 p2d bp1 BASE1 bb1 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDB2 p2d bp2 BASE2 bb2 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDB3 p2d bp3 BASE3 bb3 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDB4 p2d bp4 BASE4 bb4 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
-XDB5 p2d bp5 BASE5 bb5 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=3 rl=46 wcn=0.42 wcp=1
-XDB6 p2d bp6 BASE6 bb6 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=4.5 rl=22.5 wcn=0.6 wcp=2
-XDB7 p2d bp7 BASE7 bb7 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=1 wp=9 rl=10.8 wcn=1 wcp=3
+XGB0 p2l BASE0 ba0 AVDD AVSS sigil_swnet_nand2
+XGB1 p2l BASE1 ba1 AVDD AVSS sigil_swnet_nand2
+XGB2 p2l BASE2 ba2 AVDD AVSS sigil_swnet_nand2
+XGB3 p2l BASE3 ba3 AVDD AVSS sigil_swnet_nand2
+XGB4 p2l BASE4 ba4 AVDD AVSS sigil_swnet_nand2
+XGB5 p2l BASE5 ba5 AVDD AVSS sigil_swnet_nand2
+XGB6 p2l BASE6 ba6 AVDD AVSS sigil_swnet_nand2
+XGB7 p2l BASE7 ba7 AVDD AVSS sigil_swnet_nand2 wn=1 wp=1
+XDB0 ba0 bp0 BASE0 bb0 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB1 ba1 bp1 BASE1 bb1 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB2 ba2 bp2 BASE2 bb2 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB3 ba3 bp3 BASE3 bb3 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB4 ba4 bp4 BASE4 bb4 VDRVH VDRVL AVSS sigil_swnet_drv wn=0.42 wp=1 rl=46
+XDB5 ba5 bp5 BASE5 bb5 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=3 rl=46 wcn=0.42 wcp=1
+XDB6 ba6 bp6 BASE6 bb6 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=0.42 wp=4.5 rl=22.5 wcn=0.6 wcp=2
+XDB7 ba7 bp7 BASE7 bb7 CL CLB VDRVH VDRVL AVSS sigil_swnet_drvc wn=1 wp=9 rl=10.8 wcn=1 wcp=3
+XPB0 bp0 bb0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB1 bp1 bb1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB2 bp2 bb2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB3 bp3 bb3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB4 bp4 bb4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB5 bp5 bb5 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB6 bp6 bb6 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XPB7 bp7 bb7 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB0 CSC bp0 sigil_cbase1
 XB1 CSC bp1 sigil_cbase2
 XB2 CSC bp2 sigil_cbase4

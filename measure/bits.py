@@ -12,6 +12,8 @@ UNIT = {"ref": 20e-15, "base": 10e-15}
 # A reference bit lowers OUT with D = 0 and a baseline bit raises it.
 SIGN = {"ref": -1, "base": +1}
 LINE = re.compile(r"^(ref|base)_step_mv_(\d+) = (\S+)$")
+GAIN = re.compile(r"^input_gain_base(\d+) = (\S+)$")
+INPUT_CODES = (0, 255)   # baseline codes of the input-node runs, reference at 100
 
 
 def read_steps(text):
@@ -30,6 +32,29 @@ def read_steps(text):
     return steps
 
 
+def read_input_gains(text):
+    """{baseline code: OUT step per cycle per volt at INP} from the input-node runs."""
+    gains = {}
+    for line in text.splitlines():
+        match = GAIN.match(line.strip())
+        if match:
+            try:
+                gains[int(match[1])] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"unparsed gain: {line.strip()}") from None
+    missing = [str(code) for code in INPUT_CODES if code not in gains]
+    if missing:
+        raise MeasureError(f"no input-node gain at baseline code {', '.join(missing)}")
+    return gains
+
+
+def input_capacitance_pf(gain):
+    """Input node capacitance in P2: the charge per cycle per volt at INP lands on Cf."""
+    if gain <= 0:
+        raise MeasureError(f"input-node gain {gain} is not positive")
+    return 1e12 * gain * CF
+
+
 def bit_errors_pct(steps, array, supply):
     """Signed error of each bit's capacitance against 2^bit units, in percent."""
     errors = []
@@ -46,7 +71,10 @@ def worst(errors):
 
 def figures(text, supply):
     steps = read_steps(text)
-    return {f"{array}_worst_pct": worst(bit_errors_pct(steps, array, supply)) for array in UNIT}
+    values = {f"{array}_worst_pct": worst(bit_errors_pct(steps, array, supply)) for array in UNIT}
+    for code, gain in read_input_gains(text).items():
+        values[f"input_pf_base{code}"] = input_capacitance_pf(gain)
+    return values
 
 
 def main():

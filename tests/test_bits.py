@@ -6,7 +6,7 @@ from measure.wrdata import MeasureError
 SUPPLY = 1.8
 
 
-def log(ref_scale=None, base_scale=None):
+def log(ref_scale=None, base_scale=None, input_pf=(18.0, 18.2)):
     """run.log text for ideal bits, with optional per-bit scale factors."""
     ref_scale = ref_scale or {}
     base_scale = base_scale or {}
@@ -16,6 +16,8 @@ def log(ref_scale=None, base_scale=None):
         base = SUPPLY * 10e-15 * 2**bit / bits.CF * base_scale.get(bit, 1.0)
         lines.append(f"ref_step_mv_{bit} = {ref * 1e3:.9g}")
         lines.append(f"base_step_mv_{bit} = {base * 1e3:.9g}")
+    for code, capacitance in zip(bits.INPUT_CODES, input_pf):
+        lines.append(f"input_gain_base{code} = {capacitance * 1e-12 / bits.CF:.9g}")
     return "\n".join(lines) + "\n"
 
 
@@ -54,6 +56,26 @@ def test_missing_bit_fails():
 def test_garbled_value_fails():
     with pytest.raises(MeasureError):
         bits.figures(log().replace("ref_step_mv_2 = ", "ref_step_mv_2 = x"), SUPPLY)
+
+
+def test_input_capacitance_in_both_orders():
+    values = bits.figures(log(input_pf=(15.0, 12.5)), SUPPLY)
+    assert values["input_pf_base0"] == pytest.approx(15.0)
+    assert values["input_pf_base255"] == pytest.approx(12.5)
+    values = bits.figures(log(input_pf=(12.5, 15.0)), SUPPLY)
+    assert values["input_pf_base0"] == pytest.approx(12.5)
+    assert values["input_pf_base255"] == pytest.approx(15.0)
+
+
+def test_input_gain_of_wrong_sign_fails():
+    with pytest.raises(MeasureError):
+        bits.figures(log(input_pf=(-15.0, 15.0)), SUPPLY)
+
+
+def test_missing_input_gain_fails():
+    text = "\n".join(line for line in log().splitlines() if not line.startswith("input_gain_base255"))
+    with pytest.raises(MeasureError):
+        bits.figures(text, SUPPLY)
 
 
 def test_main_fails_without_log(tmp_path, monkeypatch):
