@@ -20,6 +20,10 @@ VDRVH vdrvh_src 0 {vdrvh}
 VDRVL vdrvl_src 0 {vdrvl}
 VCLK clk_src 0 pulse(0 {dvdd} 0 2n 2n {thigh-2n} {tperiod})
 
+* A bit of 20 fF moves OUT by 1.3 mV, and at the default reltol of 1e-3 the solver's own error
+* on OUT reached 0.1 mV (8 % of bit 0).
+.options reltol=1e-4
+
 * Only the first of several .meas results reaches .control as a vector, so the times come
 * across as .csparam and the measures are taken in .control.
 .csparam tbefore={tbefore}
@@ -34,6 +38,7 @@ meas tran out_before find v(out) at=$&tbefore
 meas tran out_after find v(out) at=$&tafter
 let zero = out_after - out_before
 set zero = $&zero
+
 set bit = 0
 repeat 8
   let code = 2^$bit
@@ -57,5 +62,6 @@ repeat 8
   let next = $bit + 1
   set bit = $&next
 end
+
 .endc
 .end
