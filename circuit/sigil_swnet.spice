@@ -176,7 +176,10 @@ XSS CSC P2EB SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=24.4 as=24.4 pd
 * still-closed switch, which left about 30 fC per cycle on Cf at tt.
 XDGV P1EB p1dummy AVDD AVSS sigil_swnet_inv wn=1.4 wp=2.8
 XDGS P2EB p2dummy AVDD AVSS sigil_swnet_inv wn=1.4 wp=2.8
-XDV1 CSC p1dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
+* The input-node side of the VCM dummy is trimmed below half size. At half size the island of
+* SUM and the input node kept about 2.3 fC per cycle of the switches' charge (130 uV at the input,
+* offset bench at tt), falling by about 0.75 fC per um of this dummy's width.
+XDV1 CSC p1dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=39 l=0.35 ad=11.3 as=11.3 pd=78.6 ps=78.6
 XDV2 VCM p1dummy VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
 XDS1 CSC p2dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
 XDS2 SUM p2dummy SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
