@@ -21,6 +21,9 @@ def project_copy(destination):
         target = destination / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
+    # The converter's configuration reads the drawn OTA, so the copy draws its own.
+    subprocess.run([sys.executable, "layout/sigil_ota.py", "build/gds/sigil_ota.gds"], cwd=destination,
+                   check=True, capture_output=True)
     return destination
 
 

@@ -159,3 +159,88 @@ The offset bench was shortened from 22 to 8 cycles. At tt without mismatch, relt
 its charge per cycle from -3.7 to -4.9 fC (about 70 uV at the input) and took four times as
 long, so the bench's own error is about 1 fC per cycle at the default reltol.
 
+## Switch network, second cut
+
+- **Off groups kicked the input node.** A group whose bit is 0 was tri-stated with its driver
+  input still toggling, so the input edge coupled through the driver's gate-drain capacitance
+  onto the floating plate and into the input node, about 0.9 fC per edge (bits bench: +1.85 %
+  on reference bit 0, +4.85 % on baseline bit 0). In the offset bench the same charge followed
+  D: at tt without mismatch, D held at 1 drifted -1097 uV per cycle of OUT and D held at 0
+  -70 uV, with every reference group off. Each group's driver input is now a NAND of its phase
+  with its code bit, an off driver is tri-stated, a static nfet holds its plate at AVSS, and in
+  the clamped drivers the enable device sits between the clamp and the data devices, so CL
+  cannot reach a parked plate. The bits bench now reads -0.12 % (reference) and -0.03 %
+  (baseline) at worst, and at BASE = 255 with dC moved by 1.275 pF the count is 96, as at
+  BASE = 0.
+- **Parking costs input capacitance.** A plate held at any fixed level loads the input node,
+  so the input node is 18.7 pF in P2 at tt (measured in a scratch copy of the bits bench with a
+  test source at INP, which the signed-off benches no longer carry) against the plan's 15 pF.
+  The sensor with its pads (10.5 pF) and the two full arrays (7.65 pF) are already over it. It
+  took the ss_hot settling from 346 to 409 ns.
+- **Settling recovered.** The sensor drivers' series resistor went from about 3 to 1.7 kOhm and
+  the input-node switches from 60 to 84 um, with 42 um dummies (about 293 Ohm at ss_cold,
+  scaled from the 410 Ohm measured at 60 um). Cutting the SUM minimum load to 2 pF was tried
+  and dropped, because the P1 margin fell to 64 degrees at ss_cold.
+- **Kick at the start of P2.** The reference carried its full current from the first
+  nanosecond while the sensor's net charge starts from zero, which kicked SUM about 50 mV. CS1
+  now takes its edge from P2B and CS2 from P2, through matched inverter pairs, so the two
+  sensor plates start together, and the reference plates follow them by one RC of 10 kOhm on
+  0.34 pF. A delay twice as long overshot at +0.8 pF. The kick's share of the peak is now about
+  20 mV at tt (83 mV before), 16 mV at ss_cold, 21 mV at ff_hot and 26 mV at ss_hot.
+- **bits bench read noise.** At the default reltol the solver's own error on OUT was about
+  0.1 mV, which read as 8 % on bit 0, so that deck runs at reltol = 1e-4.
+
+### Peak excursion, attempts
+
+The swing row (tt, +-0.8 pF) is met. The 16-cycle loop peak at tt is the quick figure, then
+conv confirms. Attempts 2 to 9 ran in a scratch copy of the project through `signoff sim`.
+
+| # | Change | Loop peak at -0.8 / +0.8 pF, tt (mV) | ss_hot settling (ns) |
+|---|---|---|---|
+| 0 | first cut | 309 / - | 346 |
+| 1 | off groups parked | 257 / 263 | 410 |
+| 2 | + 84 um input-node switches | - | 406 |
+| 3 | + 2 pF SUM minimum load (dropped, P1 margin 64 degrees) | 262 / - | 396 |
+| 4 | reference edges with a 24 ns time constant (dropped) | 246 / - | 416 |
+| 5 | sensor resistor 2.1 kOhm, 3 pF minimum load back | - / 256 | 376 |
+| 6 | sensor resistor 1.5 kOhm | 258 / - | 352 |
+| 7 | + sensor edges aligned to P2B and P2 | 256 / - | - |
+| 8 | + reference about 5 ns behind (dropped, overshoot at +0.8 pF) | 225 / 258 | 376 |
+| 9 | reference one RC of about 3.4 ns behind (kept) | 226 / 251 | 367 |
+
+With attempt 9 and the first clock generator, conv at tt gave 251 mV at +0.8 pF and 236 mV at
+-0.8 pF, and 201 mV at ss_cold and -0.8 pF (402 mV in the first cut). The settled step alone is
+3.6 pF times VDRV over Cf, about 231 mV at tt and up to 286 mV at ff_hot with low cap, so the
+ff_hot peak (282 mV over 16 cycles at +0.8 pF) is nearly all settled step and has the least
+margin. The comparator lifts OUT by about 8 mV as CLK falls before each P2, which adds to
+every peak.
+
+## Offset, attempts
+
+The offset bench refers the drift of OUT to the OTA input through a known charge (see the
+bench). Its own error is about 1 fC per cycle, some 50 uV at the input, and the row needs mean
+plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the 18.1 pF input node.
+
+| # | What was changed | What was run | Figure |
+|---|---|---|---|
+| 1 | first cut, racing chopper divider | CI, 24 samples per corner | mean + 3 sigma -7363 uV at ss_cold, 2421 uV at tt |
+| 2 | divider rebuilt, off groups parked | offset at tt, 6 samples, D free | 3 sigma 494 uV: samples -284 to 117 uV |
+| 3 | bench holds D at 0 and at 1 for one chopper period each | offset at tt, 4 samples | 93 to 158 uV, mean + 3 sigma about 230 uV; 130 uV without mismatch |
+| 4 | VCM dummy on the input node trimmed from 42 to 39 um | offset without mismatch at tt, ss_cold, ss_hot, ff_hot | -13 uV at tt, -11 uV at ff_hot, -168 uV at ss_hot |
+
+- With D free, the comparator sits within a millivolt of its threshold and decides at random,
+  so any charge that follows D reads as offset. In sample 4 of attempt 2 the chopped figure was
+  -284 uV, and 141 uV (D = 0) and 247 uV (D = 1) with D held.
+- With the chopper frozen (a patched copy of the clock generator, outside CI), six samples at
+  tt read -841 to 967 uV at CH = 0 and -737 to 1059 uV at CH = 1. Their mean per sample is 30 to
+  115 uV, close to the chopped figure with D held, so the OTA's own mismatch is chopped away and
+  what is left is charge that no chopper sees.
+- That charge was about 2.3 fC per cycle, the same with the chopper running and frozen (126 and 117 uV at
+  tt, from the first cut's offset bench with its test source at INP and its frozen-chopper
+  resistors, run in a working copy), so it came from the input-node switches. A half-size
+  dummy on each side of a switch assumes that the switch's channel charge splits evenly, but at
+  the VCM switch the input-node side (18 pF) and the VCM side (a source) do not take equal
+  shares. Trimming the input-node dummy of the VCM switch (38, 42 and 46 um gave -37, 130 and
+  306 uV at tt) cancels it at tt and ff_hot. At ss_hot, with D held at 1, OUT still drifted
+  -208 uV per cycle against +2 uV with D held at 0, which is not understood yet.
+
