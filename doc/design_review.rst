@@ -135,8 +135,8 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
        flop's master is open in P1E and its slave in P2E. The non-overlap gap lies between
        each pair at every corner. CH and CHB are driven break-before-make, both high in the
        overlap, so the pfet input chopper never shorts INP to INN.
-     - Project rows ``chopper_edges``, ``chopper_stuck``, ``strobe_min``, ``strobe_max`` at
-       every corner (bench ``loop``, 16 cycles in the converter); pytest
+     - Project rows ``loop_chopper_edges``, ``loop_chopper_stuck``, ``loop_strobes_min`` and
+       ``loop_strobes_max`` at every corner (bench ``loop``, 16 cycles in the converter); pytest
        ``tests/test_loop.py`` and ``tests/test_signal.py`` (runt pulse, missing edge, double
        strobe); the ``settle`` bench fails with no value when both runs of a packet meet the
        same chopper state, which it did with the first cut's divider.
@@ -145,7 +145,11 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
        was -0.79 mV per cycle on average over the cycles where CH did alternate, and the
        chopped offsets of six samples followed their frozen offsets.
      - blocker
-     - See the offset attempts in the design notes.
+     - With the divider mended the OTA's own mismatch is chopped away (frozen offsets of -841 to
+       1059 uV at tt, chopped 93 to 158 uV). What was left, about 2.3 fC per cycle, is the
+       input-node switches' charge, which the VCM switch's input-node dummy, trimmed to 39 um,
+       now cancels at tt. The offset bench holds D in each state, so charge that follows D
+       cannot read as offset. The attempts are in the design notes.
      - Row ``offset`` (24 samples at every corner, on the extracted core).
    * - F3
      - The planted start-up fault gave no value, which signoff counts as an error, not a
@@ -159,13 +163,17 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
      - Peak excursion at +-0.8 pF: 313 mV at tt, 402 mV at ss_cold and 351 mV at ff_hot,
        where the settled steps explain about 231 mV.
      - major
-     - See the swing attempts in the design notes.
+     - Sensor plates start together, the reference plates follow them by one RC of about
+       3.4 ns, and the sensor drivers are faster; the kick's share fell from about 83 to 20 mV
+       at tt. The attempts are in the design notes.
      - Row ``swing`` at tt; bench ``conv`` prints ``swing_mv`` at every corner it runs.
    * - F5
      - CPU time: 4.6 to 8 minutes for one conversion, 121 CPU-minutes for the whole CI.
      - major
-     - Tolerances tried and kept where the figures held, a shorter offset sample, the CPU
-       total printed by .ci/run.
+     - Looser tolerances were tried and none kept, because reltol = 3e-3 with bypass flipped a
+       latch and broke a conversion; chgtol = 1e-16 C, which the latches need, doubles the
+       time instead. The offset sample went from 22 to 8 cycles, and .ci/run prints its CPU
+       total.
      - The CPU time section of the README; the line that .ci/run prints at its end.
    * - F6
      - The gain-trim calibration was in two decks and the static-code block in two includes.
@@ -176,7 +184,8 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
      - Arrays that are off still kicked the input node through the tri-stated drivers: bit 0
        read +1.85 % (reference) and +4.85 % (baseline), about 0.9 fC per edge.
      - major
-     - See the switch network entry in the design notes.
+     - An off group's driver input is gated by its code bit, the driver is tri-stated and its
+       plate is held at AVSS.
      - Rows ``ref_bits`` and ``base_bits`` (bench ``bits``); project row ``conv_base_full``
        (BASE = 255 with dC moved by the baseline's weight, ideal 96, at tt).
    * - F8
@@ -221,6 +230,9 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
      - A latched decision flipped 11 ns after its strobe, at the chopper's edge, in the
        -0.5 pF conversion at tt, and the wrong reference charge caused a 452 mV peak.
      - blocker
-     - The chopper now toggles after the comparator has decided (see F1 and the design notes).
-     - Project row ``stray_decisions`` at every corner (bench ``conv`` at +-0.5 pF: D edges
-       away from a strobe, expected 0) and ``d_stray16`` in bench ``loop``.
+     - Neither the strobe, the comparator's clock nor OUT moved; the latch nodes swapped inside
+       one long time step. The strobe now ends before the chopper toggles, and chgtol = 1e-16 C
+       makes ngspice resolve the logic edges (see the design notes).
+     - Project rows ``conv_decision_stray`` at every corner (bench ``conv`` at +-0.5 pF: D
+       edges away from a strobe, expected 0) and ``loop_decision_stray``; pytest
+       ``tests/test_conv.py`` and ``tests/test_loop.py``.

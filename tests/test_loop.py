@@ -95,38 +95,19 @@ def test_clean_clocks():
     assert values["d_stray16"] == 0
 
 
-def test_chopper_runt_is_counted():
+@pytest.mark.parametrize("changes, edges, stuck", [
+    ({5: 3}, 18, 0),            # a runt pulse is counted
+    ({7: 0}, 15, 1),            # a missing edge
+    ({0: 2, 9: 2}, 18, 2),      # a double edge keeps its level
+    ({16: 0, 17: 4}, 16, 0),    # edges after the sixteenth cycle do not count
+])
+def test_chopper_edges_and_stuck_cycles(changes, edges, stuck):
     toggles = [1] * 30
-    toggles[5] = 3
+    for cycle, count in changes.items():
+        toggles[cycle] = count
     values = figures(record(THREE_QUARTERS, toggles=toggles))
-    assert values["ch_edges16"] == 18
-    assert values["ch_stuck16"] == 0
-
-
-def test_chopper_missing_edge():
-    toggles = [1] * 30
-    toggles[7] = 0
-    values = figures(record(THREE_QUARTERS, toggles=toggles))
-    assert values["ch_edges16"] == 15
-    assert values["ch_stuck16"] == 1
-
-
-def test_chopper_double_edge_keeps_its_level():
-    toggles = [1] * 30
-    toggles[0] = 2
-    toggles[9] = 2
-    values = figures(record(THREE_QUARTERS, toggles=toggles))
-    assert values["ch_edges16"] == 18
-    assert values["ch_stuck16"] == 2
-
-
-def test_edges_after_the_sixteenth_cycle_do_not_count():
-    toggles = [1] * 30
-    toggles[16] = 0
-    toggles[17] = 4
-    values = figures(record(THREE_QUARTERS, toggles=toggles))
-    assert values["ch_edges16"] == 16
-    assert values["ch_stuck16"] == 0
+    assert values["ch_edges16"] == edges
+    assert values["ch_stuck16"] == stuck
 
 
 def test_strobe_extremes_in_both_orders():
