@@ -244,3 +244,25 @@ plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the 18.1 pF input
   306 uV at tt) cancels it at tt and ff_hot. At ss_hot, with D held at 1, OUT still drifted
   -208 uV per cycle against +2 uV with D held at 0, which is not understood yet.
 
+## Crossed corners
+
+Each block's shortest bench ran once at the crossings of the specification's ranges that the
+sign-off corners do not take (`make crossings`, configuration crossings/sigil_crossings.toml,
+schematic blocks with the extracted OTA, run on this commit's circuits). The slow, cold corner
+at 1.62 V is the sign-off corner ss_cold and is not repeated. The switch network has no bench of
+its own there, so the 16-cycle loop bench stands in for it.
+
+| Corner | startup: start (us), bias (uA) | ota_ac: margin (deg), gain (dB) | comp: decision (ns) | clkgen: gaps (ns), boost (ns), current (uA) | loop: ones, peak (mV), CH edges, stray D |
+|---|---|---|---|---|---|
+| ff, 1.62 V, 125 C, rc low | 0, 7.24 | 71.1, 73.0 | 2.8 | 6.7 to 7.2, 102, 5.7 | 12, 196, 16, 0 |
+| tt, rc high | 0, 4.21 | 72.1, 78.2 | 2.7 | 9.7 to 10.0, 116, 7.4 | 11, 217, 16, 0 |
+| tt, rc low | 0, 6.26 | 67.0, 77.8 | 2.6 | 5.8 to 6.3, 91, 6.0 | 12, 221, 16, 0 |
+| ss, 1.62 V, -40 C, rc low | 2.40, 5.20 | 61.5, 77.3 | 3.6 | 7.9 to 8.1, 96, 5.2 | 12, 195, 16, 0 |
+| ff, 1.98 V, 125 C, rc high | 0, 5.03 | 75.8, 77.1 | 2.2 | 10.1 to 11.0, 130, 11.1 | 11, 242, 16, 0 |
+
+Every block works at every crossing and no row is missed. Two of the plan's budgets are: the
+boost pulse is 91 and 96 ns wide with low passives (the plan asks about 120 ns, the block bench
+100 to 140 ns), because its RC follows the passives, and the clock generator draws 11.1 uA at
+ff with high passives against 10 uA. The P1 margin is thinnest at ss with low passives (61.5
+degrees against 60). These stand in the pending list.
+
