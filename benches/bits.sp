@@ -3,16 +3,21 @@ SIGIL charge of each reference and baseline bit
 
 * One integration from reset with D = 0 and no sensor imbalance, for each bit alone.
 * The step of OUT, less the step with every bit off, is that bit's charge over Cf.
+* Each run takes one pair of bits (pair 0 is bits 0 and 1, pair 3 bits 6 and 7), so the rows'
+* four runs go side by side; each run measures its own zero step.
+* The run starts from the operating point in reset, so one reset cycle is enough. The first cycle
+* after RST is released has no strobe, so D is still 0 when it integrates.
 .param dc=0
 .param refcode=0
 .param basecode=0
+.param pair=0
 .param vdrvh={vdd}
 .param vdrvl=0
 .param tperiod=976.6n
 .param thigh=488.3n
-.param treset={2*tperiod+3n}
-.param tbefore={2*tperiod+450n}
-.param tafter={3*tperiod+450n}
+.param treset={tperiod+3n}
+.param tbefore={tperiod+450n}
+.param tafter={2*tperiod+450n}
 
 .include integrator.inc
 
@@ -28,6 +33,7 @@ VCLK clk_src 0 pulse(0 {dvdd} 0 2n 2n {thigh-2n} {tperiod})
 * across as .csparam and the measures are taken in .control.
 .csparam tbefore={tbefore}
 .csparam tafter={tafter}
+.csparam firstbit={2*pair}
 .tran 20n {tafter+20n}
 
 .control
@@ -39,8 +45,10 @@ meas tran out_after find v(out) at=$&tafter
 let zero = out_after - out_before
 set zero = $&zero
 
-set bit = 0
-repeat 8
+let first = firstbit
+echo "bits_first = $&first"
+set bit = $&first
+repeat 2
   let code = 2^$bit
   set code = $&code
   alterparam refcode = $code

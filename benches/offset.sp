@@ -4,12 +4,12 @@ SIGIL residual offset of the chopped integrator
 * Drives at rest: both drive levels at VCM, so every plate driver holds its plate there, no
 * plate moves and only offset integrates. The run starts from the operating point in reset and
 * leaves reset at once. OUT drifts over one chopper period with D held at 0 and one with D held
-* at 1, so both chopper states and both reference states count alike. Then CINJ, a bench
-* capacitor on the sensor's common pin, takes a known charge into the input node in two more
-* P2, one in each chopper state, which gives the charge that moves OUT by one volt. The drift's
-* charge per cycle is referred to the OTA input through the input node's capacitance: the bench
-* sensor and pad and every array unit at this corner's value. Wiring and switch junctions are
-* left out, so the figure reads a few per cent high.
+* at 1, so both chopper states and both reference states count alike. The step of CHOLD that
+* turns D from 0 to 1 is a known charge on the sensor's common pin, taken into the input node in
+* one P2, and gives the charge that moves OUT by one volt. The drift's charge per cycle is
+* referred to the OTA input through the input node's capacitance: the bench sensor and pad and
+* every array unit at this corner's value. Wiring and switch junctions are left out, so the
+* figure reads a few per cent high.
 .param dc=0
 .param refcode=100
 .param basecode=0
@@ -20,9 +20,8 @@ SIGIL residual offset of the chopped integrator
 .param tdrift0={3*tperiod+450n}
 .param tdrift1={4*tperiod+450n}
 .param tlast={6*tperiod+450n}
-.param tcallast={8*tperiod+450n}
-.param cinj=0.3p
-.param vinj=0.5
+.param chold=1p
+.param vstep=1.12
 
 .include integrator.inc
 
@@ -30,19 +29,16 @@ VCLK clk_src 0 pulse(0 {dvdd} 0 2n 2n {thigh-2n} {tperiod})
 VDRVH vdrvh_src 0 {vcm}
 VDRVL vdrvl_src 0 {vcm}
 
-* DECISION HOLD
+* DECISION HOLD AND CALIBRATION CHARGE
 * A comparator that decides at random near VCM moves the reference drivers at random, and their
 * small charge, which follows D, then reads as offset. 0.56 V on 1 pF in the first P2 lifts OUT
-* about 20 mV above VCM, so D = 0, and 1.12 V in the fourth takes it as far below, so D = 1.
-VHOLD hold_src 0 pwl(0 0 {thigh+150n} 0 {thigh+160n} -0.56 {3*tperiod+thigh+150n} -0.56
-+ {3*tperiod+thigh+160n} 0.56)
-CHOLD hold_src csc 1p
-
-* CALIBRATION CHARGE
-* Up 150 ns into each P2, while the input node is on SUM, and down 150 ns into the next P1,
-* while it is on VCM: cinj x vinj per cycle into SUM, in the two P2 after the last drift cycle.
-VINJ inj_src 0 pulse(0 {vinj} {tlast-450n+thigh+150n} 5n 5n {tperiod-thigh-5n} {tperiod})
-CINJ inj_src csc {cinj}
+* about 20 mV above VCM, so D = 0, and the step of 1.12 V in the fourth P2 takes it as far below,
+* so D = 1. Each step comes 150 ns into a P2, while the input node is on SUM, so the second one
+* puts chold x vstep into the integrator in that cycle alone: about 40 mV on OUT, against a drift
+* of microvolts, which calibrates the charge per volt to well under 1 %.
+VHOLD hold_src 0 pwl(0 0 {thigh+150n} 0 {thigh+160n} {-vstep/2} {3*tperiod+thigh+150n} {-vstep/2}
++ {3*tperiod+thigh+160n} {vstep/2})
+CHOLD hold_src csc {chold}
 
 .include trim.inc
 
@@ -52,10 +48,9 @@ CINJ inj_src csc {cinj}
 .csparam tdrift0={tdrift0}
 .csparam tdrift1={tdrift1}
 .csparam tlast={tlast}
-.csparam tcallast={tcallast}
-.csparam qinj={cinj*vinj}
+.csparam qstep={chold*vstep}
 .csparam vcmlevel={vcm}
-.tran 20n {tcallast+20n}
+.tran 20n {tlast+20n}
 
 .control
 save v(out) i(vproben)
@@ -64,12 +59,11 @@ meas tran ofirst find v(out) at=$&tfirst
 meas tran odrift0 find v(out) at=$&tdrift0
 meas tran odrift1 find v(out) at=$&tdrift1
 meas tran olast find v(out) at=$&tlast
-meas tran clast find v(out) at=$&tcallast
 meas tran ibias avg i(vproben) from=$&tfirst to=$&tlast
 let drift_d0 = (odrift0 - ofirst) / 2
 let drift_d1 = (olast - odrift1) / 2
 let drift = (drift_d0 + drift_d1) / 2
-let volts_per_coulomb = ((clast - olast) / 2 - drift_d1) / qinj
+let volts_per_coulomb = ((odrift1 - odrift0) - drift) / qstep
 let charge = drift / volts_per_coulomb
 let cinput = 10.5e-12 + 255 * 1.5 * $cref_unit * 1e-15
 let offset = -1e6 * charge / cinput

@@ -165,16 +165,22 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
      - major
      - Sensor plates start together, the reference plates follow them by one RC of about
        3.4 ns, and the sensor drivers are faster; the kick's share fell from about 83 to 20 mV
-       at tt. The attempts are in the design notes.
-     - Row ``swing`` at tt; bench ``conv`` prints ``swing_mv`` at every corner it runs.
+       at tt. The attempts are in the design notes. A conversion at tt and +0.8 pF now peaks
+       at 252 mV; one that holds a flipped decision (F13) peaked at 482 mV in the CI run.
+     - Row ``swing`` at tt (pending while F13 stands); bench ``conv`` prints ``swing_mv`` at
+       every corner it runs.
    * - F5
      - CPU time: 4.6 to 8 minutes for one conversion, 121 CPU-minutes for the whole CI.
      - major
-     - Looser tolerances were tried and none kept, because reltol = 3e-3 with bypass flipped a
-       latch and broke a conversion; chgtol = 1e-16 C, which the latches need, doubles the
-       time instead. The offset sample went from 22 to 8 cycles, and .ci/run prints its CPU
-       total.
-     - The CPU time section of the README; the line that .ci/run prints at its end.
+     - Looser tolerances were tried and none kept: reltol = 2e-3 let latches flip at tt
+       (seven stray decisions and an 849 mV peak at +0.8 pF), and chgtol = 1e-15 C with bypass
+       lost two chopper edges in the loop bench at ss_cold and left the settle bench's
+       operating point there with the bias off. The time came from the benches instead: the
+       offset sample calibrates on the step that sets D (6.45 cycles in place of 8.45), and
+       the bits deck leaves reset after one cycle and runs as four pairs of bits side by side.
+       A conversion still costs more than 2 minutes of CPU; the README gives the time.
+     - The CPU time section of the README; the line that .ci/run prints at its end; the two
+       simulation-time sections of the design notes.
    * - F6
      - The gain-trim calibration was in two decks and the static-code block in two includes.
      - minor
@@ -231,8 +237,12 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
        -0.5 pF conversion at tt, and the wrong reference charge caused a 452 mV peak.
      - blocker
      - Neither the strobe, the comparator's clock nor OUT moved; the latch nodes swapped inside
-       one long time step. The strobe now ends before the chopper toggles, and chgtol = 1e-16 C
-       makes ngspice resolve the logic edges (see the design notes).
+       one long time step. The strobe now ends before the chopper toggles. Whole conversions
+       still show such flips (about 1 in 128 cycles at tt, 9 at ss_cold), each in the time
+       step in which the strobe-end chain switches, with nothing connected to the comparator
+       moving; with the maximum step cut to 0.25 ns none were seen in 36 cycles at ss_cold.
+       They are read as the solver's, not the circuit's, and the rows stay pending (see the
+       design notes, Decisions that change after their strobe).
      - Project rows ``conv_decision_stray`` at every corner (bench ``conv`` at +-0.5 pF: D
-       edges away from a strobe, expected 0) and ``loop_decision_stray``; pytest
+       edges away from a strobe, expected 0; pending) and ``loop_decision_stray``; pytest
        ``tests/test_conv.py`` and ``tests/test_loop.py``.

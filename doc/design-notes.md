@@ -125,7 +125,9 @@ bench and corner that showed them; all are schematic simulations.
   ngspice crossed a whole chain of gates in one step of 1 to 12 ns, because the truncation
   check allows about 70 fC on a node and a logic node carries 1 to 5 fC. Latches then came out
   of such a step in their other state. Steps of 10 to 50 ps forced over the same edges removed
-  every flip. chgtol = 1e-16 C removes them too and is set for every simulation. A maximum step
+  every flip. chgtol = 1e-16 C removed them in the loop bench and was set for every simulation
+  (whole conversions later showed flips with it too; see Decisions that change after their
+  strobe). A maximum step
   of 2 ns and Gear integration did not help. One loss of the divider's master at tt (cycle 12
   of the loop bench, clock low, inputs steady, inside a 3 ns step that held the chopper delay's
   edge) is still seen with it.
@@ -152,12 +154,92 @@ For a whole conversion at tt, reltol = 3e-3 with bypass took 115549 iterations a
 and about half the CPU time. With the second cut's clock generator it broke the conversion at
 -0.8 pF: CH rang between time points, D flipped from 0 to 1 inside one 16 ns step with OUT
 100 mV above VCM, and the count came out 21 (ideal 12.8). None of the looser settings was kept.
-chgtol = 1e-16 C, which the latches need, doubles the time instead. A conversion therefore
-costs more than the 2 minutes of CPU that the plan set, and the README gives the time.
+chgtol = 1e-16 C doubled the time instead (replaced in the second round below). A conversion
+therefore costs more than the 2 minutes of CPU that the plan set, and the README gives the time.
 
 The offset bench was shortened from 22 to 8 cycles. At tt without mismatch, reltol = 1e-4 moved
 its charge per cycle from -3.7 to -4.9 fC (about 70 uV at the input) and took four times as
 long, so the bench's own error is about 1 fC per cycle at the default reltol.
+
+## Simulation time, second round
+
+The whole CI run on the previous commit took 973.5 CPU minutes, mostly conversions and offset
+samples at ss corners with chgtol = 1e-16 C (a conversion at ss_cold took about 900 s of CPU). Each
+option set below ran on a copy of signoff's own conv deck, single-threaded, with about eight
+runs sharing the machine, so CPU seconds compare only roughly; points and iterations compare
+exactly. First the 27 us loop stretch at tt, dC = +0.5 pF, against chgtol = 1e-16 C:
+
+| Options (all with xtrtol = 7) | Iterations | Accepted / rejected points | CPU (s) | Decisions and OUT at the 17 strobes |
+|---|---|---|---|---|
+| chgtol = 1e-16 (previous) | 52730 | 9134 / 3048 | 110 | reference |
+| chgtol = 1e-16, bypass = 1 | 54479 | 9461 / 3106 | 87 | same decisions, OUT within 1.1 mV |
+| chgtol = 1e-15, bypass = 1 | 43390 | 6503 / 2119 | 67 | same decisions, OUT within 1.3 mV |
+| chgtol = 1e-16, bypass = 1, reltol = 2e-3 | 36974 | 6043 / 1635 | 61 | one decision moved |
+| chgtol = 1e-15, bypass = 1, reltol = 2e-3 | 28104 | 4277 / 755 | 52 | same decisions, OUT 2 to 4.5 mV off from the first strobe |
+
+Then whole 128-cycle conversions, where the latches' behaviour decides (count, peak excursion,
+D edges away from a strobe):
+
+| Case | chgtol 1e-16 (kept) | chgtol 1e-15, bypass | chgtol 1e-15, bypass, reltol 2e-3 |
+|---|---|---|---|
+| tt, +0.8 pF | 115, 252 mV, 0 | 115, 252 mV, 0 (41680 / 15131 points, 499 s) | 115, 849 mV, 7 |
+| tt, +0.5 pF | 96, 407 mV, 1 | | 96, 344 mV, 3 |
+| ss_cold, -0.5 pF | 32, 372 mV, 9 | | 33, 314 mV, 10 (263 s) |
+
+reltol = 2e-3 halves the time but lets latches flip at tt as well, so it was not kept. The
+faster set, chgtol = 1e-15 C with bypass = 1, then failed two benches at ss_cold: in the
+loop bench the chopper divider kept its level in 2 of the first 16 cycles (14 CH edges; 16
+with chgtol = 1e-16 C in the CI run), and in the settle bench the operating point came out with
+the bias off (0.44 uA against 3.51 uA started), so the first packet stepped OUT the wrong way.
+Neither was kept: every simulation stays at xtrtol = 7 and chgtol = 1e-16 C. The time came
+instead from the benches: the offset sample now calibrates on the step that sets D = 1 (6.45
+cycles in place of 8.45), and the bits deck leaves reset after one cycle in place of two.
+
+## Decisions that change after their strobe
+
+Row conv_decision_stray counts D edges that no strobe explains. Read as waveforms (D, STB, CH,
+OUT, and in scratch copies every node of the comparator and of the clock generator's
+strobe-end chain), every such edge falls in the one time step in which the strobe-end chain
+switches: about 40 ns after the strobe at tt, where STB falls in the same step, and 55 to 62 ns
+at ss_cold, a step or two before STB falls. The step is 1 to 4 ns long. At its end the
+comparator's regenerated stage (at ss_cold) or its set-reset latch (at tt) stands in its other
+state, with STB, the comparator's clock, RST, OUT and VCM steady, and no node of the comparator
+tied to one that moved; AVDD and AVSS are ideal there. In one case at ss_cold (G options, below)
+the comparator held D = 0 with OUT 155 mV above VCM, the right decision, and came out of a
+1.5 ns step with setb at 0.33 V and resetb at 0.92 V while the chain's NAND output crossed
+mid-rail. Nothing in the circuit carries a disturbance to it, so we read these as the solver
+landing in the latch's other state.
+
+Conversions at ss_cold, dC = -0.5 pF, 128 cycles (stray D edges, count):
+
+| Options | Stray D edges | Count |
+|---|---|---|
+| chgtol 1e-16 | 9 | 32 |
+| chgtol 1e-15, bypass, reltol 2e-3 (G) | 10 | 33 |
+| G with itl4 = 6 | 10 (identical run) | 33 |
+| G with xtrtol = 3 | 7 | 32 |
+| G with Gear integration | 9 | 32 |
+| G with the KLU solver | 13 | 33 |
+| G with pivrel = 0.1 | 11 | 33 |
+| G with xmu = 0.3 | 6 | 32 |
+| G with maxord = 1 | ngspice stopped (free(): invalid pointer) | |
+| G, maximum step 0.25 ns, 46 us | 0 in 36 cycles (1020 s of CPU) | |
+| G, integrator blocks without the controller's XSPICE part, 45 us | 2 in 45 cycles | |
+
+- Only a maximum step far below the chain's own delay removed them, at about eight times the
+  time. Without XSPICE they remain, so the event-driven part is not the cause.
+- Tried in the circuit: a self-timed precharge, which precharged the comparator as soon as
+  either side had decided and held it so until STB fell, so that the regenerated stage would
+  not sit through the strobe-end step. With chgtol = 1e-16 C at ss_cold it gave 7 stray edges,
+  now in the set-reset latch and the new hold latch, and with G 4 at ss_cold and 5 at tt. It
+  was withdrawn.
+- The chopper divider misses or doubles a CH edge in some cycles at ss_cold in the same way
+  (0 or 2 edges in 1 or 2 of 128 cycles); the 16-cycle loop rows see none.
+- One such flip puts the wrong reference charge into the integrator, which the loop corrects
+  within a few cycles, and adds up to the full reference step to the excursion: 482 mV at tt,
+  +0.8 pF in the CI run of the previous commit, against 252 mV in a conversion without a flip.
+- conv_decision_stray stays pending, and swing with it wherever a flip falls in a full-range
+  conversion.
 
 ## Switch network, second cut
 
