@@ -34,12 +34,14 @@ sensor imbalance.
 ## Results
 
 The table below is the one that `signoff run signoff/sigil.toml` wrote (build/signoff/sigil/spec/table.md)
-in one run of .ci/run on a clean clone of the commit "Start-up fault test draws the OTA layout in its copy".
+in one run of .ci/run on a clean clone of the commit "Offset sample calibrated on the step that sets D".
 The OTA core (sigil_ota) is the extracted layout in every converter row; every other block is
-schematic, with junction areas and estimated wire loads. The run ended in SIGNOFF FAIL: swing,
-conv_decision_stray, ref_bits and base_bits failed or timed out without being on the pending list,
-which has been brought up to date since. The drawn core's own configuration, signoff/sigil_ota.toml,
-ended in SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched, stability_core met at every corner).
+schematic, with junction areas and estimated wire loads (signoff's status column says "on the
+schematic" for that mix). The run ended in SIGNOFF OPEN: every row that failed (swing, offset,
+conv_decision_stray and the rows of parts not built yet) stands in the pending list,
+signoff/pending, with its figures. The drawn core's own configuration, signoff/sigil_ota.toml,
+ended in SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched, stability_core met at every
+corner). Only SIGNOFF PASS is a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,7 +55,7 @@ ended in SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched, stability_co
 | analog supply current in power-down | at most 5 | 0.27563 | uA | ff_hot | 0.00060566 | 0.27563 | met on the schematic |
 | bias current within 1% of its settled value, from AVDD at 99% after a 20 us and a 1 ms ramp | at most 10 | 2.8769 | us | ss_cold | 0 | 2.8769 | met on the schematic |
 | integrator step settling to 0.1% within the integration phase | at most 400 | 374.96 | ns | ss_cold | 225.54 | 374.96 | met on the schematic |
-| residual input-referred offset of the chopped integrator, before any trim | at least -150, at most 150 | 2304.1 | uV | ss_cold, 3sigma of 24 samples | -1217.3 | 2304.1 | missed on the schematic |
+| residual input-referred offset of the chopped integrator, before any trim | at least -150, at most 150 | 2013.5 | uV | ss_cold, 3sigma of 24 samples | -1170 | 2013.5 | missed on the schematic |
 | phase margin of the integrator loop, worst of integration, hold and reset phases and both chopper states | at least 60 | 67.608 | deg | ss_cold | 67.608 | 73.448 | met on the schematic |
 | OTA DC gain at the slow, cold corner | at least 70 | 77.945 | dB | ss_cold | 77.945 | 77.945 | met on the schematic (stretch) |
 | input-referred rms noise of C1 - C2 at 4096 cycles, quantization excluded (model; estimate from .noise) | at most 25 |  | aF |  |  |  | not measured |
@@ -67,8 +69,8 @@ ended in SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched, stability_co
 | ones among the first 16 decisions at dC = +0.5 pF (3/4 expected) | at least 11, at most 13 | 12 | counts | tt dc=0.5p | 12 | 12 | met on the schematic |
 | peak \|OUT - VCM\| over the first 16 cycles at dC = +0.5 pF | at most 300 | 222.99 | mV | tt dc=0.5p | 222.99 | 222.99 | met on the schematic |
 | 128-cycle conversion at dC = +0.5 pF with the baseline at 1.0 pF (ideal 64) | at least 62, at most 66 | 64 | counts | tt basecode=100 dc=0.5p | 64 | 64 | met on the schematic |
-| worst charge error of a reference bit against 2^bit x 20 fF | at least -5, at most 5 |  | % |  |  |  | not measured |
-| worst charge error of a baseline bit against 2^bit x 10 fF | at least -5, at most 5 |  | % |  |  |  | not measured |
+| worst charge error of a reference bit against 2^bit x 20 fF | at least -5, at most 5 | -0.041944 | % | tt pair=1 | -0.041944 | -0.04 | met on the schematic |
+| worst charge error of a baseline bit against 2^bit x 10 fF | at least -5, at most 5 | -0.032222 | % | tt pair=0 | -0.032222 | -0.028819 | met on the schematic |
 | CH edges over the first 16 cycles after RST is released | at least 16, at most 16 | 16 | edges | tt dc=0.5p | 16 | 16 | met on the schematic |
 | cycles among the first 16 in which CH kept its level | at most 0 | 0 | cycles | tt dc=0.5p | 0 | 0 | met on the schematic |
 | fewest strobes after any one P2 of the first 16 cycles | at least 1 | 1 | strobes | tt dc=0.5p | 1 | 1 | met on the schematic |
@@ -78,17 +80,19 @@ ended in SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched, stability_co
 | 128-cycle conversion at dC = +1.775 pF with the baseline at 2.55 pF (ideal 96) | at least 95, at most 97 | 96 | counts | tt basecode=255 dc=1.775p | 96 | 96 | met on the schematic |
 | unit bias current of the started bias at 1.8 V, 27 C, typical | at least 4.75, at most 5.25 | 5.0116 | uA | tt | 5.0116 | 5.0116 | met on the schematic |
 | bias current in the settle bench over that of the started bias | at least 0.97, at most 1.03 | 1.0094 |  | tt | 1.007 | 1.0094 | met on the schematic |
-| bias current in the offset bench over that of the started bias, without mismatch | at least 0.97, at most 1.03 | 0.99512 |  | ss_hot | 0.99512 | 0.99711 | met on the schematic |
+| bias current in the offset bench over that of the started bias, without mismatch | at least 0.97, at most 1.03 | 0.99523 |  | ss_hot | 0.99523 | 0.99714 | met on the schematic |
 | bias current in the loop-gain bench over that of the started bias | at least 0.97, at most 1.03 | 1.0018 |  | ss_cold | 0.99967 | 1.0018 | met on the schematic |
 
 ## CPU time
 
-That run of .ci/run took 8287 s on this machine's 8 cores and 973.5 CPU minutes, far over CI's
-120 minutes and the 150 CPU minutes aimed at. Every simulation runs with chgtol = 1e-16 C, which
-the clock generator's and comparator's latches need (with the default, ngspice crossed chains of
-gates in one step and latches changed state), and which roughly doubles a conversion. A
-128-cycle conversion therefore costs well over the 2 minutes of CPU that the plan set. The
-design notes list the tolerances tried and why none was kept.
+That run of .ci/run took 3953 s on this machine's 8 cores and 437.9 CPU minutes, about 3.7 hours
+on 2 cores, against the 30 minutes and 150 CPU minutes aimed at. Every simulation runs with
+chgtol = 1e-16 C, which the clock generator's and comparator's latches need (with looser
+settings ngspice crossed chains of gates in one step and latches changed state), and which
+roughly doubles a conversion. A 128-cycle conversion took 14 to 22 minutes on one core in that
+run, with all eight cores busy (about 11 minutes at tt on a lighter load), against the plan's 2
+minutes of CPU. The design notes list the tolerances tried and why none was kept. The offset
+bench's 100 runs and the twelve conversions take most of the time.
 
 ## Using it
 

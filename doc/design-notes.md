@@ -193,7 +193,9 @@ with chgtol = 1e-16 C in the CI run), and in the settle bench the operating poin
 the bias off (0.44 uA against 3.51 uA started), so the first packet stepped OUT the wrong way.
 Neither was kept: every simulation stays at xtrtol = 7 and chgtol = 1e-16 C. The time came
 instead from the benches: the offset sample now calibrates on the step that sets D = 1 (6.45
-cycles in place of 8.45), and the bits deck leaves reset after one cycle in place of two.
+cycles in place of 8.45), and the bits deck leaves reset after one cycle in place of two and
+runs as four pairs of bits side by side. With these, .ci/run on a clean clone took 3953 s on 8
+cores and 437.9 CPU minutes (README), against 8287 s and 973.5 before.
 
 ## Decisions that change after their strobe
 
@@ -204,7 +206,7 @@ switches: about 40 ns after the strobe at tt, where STB falls in the same step, 
 at ss_cold, a step or two before STB falls. The step is 1 to 4 ns long. At its end the
 comparator's regenerated stage (at ss_cold) or its set-reset latch (at tt) stands in its other
 state, with STB, the comparator's clock, RST, OUT and VCM steady, and no node of the comparator
-tied to one that moved; AVDD and AVSS are ideal there. In one case at ss_cold (G options, below)
+tied to one that moved; AVDD and AVSS are ideal there. In one case at ss_cold (G options with Gear integration, below)
 the comparator held D = 0 with OUT 155 mV above VCM, the right decision, and came out of a
 1.5 ns step with setb at 0.33 V and resetb at 0.92 V while the chain's NAND output crossed
 mid-rail. Nothing in the circuit carries a disturbance to it, so we read these as the solver
@@ -230,9 +232,9 @@ Conversions at ss_cold, dC = -0.5 pF, 128 cycles (stray D edges, count):
   time. Without XSPICE they remain, so the event-driven part is not the cause.
 - Tried in the circuit: a self-timed precharge, which precharged the comparator as soon as
   either side had decided and held it so until STB fell, so that the regenerated stage would
-  not sit through the strobe-end step. With chgtol = 1e-16 C at ss_cold it gave 7 stray edges,
-  now in the set-reset latch and the new hold latch, and with G 4 at ss_cold and 5 at tt. It
-  was withdrawn.
+  not sit through the strobe-end step. With chgtol = 1e-16 C at ss_cold it gave 7 stray edges
+  (9 without it), and with G 4 at ss_cold and 5 at tt, still at the strobe's end. It was
+  withdrawn.
 - The chopper divider misses or doubles a CH edge in some cycles at ss_cold in the same way
   (0 or 2 edges in 1 or 2 of 128 cycles); the 16-cycle loop rows see none.
 - One such flip puts the wrong reference charge into the integrator, which the loop corrects
@@ -309,6 +311,7 @@ plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the 18.1 pF input
 | 2 | divider rebuilt, off groups parked | offset at tt, 6 samples, D free | 3 sigma 494 uV: samples -284 to 117 uV |
 | 3 | bench holds D at 0 and at 1 for one chopper period each | offset at tt, 4 samples | 93 to 158 uV, mean + 3 sigma about 230 uV; 130 uV without mismatch |
 | 4 | VCM dummy on the input node trimmed from 42 to 39 um | offset without mismatch at tt, ss_cold, ss_hot, ff_hot | -13 uV at tt, -11 uV at ff_hot, -168 uV at ss_hot |
+| 5 | bench of 6.45 cycles, calibrated on the step that sets D; no circuit change | CI run (clean clone of "Offset sample calibrated on the step that sets D"), 24 samples per corner, extracted OTA | mean +- 3 sigma: -109 to 92 uV at tt (met), -226 to 229 uV at ff_hot, -316 to -46 uV at ss_hot, -1170 to 2014 uV at ss_cold |
 
 - With D free, the comparator sits within a millivolt of its threshold and decides at random,
   so any charge that follows D reads as offset. In sample 4 of attempt 2 the chopped figure was
