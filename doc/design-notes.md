@@ -312,6 +312,7 @@ plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the 18.1 pF input
 | 3 | bench holds D at 0 and at 1 for one chopper period each | offset at tt, 4 samples | 93 to 158 uV, mean + 3 sigma about 230 uV; 130 uV without mismatch |
 | 4 | VCM dummy on the input node trimmed from 42 to 39 um | offset without mismatch at tt, ss_cold, ss_hot, ff_hot | -13 uV at tt, -11 uV at ff_hot, -168 uV at ss_hot |
 | 5 | bench of 6.45 cycles, calibrated on the step that sets D; no circuit change | CI run (clean clone of "Offset sample calibrated on the step that sets D"), 24 samples per corner, extracted OTA | mean +- 3 sigma: -109 to 92 uV at tt (met), -226 to 229 uV at ff_hot, -316 to -46 uV at ss_hot, -1170 to 2014 uV at ss_cold |
+| 6 | hold steps three times larger (OUT about 55 mV from VCM), because in samples 4, 18 and 22 of attempt 5 at ss_cold OUT stood 1 to 9 mV above VCM after the step meant to set D = 1 (D stayed 0 or wandered) | offset at ss_cold, 24 samples, in the working tree (not committed) | mean - 3 sigma -2404 uV (worse); without mismatch D = 1 now drifted -2170 uV a cycle at 42 mV below VCM against -446 uV at 14 mV, and the calibration read 34.7 pF against 32.5 pF, so the charge per cycle at ss_cold depends on where OUT stands; withdrawn |
 
 - With D free, the comparator sits within a millivolt of its threshold and decides at random,
   so any charge that follows D reads as offset. In sample 4 of attempt 2 the chopped figure was
