@@ -314,6 +314,12 @@ plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the 18.1 pF input
 | 5 | bench of 6.45 cycles, calibrated on the step that sets D; no circuit change | CI run (clean clone of "Offset sample calibrated on the step that sets D"), 24 samples per corner, extracted OTA | mean +- 3 sigma: -109 to 92 uV at tt (met), -226 to 229 uV at ff_hot, -316 to -46 uV at ss_hot, -1170 to 2014 uV at ss_cold |
 | 6 | hold steps three times larger (OUT about 55 mV from VCM), because in samples 4, 18 and 22 of attempt 5 at ss_cold OUT stood 1 to 9 mV above VCM after the step meant to set D = 1 (D stayed 0 or wandered) | offset at ss_cold, 24 samples, in the working tree (not committed) | mean - 3 sigma -2404 uV (worse); without mismatch D = 1 now drifted -2170 uV a cycle at 42 mV below VCM against -446 uV at 14 mV, and the calibration read 34.7 pF against 32.5 pF, so the charge per cycle at ss_cold depends on where OUT stands; withdrawn |
 
+- At ss_hot without mismatch (CI run), OUT drifts -212 uV a cycle with D held at 1 and +7 uV with
+  D held at 0. With the clock period doubled in a scratch copy of the bench, the D = 1 drift fell
+  to -78 uV a cycle. Junction leakage into the input node would have doubled, so this is charge
+  that a longer phase lets settle, and it follows D: the reference path at ss_hot is the next
+  suspect.
+
 - With D free, the comparator sits within a millivolt of its threshold and decides at random,
   so any charge that follows D reads as offset. In sample 4 of attempt 2 the chopped figure was
   -284 uV, and 141 uV (D = 0) and 247 uV (D = 1) with D held.
