@@ -53,7 +53,7 @@ def read_steps(text, bits):
     return steps
 
 
-def bit_errors_pct(steps, array, supply, bits=range(BITS)):
+def bit_errors_pct(steps, array, supply, bits):
     """Signed error of each bit's capacitance against 2^bit units, in percent."""
     errors = []
     for bit in bits:
