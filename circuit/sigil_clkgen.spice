@@ -40,6 +40,26 @@ Xq sn QB Q VDD VSS sigil_clkgen_nand2
 Xqb rn Q CLRB QB VDD VSS sigil_clkgen_nand3
 .ends sigil_clkgen_latch
 
+* Held latch for the chopper divider: a pass gate onto a capacitor with a weak keeper, transparent while G is
+* high; CLRB low forces Q = 0 at once and clears the held node through the keeper. The transient solver steps
+* across the clock generator's RC-timed edges in 0.7 to 4 ns, far longer than a latch regenerates, and the
+* static NAND latches of the divider came out of such steps in their other state (CH missed or doubled an
+* edge in 1 or 2 of 128 cycles at ss_cold). 100 fF over a 4 ns step is 25 uS against a keeper of 7.4 uA at
+* most (ff_hot), so no step moves the held node by more than about 0.3 V. A keeper of L 20 left no operating point at ss_cold.
+.subckt sigil_clkgen_hold D G CLRB Q QB VDD VSS
+Xgb G gb VDD VSS sigil_clkgen_inv
+XMN D G s VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   ;* long nfet for low leakage at ff_hot
+XMP D gb s VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC s VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ;* about 100 fF
+Xsb s CLRB sb VDD VSS sigil_clkgen_nand2
+XMKP s sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ;* keeper replaces leakage only
+XMKN s sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Q and QB each charge the next stage's 100 fF through its pass gate; with minimum inverters and pass gates CH
+* came 7 ns later than from the static latch at ss_cold, 2 to 5 ns with these.
+Xq sb Q VDD VSS sigil_clkgen_inv wn=1 wp=2
+Xqb Q QB VDD VSS sigil_clkgen_inv wn=1 wp=2
+.ends sigil_clkgen_hold
+
 * RC delay, non-inverting. A res_high_po and a MIM capacitor set it, so it tracks the passives and not the
 * transistor corner. The receiving inverter has a long channel to limit its crowbar current on the slow ramp.
 .subckt sigil_clkgen_delay A Y VDD VSS rlen=100 cside=7
@@ -145,8 +165,8 @@ Xclrb RST enb clrb AVDD AVSS sigil_clkgen_nor2
 Xd1c e1 e1late AVDD AVSS sigil_clkgen_delay rlen=250 cside=12
 Xchopn e1 e1late chopn AVDD AVSS sigil_clkgen_nand2
 Xchop chopn chop AVDD AVSS sigil_clkgen_inv
-Xdm qb p2i EN mq mqb AVDD AVSS sigil_clkgen_latch
-Xds mq chop clrb q qb AVDD AVSS sigil_clkgen_latch
+Xdm qb p2i EN mq mqb AVDD AVSS sigil_clkgen_hold
+Xds mq chop clrb q qb AVDD AVSS sigil_clkgen_hold
 
 * CHOPPER DRIVERS
 * Break-before-make with both lines high in the overlap. The input and folding choppers are pfets, so every one

@@ -46,20 +46,72 @@ XM46 resetd reset AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XM47 resetd reset AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SET-RESET LATCH
-* The spare input of the D gate is tied high to match the three-input DB gate.
-XM11 D setd AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  ;* 50 fF load in about 1 ns at ss_cold
-XM12 D DB AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM13 D AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM14 D setd dn1 AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM15 dn1 DB dn2 AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The spare input of the q gate is tied high to match the three-input qb gate.
+XM11 q setd AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  ;* drives the 100 fF hold capacitor through the pass gate in about 2 ns at ss_cold
+XM12 q qb AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13 q AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM14 q setd dn1 AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM15 dn1 qb dn2 AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM16 dn2 AVDD AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-XM31 DB resetd AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM32 DB D AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM33 DB rstb AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM34 DB resetd dbn1 AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM35 dbn1 D dbn2 AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM36 dbn2 rstb AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM31 qb resetd AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM32 qb q AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM33 qb rstb AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM34 qb resetd qbn1 AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM35 qbn1 q qbn2 AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM36 qbn2 rstb AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* DECISION HOLD
+* D is held on a capacitor with a weak keeper, not in a latch, and the pass gate from the set-reset latch is
+* open only for a pulse of 4 to 9 ns that starts when the stage has decided. D never shows the set-reset
+* latch's old state, and whatever the stage and that latch do later in the strobe no longer reaches D.
+* Why: the transient solver takes steps of 0.7 to 4 ns across the clock generator's strobe-end chain, far
+* longer than a latch's own regeneration, and a latch that holds through such a step can come out of it in
+* its other state. D taken straight from the set-reset latch flipped so about once in 100 cycles at tt and 8
+* times in a conversion at ss_cold; a static output latch that closed as STB fell flipped the same way.
+* The held node is anchored by its capacitor: 100 fF over a 4 ns step is 25 uS, against a keeper of a few uA
+* at most, so no step can move it by more than about 0.3 V.
+XM80 decided setd AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM81 decided resetd AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM82 decided setd decn AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM83 decn resetd AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM84 dec1 decided AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM85 dec1 decided AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM86 dec2 dec1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM87 dec2 dec1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pulse end: decided through an RC (res_high_po and MIM, tracking the passives); open is high until it expires
+XR80 dec1 dramp AVSS sky130_fd_pr__res_high_po w=0.35 l=45   ;* about 45 kOhm on 0.15 pF
+XC81 dramp AVSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XM76 dlate dramp AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ;* long channel limits the crowbar current on the ramp
+XM77 dlate dramp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM78 open dlate AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM79 open dlate AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* leb = NAND(STB, dec2, open)
+XM88 leb STB AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM89 leb dec2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM74 leb open AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM90 leb STB len AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM91 len dec2 len2 AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM75 len2 open AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM92 le leb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM93 le leb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pass gate from q; long nfet, so a q that differs from dl leaks little into the held node at ff_hot
+XM94 q le dl AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM95 q leb dl AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC80 dl AVSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ;* about 100 fF
+* dlb = NAND(dl, rstb): RST forces D low at once and clears dl through the keeper within the reset cycle
+XM96 dlb dl AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM97 dlb rstb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM98 dlb dl dln AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM99 dln rstb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* weak keeper from dlb to dl: replaces leakage only, and the pass gate overrides it
+XM100 dl dlb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM101 dl dlb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output drivers
+XM104 D dlb AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  ;* 50 fF load in about 1 ns at ss_cold
+XM105 D dlb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM106 DB D AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM107 DB D AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOAD ESTIMATES
 C1 setb AVSS 2f

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import wrdata
 from measure.loop import DECISION_WINDOW
-from measure.signal import crossings, falling_edges, logic_level, rising_edges, stray_edges
+from measure.signal import counts_between, crossings, falling_edges, logic_level, rising_edges, stray_edges
 from measure.wrdata import MeasureError
 
 BITS = 17
@@ -76,6 +76,21 @@ def stray_decisions(analog, start, end, avdd):
     return stray_edges(edges, strobes, DECISION_WINDOW)
 
 
+def chopper_faults(analog, start, end, avdd):
+    """Strobe-to-strobe intervals of the conversion in which CH did not take exactly one new level.
+
+    CH toggles once a cycle, 50 to 110 ns after P1E rises, so each interval between two strobes holds one CH
+    edge. A missed toggle leaves none and a doubled or runt edge leaves two or more.
+    """
+    time = analog["time"]
+    strobes = rising_edges(time, analog["v(xdut.stb)"], avdd / 2)
+    strobes = strobes[(strobes >= start) & (strobes < end)]
+    if len(strobes) < 2:
+        raise MeasureError("fewer than two strobes during the conversion")
+    edges = crossings(time, analog["v(xdut.ch)"], avdd / 2)
+    return int(np.sum(counts_between(edges, strobes) != 1))
+
+
 def figures(analog, logic, supply, vcm, avdd=None):
     start, end = conversion_window(logic, supply)
     mask = window_mask(analog["time"], start, end)
@@ -93,6 +108,7 @@ def figures(analog, logic, supply, vcm, avdd=None):
     }
     if avdd is not None:
         values["d_stray"] = stray_decisions(analog, start, end, avdd)
+        values["ch_faults"] = chopper_faults(analog, start, end, avdd)
     # The array drive comes through VDRVH, so the converting current counts all of it with AVDD,
     # the sensor's own drive included, which makes the figure stricter than the analog supply alone.
     values["iavdd_ua"] = values["iavdd_only_ua"] + values["ivdrvh_ua"]
@@ -103,7 +119,7 @@ def main():
     folder = wrdata.run_dir()
     try:
         analog = wrdata.read(folder / "conv_analog.txt", ["v(xdut.out)", "v(xdut.sum)", "i(vavdd)", "i(vdrvh)",
-                                                          "v(xdut.d)", "v(xdut.stb)"])
+                                                          "v(xdut.d)", "v(xdut.stb)", "v(xdut.ch)"])
         names = ["v(eoc)", "v(xdut.rst)"] + [f"v(dout{bit})" for bit in range(BITS)]
         logic = wrdata.read(folder / "conv_logic.txt", names)
         values = figures(analog, logic, wrdata.corner_value("DVDD"), wrdata.corner_value("VCM"),

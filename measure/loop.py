@@ -12,7 +12,7 @@ from measure.wrdata import MeasureError
 CYCLES = 16
 
 # A D edge belongs to a strobe when it follows the strobe's rising edge within this time. The comparator
-# decides a 1 mV input within 20 ns at ss_cold, and the set-reset latch and its buffers add a few ns.
+# decides a 1 mV input within 20 ns at ss_cold, and the hold gate and the output drivers add a few ns.
 DECISION_WINDOW = 25e-9
 
 VECTORS = ["v(xdut.out)", "v(clk)", "v(xdut.d)", "v(xdut.rst)", "v(xdut.ch)", "v(xdut.chb)", "v(xdut.stb)"]

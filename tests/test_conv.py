@@ -120,6 +120,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     strobes = strobe_record([0, 2, 4])
     analog["v(xdut.stb)"] = np.interp(analog["time"], strobes["time"], strobes["v(xdut.stb)"])
     analog["v(xdut.d)"] = np.interp(analog["time"], strobes["time"], strobes["v(xdut.d)"])
+    analog["v(xdut.ch)"] = np.interp(analog["time"], strobes["time"], strobes["v(xdut.ch)"])
     for name, record in (("conv_analog.txt", analog), ("conv_logic.txt", logic_record(96))):
         names = list(record)
         rows = np.column_stack([record[key] for key in names])
@@ -129,18 +130,28 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert "count = 96\n" in printed
     assert "swing_mv = 250" in printed
     assert "d_stray = 0\n" in printed
+    assert "ch_faults = 0\n" in printed
 
 
-def strobe_record(decisions, extra=()):
-    """STB once per cycle and D edges 5 ns after the strobes listed in `decisions`, plus `extra` edges."""
+def toggles(time, edges):
+    level = np.zeros_like(time)
+    for edge in sorted(edges):
+        level = np.where(time >= edge, SUPPLY - level, level)
+    return level
+
+
+def strobe_record(decisions, extra=(), ch_skip=(), ch_extra=()):
+    """STB once per cycle and D edges 5 ns after the strobes listed in `decisions`, plus `extra` edges.
+
+    CH toggles 80 ns after every strobe except those listed in `ch_skip`, plus the edges in `ch_extra`.
+    """
     time = np.arange(0, 20e-6, 1e-9)
     period = 976.6e-9
     stb = np.where((time >= 1e-6) & (((time - 1e-6) % period) < 40e-9), SUPPLY, 0.0)
-    edges = sorted([1e-6 + k * period + 5e-9 for k in decisions] + list(extra))
-    level = np.zeros_like(time)
-    for edge in edges:
-        level = np.where(time >= edge, SUPPLY - level, level)
-    return {"time": time, "v(xdut.stb)": stb, "v(xdut.d)": level}
+    edges = [1e-6 + k * period + 5e-9 for k in decisions] + list(extra)
+    cycles = int((20e-6 - 1e-6) / period) + 1
+    chops = [1e-6 + k * period + 80e-9 for k in range(cycles) if k not in ch_skip] + list(ch_extra)
+    return {"time": time, "v(xdut.stb)": stb, "v(xdut.d)": toggles(time, edges), "v(xdut.ch)": toggles(time, chops)}
 
 
 def test_decisions_at_their_strobes_are_not_stray():
@@ -158,3 +169,24 @@ def test_no_strobe_fails():
     record["v(xdut.stb)"] = np.zeros_like(record["time"])
     with pytest.raises(MeasureError):
         conv.stray_decisions(record, 0.5e-6, 19e-6, SUPPLY)
+
+
+def test_chopper_toggling_once_a_cycle_has_no_fault():
+    assert conv.chopper_faults(strobe_record([0]), 0.5e-6, 19e-6, SUPPLY) == 0
+
+
+def test_missed_chopper_toggle_is_a_fault():
+    assert conv.chopper_faults(strobe_record([0], ch_skip=(6,)), 0.5e-6, 19e-6, SUPPLY) == 1
+
+
+def test_doubled_chopper_edge_is_a_fault():
+    # a runt: CH toggles twice, 8 ns apart, in cycle 9
+    record = strobe_record([0], ch_extra=(1e-6 + 9 * 976.6e-9 + 300e-9, 1e-6 + 9 * 976.6e-9 + 308e-9))
+    assert conv.chopper_faults(record, 0.5e-6, 19e-6, SUPPLY) == 1
+
+
+def test_chopper_without_strobes_fails():
+    record = strobe_record([0])
+    record["v(xdut.stb)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError):
+        conv.chopper_faults(record, 0.5e-6, 19e-6, SUPPLY)

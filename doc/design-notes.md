@@ -199,20 +199,66 @@ cores and 437.9 CPU minutes (README), against 8287 s and 973.5 before.
 
 ## Decisions that change after their strobe
 
-Row conv_decision_stray counts D edges that no strobe explains. Read as waveforms (D, STB, CH,
-OUT, and in scratch copies every node of the comparator and of the clock generator's
-strobe-end chain), every such edge falls in the one time step in which the strobe-end chain
-switches: about 40 ns after the strobe at tt, where STB falls in the same step, and 55 to 62 ns
-at ss_cold, a step or two before STB falls. The step is 1 to 4 ns long. At its end the
-comparator's regenerated stage (at ss_cold) or its set-reset latch (at tt) stands in its other
-state, with STB, the comparator's clock, RST, OUT and VCM steady, and no node of the comparator
-tied to one that moved; AVDD and AVSS are ideal there. In one case at ss_cold (G options with Gear integration, below)
-the comparator held D = 0 with OUT 155 mV above VCM, the right decision, and came out of a
-1.5 ns step with setb at 0.33 V and resetb at 0.92 V while the chain's NAND output crossed
-mid-rail. Nothing in the circuit carries a disturbance to it, so we read these as the solver
-landing in the latch's other state.
+Row conv_decision_stray counts D edges that no strobe explains, and row conv_chopper_faults the
+cycles of a conversion in which CH did not toggle exactly once. Both were missed through the
+previous commit, and now read 0 (table below).
 
-Conversions at ss_cold, dC = -0.5 pF, 128 cycles (stray D edges, count):
+**Cause.** ngspice crosses the clock generator's RC-timed edges (the strobe end, the chopper
+slave's opening, the phase edges) in steps of 0.7 to 4 ns, because its truncation check,
+scaled by the large capacitor currents of that moment, accepts them. One such step can hold five
+or six gate delays. A latch that changes from driven to holding inside it has two solutions at
+the step's end, and the Newton iteration, started from nodes that move by a volt within the
+step, can land in either. Read as waveforms in a conversion at tt (+0.5 pF, cycle 77): in one
+0.88 ns step, STB fell, the comparator precharged, and the set-reset latch that drove D went from
+set to holding and came out with D = 0 after a D = 1 decision, with OUT 190 mV below VCM. A
+static output latch that closed as STB fell, tried next, flipped the same way inside the step in
+which STB fell (2 stray edges at tt and 4 at ss_hot), and at ss_cold the regenerated stage itself
+flipped while STB was still high, a step before it fell. The chopper divider's static NAND
+latches missed or doubled a CH edge the same way (1 to 4 cycles a conversion at ss_cold and tt),
+and in one scratch run the 16-cycle loop bench at ss_cold lost a CH edge.
+
+**Fix.** No latch that holds D or CH changes state in such a step:
+
+- The comparator holds D on a 100 fF node behind a pass gate, with a keeper of W/L = 0.42/8
+  (7.4 uA at most, ff_hot). The gate opens when the stage has decided (so D never shows the
+  set-reset latch's old state) and closes 8 ns later at tt, from an RC of its own, long before
+  the strobe ends. Over a 4 ns step the capacitor is 25 uS, so no step can move the node by
+  more than about 0.3 V. A 1 mV decision reaches D in 5.3 ns at tt (2.6 ns before), and the
+  comparator draws 0.94 uA in its block bench (0.35 uA before).
+- The chopper divider's master and slave are the same held node (sigil_clkgen_hold). A keeper
+  of L = 20 left no operating point at ss_cold in the clkgen bench; L = 8 converges.
+- Row conv_chopper_faults guards the divider over whole conversions at every corner.
+
+Scratch runs with the fix: the conv decks of the CI run of the previous commit, with the new
+comparator and clock generator swapped in (the divider's hold cell then had minimum output
+inverters; the committed one has inverters twice as wide). Before = that CI run; VCM = 0.9 V.
+
+| Case | Stray D edges, before / after | CH faults, before / after | Count after | Swing (mV), before / after |
+|---|---|---|---|---|
+| tt, +0.5 pF | 1 / 0 | 0 / 0 | 96 | 407 / 224 |
+| tt, -0.5 pF | 0 / 0 | 1 / 0 | 32 | 168 / 168 |
+| tt, +0.8 pF | 3 / 0 | 2 / 0 | 115 | 482 / 252 |
+| tt, -0.8 pF | 0 / 0 | 1 / 0 | 13 | 235 / 234 |
+| ss_cold, +0.5 pF | 6 / 0 | 1 / 0 | 96 | 314 / 173 |
+| ss_cold, -0.5 pF | 8 / 0 | 1 / 0 | 32 | 473 / 183 |
+| ss_hot, +0.5 pF | 0 / 0 | 0 / 0 | 96 | 178 / 178 |
+| ss_hot, -0.5 pF | 2 / 0 | 0 / 0 | 32 | 180 / 179 |
+| ff_hot, +0.5 pF | 0 / 0 | 0 / 0 | 96 | 289 / 289 |
+| ff_hot, -0.5 pF | 1 / 0 | 2 / 0 | 32 | 462 / 260 |
+
+The two baseline conversions of that CI run (BASE = 100 and 255) also held 4 stray edges each;
+they were not rerun in scratch.
+
+The loop bench at all four corners: 16 CH edges, no stuck cycle, one strobe per cycle, no stray
+D edge. The CI run confirms these at every corner (README).
+
+### Earlier attempts
+
+Before the cause was found, every such edge was traced to the one time step in which the
+strobe-end chain switched: about 40 ns after the strobe at tt, where STB falls in the same step,
+and 55 to 62 ns at ss_cold, a step or two before STB falls. No option of the solver removed them.
+
+Conversions at ss_cold, dC = -0.5 pF, 128 cycles (stray D edges, count), previous comparator:
 
 | Options | Stray D edges | Count |
 |---|---|---|
@@ -228,20 +274,15 @@ Conversions at ss_cold, dC = -0.5 pF, 128 cycles (stray D edges, count):
 | G, maximum step 0.25 ns, 46 us | 0 in 36 cycles (1020 s of CPU) | |
 | G, integrator blocks without the controller's XSPICE part, 45 us | 2 in 45 cycles | |
 
-- Only a maximum step far below the chain's own delay removed them, at about eight times the
-  time. Without XSPICE they remain, so the event-driven part is not the cause.
-- Tried in the circuit: a self-timed precharge, which precharged the comparator as soon as
-  either side had decided and held it so until STB fell, so that the regenerated stage would
-  not sit through the strobe-end step. With chgtol = 1e-16 C at ss_cold it gave 7 stray edges
-  (9 without it), and with G 4 at ss_cold and 5 at tt, still at the strobe's end. It was
-  withdrawn.
-- The chopper divider misses or doubles a CH edge in some cycles at ss_cold in the same way
-  (0 or 2 edges in 1 or 2 of 128 cycles); the 16-cycle loop rows see none.
-- One such flip puts the wrong reference charge into the integrator, which the loop corrects
-  within a few cycles, and adds up to the full reference step to the excursion: 482 mV at tt,
-  +0.8 pF in the CI run of the previous commit, against 252 mV in a conversion without a flip.
-- conv_decision_stray stays pending, and swing with it wherever a flip falls in a full-range
-  conversion.
+- A self-timed precharge, which precharged the comparator as soon as either side had decided
+  and held it so until STB fell, gave 7 stray edges at ss_cold (9 without it); its kill latch
+  was itself a latch that held through the strobe-end step, and it flipped there. Withdrawn.
+- A static output latch closed by STB, with the precharge 7 to 13 ns after STB fell (an RC in
+  the comparator): 0 or 1 stray edges at ss_cold and ff_hot, but 2 at tt and 4 at ss_hot, and
+  the loop bench at ss_cold lost a CH edge. Replaced by the held node above.
+- One flip puts the wrong reference charge into the integrator, which the loop corrects within
+  a few cycles, and adds up to the full reference step to the excursion: 482 mV at tt, +0.8 pF,
+  in the CI run of the previous commit, against 252 mV in a conversion without a flip.
 
 ## Switch network, second cut
 
