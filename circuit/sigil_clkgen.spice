@@ -31,21 +31,13 @@ XMPA Y A mid VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29}
 XMPB mid B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends sigil_clkgen_nor2
 
-.subckt sigil_clkgen_latch D G CLRB Q QB VDD VSS
-* Static NAND latch, transparent while G is high; CLRB low forces Q = 0.
-Xi D db VDD VSS sigil_clkgen_inv
-Xs D G CLRB sn VDD VSS sigil_clkgen_nand3
-Xr db G rn VDD VSS sigil_clkgen_nand2
-Xq sn QB Q VDD VSS sigil_clkgen_nand2
-Xqb rn Q CLRB QB VDD VSS sigil_clkgen_nand3
-.ends sigil_clkgen_latch
-
-* Held latch for the chopper divider: a pass gate onto a capacitor with a weak keeper, transparent while G is
-* high; CLRB low forces Q = 0 at once and clears the held node through the keeper. The transient solver steps
-* across the clock generator's RC-timed edges in 0.7 to 4 ns, far longer than a latch regenerates, and the
-* static NAND latches of the divider came out of such steps in their other state (CH missed or doubled an
-* edge in 1 or 2 of 128 cycles at ss_cold). 100 fF over a 4 ns step is 25 uS against a keeper of 7.4 uA at
-* most (ff_hot), so no step moves the held node by more than about 0.3 V. A keeper of L 20 left no operating point at ss_cold.
+* Held latch for the chopper divider and the strobe flop: a pass gate onto a capacitor with a weak keeper,
+* transparent while G is high; CLRB low forces Q = 0 at once and clears the held node through the keeper.
+* The transient solver steps across the clock generator's RC-timed edges in 0.7 to 4 ns, far longer than a
+* latch regenerates, and static NAND latches came out of such steps in their other state (CH missed or
+* doubled an edge in 1 to 3 of 128 cycles, and a strobe was lost). 100 fF over a 4 ns step is 25 uS against
+* a keeper of 7.4 uA at most (ff_hot), so no step moves the held node by more than about 0.3 V. A keeper of
+* L = 20 left no operating point at ss_cold.
 .subckt sigil_clkgen_hold D G CLRB Q QB VDD VSS
 Xgb G gb VDD VSS sigil_clkgen_inv
 XMN D G s VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   ;* long nfet for low leakage at ff_hot
@@ -124,8 +116,9 @@ XoP2EB e2 P2EB AVDD AVSS sigil_clkgen_inv wn=1.5 wp=3
 * so the gap and both early delays lie between them at every corner. A master on a level and a slave on its own
 * delayed copy raced in the first cut.
 Xrstn RST rstn AVDD AVSS sigil_clkgen_inv
-Xsm rstn e1 EN okm okmb AVDD AVSS sigil_clkgen_latch
-Xss okm e2 EN okq rstheld AVDD AVSS sigil_clkgen_latch
+* Both are held nodes: as static NAND latches, a strobe was lost once in a conversion at ss_hot.
+Xsm rstn e1 EN okm okmb AVDD AVSS sigil_clkgen_hold
+Xss okm e2 EN okq rstheld AVDD AVSS sigil_clkgen_hold
 Xstbok RST rstheld stbok AVDD AVSS sigil_clkgen_nor2
 * The strobe waits for the P2E line itself to fall, so the input node is open before the comparator samples.
 Xp2elow P2E p2elow AVDD AVSS sigil_clkgen_inv

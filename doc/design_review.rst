@@ -134,9 +134,16 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
      - The divider's master is open in P2 and its slave in the late part of P1E; the strobe
        flop's master is open in P1E and its slave in P2E. The non-overlap gap lies between
        each pair at every corner. CH and CHB are driven break-before-make, both high in the
-       overlap, so the pfet input chopper never shorts INP to INN.
+       overlap, so the pfet input chopper never shorts INP to INN. Whole conversions still
+       missed or doubled a CH edge in 1 to 4 cycles, and lost a strobe at ff_hot (static
+       latches holding through a long transient step, as in F13); the divider's and the strobe
+       flop's masters and slaves are now held nodes (a pass gate onto 100 fF with a weak
+       keeper).
      - Project rows ``loop_chopper_edges``, ``loop_chopper_stuck``, ``loop_strobes_min`` and
-       ``loop_strobes_max`` at every corner (bench ``loop``, 16 cycles in the converter); pytest
+       ``loop_strobes_max`` at every corner (bench ``loop``, 16 cycles in the converter), and
+       ``conv_chopper_faults`` and ``conv_strobe_faults`` at every corner (bench ``conv`` at
+       +-0.5 pF: CH toggles and strobes missed, doubled or runt against one a cycle, expected
+       0); pytest
        ``tests/test_loop.py`` and ``tests/test_signal.py`` (runt pulse, missing edge, double
        strobe); the ``settle`` bench fails with no value when both runs of a packet meet the
        same chopper state, which it did with the first cut's divider.
@@ -165,10 +172,10 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
      - major
      - Sensor plates start together, the reference plates follow them by one RC of about
        3.4 ns, and the sensor drivers are faster; the kick's share fell from about 83 to 20 mV
-       at tt. The attempts are in the design notes. A conversion at tt and +0.8 pF now peaks
-       at 252 mV; one that holds a flipped decision (F13) peaked at 482 mV in the CI run.
-     - Row ``swing`` at tt (pending while F13 stands); bench ``conv`` prints ``swing_mv`` at
-       every corner it runs.
+       at tt. The attempts are in the design notes. With the decisions held (F13), scratch
+       conversions at tt peak at 252 mV (+0.8 pF) and 234 mV (-0.8 pF); the CI run of the
+       previous commit, with flipped decisions, gave 482 mV.
+     - Row ``swing`` at tt; bench ``conv`` prints ``swing_mv`` at every corner it runs.
    * - F5
      - CPU time: 4.6 to 8 minutes for one conversion, 121 CPU-minutes for the whole CI.
      - major
@@ -237,12 +244,14 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
        -0.5 pF conversion at tt, and the wrong reference charge caused a 452 mV peak.
      - blocker
      - Neither the strobe, the comparator's clock nor OUT moved; the latch nodes swapped inside
-       one long time step. The strobe now ends before the chopper toggles. Whole conversions
-       still show such flips (about 1 in 128 cycles at tt, 9 at ss_cold), each in the time
-       step in which the strobe-end chain switches, with nothing connected to the comparator
-       moving; with the maximum step cut to 0.25 ns none were seen in 36 cycles at ss_cold.
-       They are read as the solver's, not the circuit's, and the rows stay pending (see the
-       design notes, Decisions that change after their strobe).
+       one long time step. The strobe first ended before the chopper toggled, which left such
+       flips at the strobe's end (1 at tt, 8 at ss_cold in a conversion). Read as waveforms,
+       ngspice crosses the RC-timed strobe-end chain in one step of 0.7 to 4 ns, and a latch
+       that goes from driven to holding inside it can come out in either state. The comparator
+       now holds D on a 100 fF node behind a pass gate that is open for a pulse of about 8 ns
+       (tt) once the stage has decided, so no latch that drives D holds through that step; the
+       chopper divider got the same held nodes (F1). Ten scratch conversions over the four
+       corners gave no stray edge (design notes, Decisions that change after their strobe).
      - Project rows ``conv_decision_stray`` at every corner (bench ``conv`` at +-0.5 pF: D
-       edges away from a strobe, expected 0; pending) and ``loop_decision_stray``; pytest
+       edges away from a strobe, expected 0) and ``loop_decision_stray``; pytest
        ``tests/test_conv.py`` and ``tests/test_loop.py``.

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import wrdata
 from measure.loop import DECISION_WINDOW
-from measure.signal import counts_between, crossings, falling_edges, logic_level, rising_edges, stray_edges
+from measure.signal import crossings, falling_edges, logic_level, rising_edges, stray_edges
 from measure.wrdata import MeasureError
 
 BITS = 17
@@ -76,19 +76,39 @@ def stray_decisions(analog, start, end, avdd):
     return stray_edges(edges, strobes, DECISION_WINDOW)
 
 
-def chopper_faults(analog, start, end, avdd):
-    """Strobe-to-strobe intervals of the conversion in which CH did not take exactly one new level.
-
-    CH toggles once a cycle, 50 to 110 ns after P1E rises, so each interval between two strobes holds one CH
-    edge. A missed toggle leaves none and a doubled or runt edge leaves two or more.
-    """
-    time = analog["time"]
-    strobes = rising_edges(time, analog["v(xdut.stb)"], avdd / 2)
+def strobe_times(analog, start, end, avdd):
+    """STB rising edges over the conversion, and the cycle period as their median spacing."""
+    strobes = rising_edges(analog["time"], analog["v(xdut.stb)"], avdd / 2)
     strobes = strobes[(strobes >= start) & (strobes < end)]
-    if len(strobes) < 2:
-        raise MeasureError("fewer than two strobes during the conversion")
-    edges = crossings(time, analog["v(xdut.ch)"], avdd / 2)
-    return int(np.sum(counts_between(edges, strobes) != 1))
+    if len(strobes) < 3:
+        raise MeasureError("fewer than three strobes during the conversion")
+    return strobes, float(np.median(np.diff(strobes)))
+
+
+def interval_faults(events, period):
+    """How far a train of once-a-cycle events is from one event per cycle.
+
+    Each interval between two events counts the cycles by which it differs from one period: a missed
+    event leaves a two-period interval (1), and an extra or runt edge leaves a short one (1 each).
+    """
+    if len(events) < 2:
+        return 1
+    cycles = np.rint(np.diff(np.sort(events)) / period)
+    return int(np.sum(np.abs(cycles - 1)))
+
+
+def strobe_faults(analog, start, end, avdd):
+    """Strobes missed or added over the conversion, against one strobe a cycle."""
+    strobes, period = strobe_times(analog, start, end, avdd)
+    return interval_faults(strobes, period)
+
+
+def chopper_faults(analog, start, end, avdd):
+    """CH toggles missed, doubled or runt over the conversion, against one CH edge a cycle."""
+    _, period = strobe_times(analog, start, end, avdd)
+    edges = crossings(analog["time"], analog["v(xdut.ch)"], avdd / 2)
+    edges = edges[(edges >= start) & (edges < end)]
+    return interval_faults(edges, period)
 
 
 def figures(analog, logic, supply, vcm, avdd=None):
@@ -108,6 +128,7 @@ def figures(analog, logic, supply, vcm, avdd=None):
     }
     if avdd is not None:
         values["d_stray"] = stray_decisions(analog, start, end, avdd)
+        values["stb_faults"] = strobe_faults(analog, start, end, avdd)
         values["ch_faults"] = chopper_faults(analog, start, end, avdd)
     # The array drive comes through VDRVH, so the converting current counts all of it with AVDD,
     # the sensor's own drive included, which makes the figure stricter than the analog supply alone.

@@ -131,6 +131,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert "swing_mv = 250" in printed
     assert "d_stray = 0\n" in printed
     assert "ch_faults = 0\n" in printed
+    assert "stb_faults = 0\n" in printed
 
 
 def toggles(time, edges):
@@ -180,9 +181,15 @@ def test_missed_chopper_toggle_is_a_fault():
 
 
 def test_doubled_chopper_edge_is_a_fault():
+    # an extra edge in the middle of cycle 9 leaves a short interval
+    record = strobe_record([0], ch_extra=(1e-6 + 9 * 976.6e-9 + 300e-9,))
+    assert conv.chopper_faults(record, 0.5e-6, 19e-6, SUPPLY) == 1
+
+
+def test_chopper_runt_counts_both_of_its_edges():
     # a runt: CH toggles twice, 8 ns apart, in cycle 9
     record = strobe_record([0], ch_extra=(1e-6 + 9 * 976.6e-9 + 300e-9, 1e-6 + 9 * 976.6e-9 + 308e-9))
-    assert conv.chopper_faults(record, 0.5e-6, 19e-6, SUPPLY) == 1
+    assert conv.chopper_faults(record, 0.5e-6, 19e-6, SUPPLY) == 2
 
 
 def test_chopper_without_strobes_fails():
@@ -190,3 +197,24 @@ def test_chopper_without_strobes_fails():
     record["v(xdut.stb)"] = np.zeros_like(record["time"])
     with pytest.raises(MeasureError):
         conv.chopper_faults(record, 0.5e-6, 19e-6, SUPPLY)
+
+
+def test_strobe_once_a_cycle_has_no_fault():
+    assert conv.strobe_faults(strobe_record([0]), 0.5e-6, 19e-6, SUPPLY) == 0
+
+
+def test_missed_strobe_is_a_fault_and_leaves_the_chopper_alone():
+    record = strobe_record([0])
+    time = record["time"]
+    missing = (time >= 1e-6 + 7 * 976.6e-9 - 5e-9) & (time < 1e-6 + 7 * 976.6e-9 + 50e-9)
+    record["v(xdut.stb)"] = np.where(missing, 0.0, record["v(xdut.stb)"])
+    assert conv.strobe_faults(record, 0.5e-6, 19e-6, SUPPLY) == 1
+    assert conv.chopper_faults(record, 0.5e-6, 19e-6, SUPPLY) == 0
+
+
+def test_extra_strobe_is_a_fault():
+    record = strobe_record([0])
+    time = record["time"]
+    extra = (time >= 1e-6 + 4 * 976.6e-9 + 400e-9) & (time < 1e-6 + 4 * 976.6e-9 + 420e-9)
+    record["v(xdut.stb)"] = np.where(extra, SUPPLY, record["v(xdut.stb)"])
+    assert conv.strobe_faults(record, 0.5e-6, 19e-6, SUPPLY) == 1

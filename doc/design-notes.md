@@ -37,6 +37,12 @@ bench and corner that showed them; all are schematic simulations.
   delay separates the two.
 - **Chopper divider skipped a toggle at ff_hot.** Master and slave were both clocked from
   P1. The slave is now clocked from P1E, so CH toggles as P1E rises, inside P1.
+- **Decision and chopper state held on capacitors.** D comes from a 100 fF node behind a pass
+  gate that opens for about 8 ns (tt) once the comparator has decided, and the chopper
+  divider's two stages are the same kind of held node, because static latches there changed
+  state inside long transient steps (see Decisions that change after their strobe). Block
+  benches at tt: a 1 mV decision reaches D in 5.3 ns (2.6 ns before), the comparator draws
+  0.94 uA (0.35 uA), the clock generator 7.0 uA (6.7 uA), against its 10 uA budget.
 - **Boost pulse spread.** A falling RC ramp gave 103 ns at ff_hot and 183 ns at ss_cold. A
   rising ramp that is not cleared between pulses gives 102 to 140 ns. Note that the width
   then depends on the length of P1, so on the 1.024 MHz clock.
@@ -199,9 +205,11 @@ cores and 437.9 CPU minutes (README), against 8287 s and 973.5 before.
 
 ## Decisions that change after their strobe
 
-Row conv_decision_stray counts D edges that no strobe explains, and row conv_chopper_faults the
-cycles of a conversion in which CH did not toggle exactly once. Both were missed through the
-previous commit, and now read 0 (table below).
+Row conv_decision_stray counts D edges that no strobe explains, and rows conv_chopper_faults and
+conv_strobe_faults the CH toggles and the strobes that were missed, doubled or runt over a whole
+conversion (each against one a cycle). Stray edges were missed through the previous commit, and
+read as waveforms the same conversions also held missed and doubled CH edges and, at ff_hot and
+ss_hot, a lost strobe. All three now read 0 in the runs below.
 
 **Cause.** ngspice crosses the clock generator's RC-timed edges (the strobe end, the chopper
 slave's opening, the phase edges) in steps of 0.7 to 4 ns, because its truncation check,
@@ -214,8 +222,11 @@ set to holding and came out with D = 0 after a D = 1 decision, with OUT 190 mV b
 static output latch that closed as STB fell, tried next, flipped the same way inside the step in
 which STB fell (2 stray edges at tt and 4 at ss_hot), and at ss_cold the regenerated stage itself
 flipped while STB was still high, a step before it fell. The chopper divider's static NAND
-latches missed or doubled a CH edge the same way (1 to 4 cycles a conversion at ss_cold and tt),
-and in one scratch run the 16-cycle loop bench at ss_cold lost a CH edge.
+latches missed or doubled a CH edge the same way (1 to 4 a conversion at ss_cold and tt), and in
+one scratch run the 16-cycle loop bench at ss_cold lost a CH edge. The strobe flop's static
+latches lost a strobe once in a conversion at ff_hot (CI run of the previous commit) and once at
+ss_hot (a CI run of the first fix, stopped there), so that a decision was not taken and OUT
+swung 330 mV.
 
 **Fix.** No latch that holds D or CH changes state in such a step:
 
@@ -225,29 +236,34 @@ and in one scratch run the 16-cycle loop bench at ss_cold lost a CH edge.
   the strobe ends. Over a 4 ns step the capacitor is 25 uS, so no step can move the node by
   more than about 0.3 V. A 1 mV decision reaches D in 5.3 ns at tt (2.6 ns before), and the
   comparator draws 0.94 uA in its block bench (0.35 uA before).
-- The chopper divider's master and slave are the same held node (sigil_clkgen_hold). A keeper
-  of L = 20 left no operating point at ss_cold in the clkgen bench; L = 8 converges.
-- Row conv_chopper_faults guards the divider over whole conversions at every corner.
+- The chopper divider's master and slave, and the strobe flop's, are the same held node
+  (sigil_clkgen_hold). A keeper of L = 20 left no operating point at ss_cold in the clkgen
+  bench; L = 8 converges. No static latch is left in the clock generator.
+- Rows conv_chopper_faults and conv_strobe_faults guard them over whole conversions at every
+  corner.
 
-Scratch runs with the fix: the conv decks of the CI run of the previous commit, with the new
-comparator and clock generator swapped in (the divider's hold cell then had minimum output
-inverters; the committed one has inverters twice as wide). Before = that CI run; VCM = 0.9 V.
+Scratch runs with the fix to the comparator and the divider: the conv decks of the CI run of the
+previous commit, with the new comparator and clock generator swapped in (the divider's hold cell
+then had minimum output inverters, and the strobe flop was still static). Before = that CI run;
+faults are CH and strobe faults; VCM = 0.9 V.
 
-| Case | Stray D edges, before / after | CH faults, before / after | Count after | Swing (mV), before / after |
-|---|---|---|---|---|
-| tt, +0.5 pF | 1 / 0 | 0 / 0 | 96 | 407 / 224 |
-| tt, -0.5 pF | 0 / 0 | 1 / 0 | 32 | 168 / 168 |
-| tt, +0.8 pF | 3 / 0 | 2 / 0 | 115 | 482 / 252 |
-| tt, -0.8 pF | 0 / 0 | 1 / 0 | 13 | 235 / 234 |
-| ss_cold, +0.5 pF | 6 / 0 | 1 / 0 | 96 | 314 / 173 |
-| ss_cold, -0.5 pF | 8 / 0 | 1 / 0 | 32 | 473 / 183 |
-| ss_hot, +0.5 pF | 0 / 0 | 0 / 0 | 96 | 178 / 178 |
-| ss_hot, -0.5 pF | 2 / 0 | 0 / 0 | 32 | 180 / 179 |
-| ff_hot, +0.5 pF | 0 / 0 | 0 / 0 | 96 | 289 / 289 |
-| ff_hot, -0.5 pF | 1 / 0 | 2 / 0 | 32 | 462 / 260 |
+| Case | Stray D edges, before / after | CH faults, before / after | Strobe faults, before / after | Count after | Swing (mV), before / after |
+|---|---|---|---|---|---|
+| tt, +0.5 pF | 1 / 0 | 0 / 0 | 0 / 0 | 96 | 407 / 224 |
+| tt, -0.5 pF | 0 / 0 | 2 / 0 | 0 / 0 | 32 | 168 / 168 |
+| tt, +0.8 pF | 3 / 0 | 4 / 0 | 0 / 0 | 115 | 482 / 252 |
+| tt, -0.8 pF | 0 / 0 | 1 / 0 | 0 / 0 | 13 | 235 / 234 |
+| ss_cold, +0.5 pF | 6 / 0 | 1 / 0 | 0 / 0 | 96 | 314 / 173 |
+| ss_cold, -0.5 pF | 8 / 0 | 1 / 0 | 0 / 0 | 32 | 473 / 183 |
+| ss_hot, +0.5 pF | 0 / 0 | 0 / 0 | 0 / 0 | 96 | 178 / 178 |
+| ss_hot, -0.5 pF | 2 / 0 | 0 / 0 | 0 / 0 | 32 | 180 / 179 |
+| ff_hot, +0.5 pF | 0 / 0 | 0 / 0 | 0 / 0 | 96 | 289 / 289 |
+| ff_hot, -0.5 pF | 1 / 0 | 2 / 0 | 1 / 0 | 32 | 462 / 260 |
 
-The two baseline conversions of that CI run (BASE = 100 and 255) also held 4 stray edges each;
-they were not rerun in scratch.
+The two baseline conversions of that CI run (BASE = 100 and 255) held 4 stray edges each and 4
+and 0 CH faults. A CI run of the first fix (stopped once its conversions had run) gave 0 stray
+edges in all eight +-0.5 pF conversions, and 0 CH faults, but one lost strobe at ss_hot,
+-0.5 pF; the strobe flop was made of held nodes after it.
 
 The loop bench at all four corners: 16 CH edges, no stuck cycle, one strobe per cycle, no stray
 D edge. The CI run confirms these at every corner (README).
@@ -361,6 +377,15 @@ plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the 18.1 pF input
   that a longer phase lets settle, and it follows D: the reference path at ss_hot is the next
   suspect.
 
+- The nominal figure at ss_cold moves with the smallest change of the clock generator. Offset
+  decks of the CI run at ss_cold without mismatch, blocks swapped in (scratch runs): the previous
+  clock generator gave -13 uV (D = 0 drift +430, D = 1 drift -446 uV a cycle); with the divider's
+  held nodes driven by minimum inverters, CH came 7 ns later and the figure was +277 uV (D = 0
+  drift +773); with inverters twice as wide, CH 2 to 5 ns later, +155 uV; with those and the
+  chopper delay shortened so that CH came as before (93 to 102 ns after P1 rises), +272 uV. The
+  new comparator alone gave -10 uV. So it is not the time of the CH edge, and the D = 0 charge per
+  cycle at ss_cold (430 to 770 uV a cycle, some 14 to 25 fC) is where the row is lost there. Not
+  yet explained.
 - With D free, the comparator sits within a millivolt of its threshold and decides at random,
   so any charge that follows D reads as offset. In sample 4 of attempt 2 the chopped figure was
   -284 uV, and 141 uV (D = 0) and 247 uV (D = 1) with D held.
