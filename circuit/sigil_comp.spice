@@ -63,14 +63,14 @@ XM36 qbn2 rstb AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 
 * DECISION HOLD
 * D is held on a capacitor with a weak keeper, not in a latch, and the pass gate from the set-reset latch is
-* open only for a pulse of 4 to 9 ns that starts when the stage has decided. D never shows the set-reset
-* latch's old state, and whatever the stage and that latch do later in the strobe no longer reaches D.
-* Why: the transient solver takes steps of 0.7 to 4 ns across the clock generator's strobe-end chain, far
-* longer than a latch's own regeneration, and a latch that holds through such a step can come out of it in
-* its other state. D taken straight from the set-reset latch flipped so about once in 100 cycles at tt and 8
-* times in a conversion at ss_cold; a static output latch that closed as STB fell flipped the same way.
-* The held node is anchored by its capacitor: 100 fF over a 4 ns step is 25 uS, against a keeper of a few uA
-* at most, so no step can move it by more than about 0.3 V.
+* open only for a pulse of about 8 ns (tt) that starts when the stage has decided. D never shows the
+* set-reset latch's old state, and whatever the stage and that latch do later in the strobe no longer
+* reaches D. Why: the transient solver takes steps of 0.7 to 4 ns across the clock generator's strobe-end
+* chain, far longer than a latch's own regeneration, and a latch that holds through such a step can come out
+* of it in its other state. D taken straight from the set-reset latch flipped so 1 to 4 times in a conversion
+* at tt and up to 8 times at ss_cold; a static output latch that closed as STB fell flipped the same way.
+* The held node is anchored by its capacitor: 100 fF over a 4 ns step is 25 uS, against a keeper of 7.4 uA at
+* most (ff_hot), so no step can move it by more than about 0.3 V.
 XM80 decided setd AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM81 decided resetd AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM82 decided setd decn AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -34,11 +34,11 @@ sensor imbalance.
 ## Results
 
 The table below is the one that `signoff run signoff/sigil.toml` wrote (build/signoff/sigil/spec/table.md)
-in one run of .ci/run on a clean clone of the commit "Offset sample calibrated on the step that sets D".
-The OTA core (sigil_ota) is the extracted layout in every converter row; every other block is
+in one run of .ci/run on a clean clone of the commit "Strobe flop made of held nodes like the chopper
+divider". The OTA core (sigil_ota) is the extracted layout in every converter row; every other block is
 schematic, with junction areas and estimated wire loads (signoff's status column says "on the
-schematic" for that mix). The run ended in SIGNOFF OPEN: every row that failed (swing, offset,
-conv_decision_stray and the rows of parts not built yet) stands in the pending list,
+schematic" for that mix). The run ended in SIGNOFF OPEN: every row that failed (offset at ff_hot,
+ss_hot and ss_cold, and the rows of parts not built yet) stands in the pending list,
 signoff/pending, with its figures. The drawn core's own configuration, signoff/sigil_ota.toml,
 ended in SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched, stability_core met at every
 corner). Only SIGNOFF PASS is a sign-off.
@@ -49,15 +49,15 @@ corner). Only SIGNOFF PASS is a sign-off.
 | 128-cycle conversion from wake-up, dC = -0.5 pF | at least 30, at most 34 | 32 | counts | tt dc=-0.5p | 32 | 32 | met on the schematic |
 | 128-cycle conversion at the top of the range, dC = +0.8 pF (ideal 115.2) | at least 113.2, at most 117.2 | 115 | counts | tt dc=0.8p | 115 | 115 | met on the schematic |
 | 128-cycle conversion at the bottom of the range, dC = -0.8 pF (ideal 12.8) | at least 10.8, at most 14.8 | 13 | counts | tt dc=-0.8p | 13 | 13 | met on the schematic |
-| peak integrator output excursion from 0.9 V over a full-range conversion | at most 300 | 482.37 | mV | tt dc=0.8p | 235.48 | 482.37 | missed on the schematic |
-| analog supply current while converting, 1.8 V, 27 C, typical | at most 190 | 167.34 | uA | tt dc=0.5p | 167.34 | 167.34 | met on the schematic |
-| PD release to bias current within 1% and integrator out of reset | at most 10 | 8.3276 | us | ss_hot | 7.7653 | 8.3276 | met on the schematic |
-| analog supply current in power-down | at most 5 | 0.27563 | uA | ff_hot | 0.00060566 | 0.27563 | met on the schematic |
+| peak integrator output excursion from 0.9 V over a full-range conversion | at most 300 | 253.14 | mV | tt dc=0.8p | 234.09 | 253.14 | met on the schematic |
+| analog supply current while converting, 1.8 V, 27 C, typical | at most 190 | 167.75 | uA | tt dc=0.5p | 167.75 | 167.75 | met on the schematic |
+| PD release to bias current within 1% and integrator out of reset | at most 10 | 8.3533 | us | ss_hot | 7.7652 | 8.3533 | met on the schematic |
+| analog supply current in power-down | at most 5 | 0.27646 | uA | ff_hot | 0.00062312 | 0.27646 | met on the schematic |
 | bias current within 1% of its settled value, from AVDD at 99% after a 20 us and a 1 ms ramp | at most 10 | 2.8769 | us | ss_cold | 0 | 2.8769 | met on the schematic |
-| integrator step settling to 0.1% within the integration phase | at most 400 | 374.96 | ns | ss_cold | 225.54 | 374.96 | met on the schematic |
-| residual input-referred offset of the chopped integrator, before any trim | at least -150, at most 150 | 2013.5 | uV | ss_cold, 3sigma of 24 samples | -1170 | 2013.5 | missed on the schematic |
+| integrator step settling to 0.1% within the integration phase | at most 400 | 377.43 | ns | ss_hot | 224.32 | 377.43 | met on the schematic |
+| residual input-referred offset of the chopped integrator, before any trim | at least -150, at most 150 | 1277.9 | uV | ss_cold, 3sigma of 24 samples | -570.03 | 1277.9 | missed on the schematic |
 | phase margin of the integrator loop, worst of integration, hold and reset phases and both chopper states | at least 60 | 67.608 | deg | ss_cold | 67.608 | 73.448 | met on the schematic |
-| OTA DC gain at the slow, cold corner | at least 70 | 77.945 | dB | ss_cold | 77.945 | 77.945 | met on the schematic (stretch) |
+| OTA DC gain at the slow, cold corner | at least 70 | 77.943 | dB | ss_cold | 77.943 | 77.943 | met on the schematic (stretch) |
 | input-referred rms noise of C1 - C2 at 4096 cycles, quantization excluded (model; estimate from .noise) | at most 25 |  | aF |  |  |  | not measured |
 | input-referred rms noise of C1 - C2 at 4096 cycles (model; estimate from .noise) | at most 12 |  | aF |  |  |  | not measured (stretch) |
 | model count minus transistor count, 128 cycles at dC = +0.5 and -0.5 pF | at least -1, at most 1 |  | counts |  |  |  | not measured |
@@ -67,32 +67,34 @@ corner). Only SIGNOFF PASS is a sign-off.
 | worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
 | ones among the first 16 decisions at dC = +0.5 pF (3/4 expected) | at least 11, at most 13 | 12 | counts | tt dc=0.5p | 12 | 12 | met on the schematic |
-| peak \|OUT - VCM\| over the first 16 cycles at dC = +0.5 pF | at most 300 | 222.99 | mV | tt dc=0.5p | 222.99 | 222.99 | met on the schematic |
+| peak \|OUT - VCM\| over the first 16 cycles at dC = +0.5 pF | at most 300 | 224.47 | mV | tt dc=0.5p | 224.47 | 224.47 | met on the schematic |
 | 128-cycle conversion at dC = +0.5 pF with the baseline at 1.0 pF (ideal 64) | at least 62, at most 66 | 64 | counts | tt basecode=100 dc=0.5p | 64 | 64 | met on the schematic |
 | worst charge error of a reference bit against 2^bit x 20 fF | at least -5, at most 5 | -0.041944 | % | tt pair=1 | -0.041944 | -0.04 | met on the schematic |
-| worst charge error of a baseline bit against 2^bit x 10 fF | at least -5, at most 5 | -0.032222 | % | tt pair=0 | -0.032222 | -0.028819 | met on the schematic |
+| worst charge error of a baseline bit against 2^bit x 10 fF | at least -5, at most 5 | -0.04 | % | tt pair=0 | -0.04 | -0.028819 | met on the schematic |
 | CH edges over the first 16 cycles after RST is released | at least 16, at most 16 | 16 | edges | tt dc=0.5p | 16 | 16 | met on the schematic |
 | cycles among the first 16 in which CH kept its level | at most 0 | 0 | cycles | tt dc=0.5p | 0 | 0 | met on the schematic |
 | fewest strobes after any one P2 of the first 16 cycles | at least 1 | 1 | strobes | tt dc=0.5p | 1 | 1 | met on the schematic |
 | most strobes after any one P2 of the first 16 cycles | at most 1 | 1 | strobes | tt dc=0.5p | 1 | 1 | met on the schematic |
 | D edges over the first 16 cycles that no strobe explains | at most 0 | 0 | edges | tt dc=0.5p | 0 | 0 | met on the schematic |
-| D edges over a 128-cycle conversion that no strobe explains | at most 0 | 8 | edges | ss_cold dc=-0.5p | 0 | 8 | missed on the schematic |
+| D edges over a 128-cycle conversion that no strobe explains | at most 0 | 0 | edges | tt dc=0.5p | 0 | 0 | met on the schematic |
+| CH toggles missed, doubled or runt over a 128-cycle conversion, against one a cycle | at most 0 | 0 | cycles | tt dc=0.5p | 0 | 0 | met on the schematic |
+| strobes missed or added over a 128-cycle conversion, against one a cycle | at most 0 | 0 | cycles | tt dc=0.5p | 0 | 0 | met on the schematic |
 | 128-cycle conversion at dC = +1.775 pF with the baseline at 2.55 pF (ideal 96) | at least 95, at most 97 | 96 | counts | tt basecode=255 dc=1.775p | 96 | 96 | met on the schematic |
 | unit bias current of the started bias at 1.8 V, 27 C, typical | at least 4.75, at most 5.25 | 5.0116 | uA | tt | 5.0116 | 5.0116 | met on the schematic |
-| bias current in the settle bench over that of the started bias | at least 0.97, at most 1.03 | 1.0094 |  | tt | 1.007 | 1.0094 | met on the schematic |
-| bias current in the offset bench over that of the started bias, without mismatch | at least 0.97, at most 1.03 | 0.99523 |  | ss_hot | 0.99523 | 0.99714 | met on the schematic |
-| bias current in the loop-gain bench over that of the started bias | at least 0.97, at most 1.03 | 1.0018 |  | ss_cold | 0.99967 | 1.0018 | met on the schematic |
+| bias current in the settle bench over that of the started bias | at least 0.97, at most 1.03 | 1.0091 |  | tt | 1.007 | 1.0091 | met on the schematic |
+| bias current in the offset bench over that of the started bias, without mismatch | at least 0.97, at most 1.03 | 0.99514 |  | ss_hot | 0.99514 | 0.99707 | met on the schematic |
+| bias current in the loop-gain bench over that of the started bias | at least 0.97, at most 1.03 | 0.99967 |  | ff_hot | 0.99967 | 1.0003 | met on the schematic |
 
 ## CPU time
 
-That run of .ci/run took 3953 s on this machine's 8 cores and 437.9 CPU minutes, about 3.7 hours
+That run of .ci/run took 3187 s on this machine's 8 cores and 341.5 CPU minutes, about 2.8 hours
 on 2 cores, against the 30 minutes and 150 CPU minutes aimed at. Every simulation runs with
-chgtol = 1e-16 C, which the clock generator's and comparator's latches need (with looser
-settings ngspice crossed chains of gates in one step and latches changed state), and which
-roughly doubles a conversion. A 128-cycle conversion took 14 to 22 minutes on one core in that
-run, with all eight cores busy (about 11 minutes at tt on a lighter load), against the plan's 2
-minutes of CPU. The design notes list the tolerances tried and why none was kept. The offset
-bench's 100 runs and the twelve conversions take most of the time.
+chgtol = 1e-16 C. Looser settings let ngspice cross chains of gates in one step, and the static
+latches of the first cuts changed state in such steps; those latches are now held nodes (design
+notes, Decisions that change after their strobe), and the looser settings have not been tried
+again since. In scratch runs of the same decks, with all eight cores busy, a 128-cycle conversion
+took 13 to 19 minutes of CPU, against the plan's 2 minutes. The design notes list the tolerances tried. The
+offset bench's 100 runs and the twelve conversions take most of the time.
 
 ## Using it
 

@@ -370,6 +370,7 @@ plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the 18.1 pF input
 | 4 | VCM dummy on the input node trimmed from 42 to 39 um | offset without mismatch at tt, ss_cold, ss_hot, ff_hot | -13 uV at tt, -11 uV at ff_hot, -168 uV at ss_hot |
 | 5 | bench of 6.45 cycles, calibrated on the step that sets D; no circuit change | CI run (clean clone of "Offset sample calibrated on the step that sets D"), 24 samples per corner, extracted OTA | mean +- 3 sigma: -109 to 92 uV at tt (met), -226 to 229 uV at ff_hot, -316 to -46 uV at ss_hot, -1170 to 2014 uV at ss_cold |
 | 6 | hold steps three times larger (OUT about 55 mV from VCM), because in samples 4, 18 and 22 of attempt 5 at ss_cold OUT stood 1 to 9 mV above VCM after the step meant to set D = 1 (D stayed 0 or wandered) | offset at ss_cold, 24 samples, in the working tree (not committed) | mean - 3 sigma -2404 uV (worse); without mismatch D = 1 now drifted -2170 uV a cycle at 42 mV below VCM against -446 uV at 14 mV, and the calibration read 34.7 pF against 32.5 pF, so the charge per cycle at ss_cold depends on where OUT stands; withdrawn |
+| 7 | no offset change intended: the comparator holds D on a capacitor and the clock generator's latches are held nodes (see Decisions that change after their strobe), which moved the CH edge by 2 to 5 ns at ss_cold | CI run (clean clone of "Strobe flop made of held nodes like the chopper divider"), 24 samples per corner | mean +- 3 sigma: -101 to 101 uV at tt (met), -190 to 296 uV at ff_hot, -265 to -78 uV at ss_hot, -570 to 1278 uV at ss_cold; without mismatch 11, 14, -168 and 259 uV |
 
 - At ss_hot without mismatch (CI run), OUT drifts -212 uV a cycle with D held at 1 and +7 uV with
   D held at 0. With the clock period doubled in a scratch copy of the bench, the D = 1 drift fell
@@ -406,21 +407,24 @@ plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the 18.1 pF input
 
 Each block's shortest bench ran once at the crossings of the specification's ranges that the
 sign-off corners do not take (`make crossings`, configuration crossings/sigil_crossings.toml,
-schematic blocks with the extracted OTA, run on this commit's circuits). The slow, cold corner
-at 1.62 V is the sign-off corner ss_cold and is not repeated. The switch network has no bench of
+schematic blocks with the extracted OTA). The comp, clkgen and loop columns are from a run on the
+commit "Strobe flop made of held nodes like the chopper divider", after the comparator and the
+clock generator changed; the startup and ota_ac columns are from the earlier run, and their blocks
+have not changed since. The comparator's decision now includes its hold gate (about 2 ns more).
+The slow, cold corner at 1.62 V is the sign-off corner ss_cold and is not repeated. The switch network has no bench of
 its own there, so the 16-cycle loop bench stands in for it.
 
 | Corner | startup: start (us), bias (uA) | ota_ac: margin (deg), gain (dB) | comp: decision (ns) | clkgen: gaps (ns), boost (ns), current (uA) | loop: ones, peak (mV), CH edges, stray D |
 |---|---|---|---|---|---|
-| ff, 1.62 V, 125 C, rc low | 0, 7.24 | 71.1, 73.0 | 2.8 | 6.7 to 7.2, 102, 5.7 | 12, 196, 16, 0 |
-| tt, rc high | 0, 4.21 | 72.1, 78.2 | 2.7 | 9.7 to 10.0, 116, 7.4 | 11, 217, 16, 0 |
-| tt, rc low | 0, 6.26 | 67.0, 77.8 | 2.6 | 5.8 to 6.3, 91, 6.0 | 12, 221, 16, 0 |
-| ss, 1.62 V, -40 C, rc low | 2.40, 5.20 | 61.5, 77.3 | 3.6 | 7.9 to 8.1, 96, 5.2 | 12, 195, 16, 0 |
-| ff, 1.98 V, 125 C, rc high | 0, 5.03 | 75.8, 77.1 | 2.2 | 10.1 to 11.0, 130, 11.1 | 11, 242, 16, 0 |
+| ff, 1.62 V, 125 C, rc low | 0, 7.24 | 71.1, 73.0 | 4.6 | 6.6 to 6.8, 102, 5.9 | 12, 203, 16, 0 |
+| tt, rc high | 0, 4.21 | 72.1, 78.2 | 4.5 | 10.2 to 10.3, 116, 7.7 | 11, 222, 16, 0 |
+| tt, rc low | 0, 6.26 | 67.0, 77.8 | 4.2 | 6.1 to 6.4, 91, 6.3 | 12, 222, 16, 0 |
+| ss, 1.62 V, -40 C, rc low | 2.40, 5.20 | 61.5, 77.3 | 6.0 | 7.9 to 8.3, 97, 5.4 | 12, 195, 16, 0 |
+| ff, 1.98 V, 125 C, rc high | 0, 5.03 | 75.8, 77.1 | 3.6 | 10.1 to 11.2, 130, 11.6 | 11, 242, 16, 0 |
 
 Every block works at every crossing and no row is missed. Two of the plan's budgets are: the
-boost pulse is 91 and 96 ns wide with low passives (the plan asks about 120 ns, the block bench
-100 to 140 ns), because its RC follows the passives, and the clock generator draws 11.1 uA at
-ff with high passives against 10 uA. The P1 margin is thinnest at ss with low passives (61.5
-degrees against 60). These stand in the pending list.
+boost pulse is 91 and 97 ns wide with low passives (the plan asks about 120 ns, the block bench
+100 to 140 ns), because its RC follows the passives, and the clock generator draws 11.6 uA at
+ff with high passives against 10 uA (11.1 uA before the held nodes). The P1 margin is thinnest
+at ss with low passives (61.5 degrees against 60). These stand in the pending list.
 
