@@ -96,7 +96,8 @@ bench and corner that showed them; all are schematic simulations.
   offset bench CH stayed at one level for up to three cycles at a time, and in one 128-cycle
   conversion at tt a strobe was lost, so D kept a wrong value for a cycle at 134 mV of
   overdrive and OUT swung 446 mV. The block bench, with its lighter loads, never showed it.
-  Both are now static NAND latches; the block bench still passes at every corner (gaps 6.4
+  Both became static NAND latches (since replaced by held nodes; see Decisions that change
+  after their strobe); the block bench still passed at every corner (gaps 6.4
   to 12.3 ns, early phases at least 4.3 ns, boost 103 to 139 ns, 5.0 uA at tt).
 
 ## Converter
