@@ -35,7 +35,7 @@ XMPB mid B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.2
 * transparent while G is high; CLRB low forces Q = 0 at once and clears the held node through the keeper.
 * The transient solver steps across the clock generator's RC-timed edges in 0.7 to 4 ns, far longer than a
 * latch regenerates, and static NAND latches came out of such steps in their other state (CH missed or
-* doubled an edge in 1 to 3 of 128 cycles, and a strobe was lost). 100 fF over a 4 ns step is 25 uS against
+* doubled an edge in 1 to 4 of 128 cycles, and a strobe was lost). 100 fF over a 4 ns step is 25 uS against
 * a keeper of 7.4 uA at most (ff_hot), so no step moves the held node by more than about 0.3 V. A keeper of
 * L = 20 left no operating point at ss_cold.
 .subckt sigil_clkgen_hold D G CLRB Q QB VDD VSS

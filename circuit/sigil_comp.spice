@@ -47,7 +47,7 @@ XM47 resetd reset AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 p
 
 * SET-RESET LATCH
 * The spare input of the q gate is tied high to match the three-input qb gate.
-XM11 q setd AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  ;* drives the 100 fF hold capacitor through the pass gate in about 2 ns at ss_cold
+XM11 q setd AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  ;* sized to charge the 100 fF hold capacitor through the pass gate within the pulse
 XM12 q qb AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM13 q AVDD AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM14 q setd dn1 AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

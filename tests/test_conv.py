@@ -203,18 +203,22 @@ def test_strobe_once_a_cycle_has_no_fault():
     assert conv.strobe_faults(strobe_record([0]), 0.5e-6, 19e-6, SUPPLY) == 0
 
 
-def test_missed_strobe_is_a_fault_and_leaves_the_chopper_alone():
+def strobe_forced(cycle, start, stop, level):
+    """strobe_record([0]) with STB held at `level` from `start` to `stop` after the start of `cycle`."""
     record = strobe_record([0])
     time = record["time"]
-    missing = (time >= 1e-6 + 7 * 976.6e-9 - 5e-9) & (time < 1e-6 + 7 * 976.6e-9 + 50e-9)
-    record["v(xdut.stb)"] = np.where(missing, 0.0, record["v(xdut.stb)"])
+    origin = 1e-6 + cycle * 976.6e-9
+    window = (time >= origin + start) & (time < origin + stop)
+    record["v(xdut.stb)"] = np.where(window, level, record["v(xdut.stb)"])
+    return record
+
+
+def test_missed_strobe_is_a_fault_and_leaves_the_chopper_alone():
+    record = strobe_forced(7, -5e-9, 50e-9, 0.0)
     assert conv.strobe_faults(record, 0.5e-6, 19e-6, SUPPLY) == 1
     assert conv.chopper_faults(record, 0.5e-6, 19e-6, SUPPLY) == 0
 
 
 def test_extra_strobe_is_a_fault():
-    record = strobe_record([0])
-    time = record["time"]
-    extra = (time >= 1e-6 + 4 * 976.6e-9 + 400e-9) & (time < 1e-6 + 4 * 976.6e-9 + 420e-9)
-    record["v(xdut.stb)"] = np.where(extra, SUPPLY, record["v(xdut.stb)"])
+    record = strobe_forced(4, 400e-9, 420e-9, SUPPLY)
     assert conv.strobe_faults(record, 0.5e-6, 19e-6, SUPPLY) == 1
