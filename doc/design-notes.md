@@ -41,8 +41,8 @@ bench and corner that showed them; all are schematic simulations.
   gate that opens for about 8 ns (tt) once the comparator has decided, and the chopper
   divider's two stages are the same kind of held node, because static latches there changed
   state inside long transient steps (see Decisions that change after their strobe). Block
-  benches at tt: a 1 mV decision reaches D in 5.3 ns (2.6 ns before), the comparator draws
-  0.94 uA (0.35 uA), the clock generator 7.0 uA (6.7 uA), against its 10 uA budget.
+  benches at tt: a 1 mV decision reaches D in 4.4 ns (2.6 ns before), the comparator draws
+  0.87 uA (0.35 uA), the clock generator 7.0 uA (6.7 uA), against its 10 uA budget.
 - **Boost pulse spread.** A falling RC ramp gave 103 ns at ff_hot and 183 ns at ss_cold. A
   rising ramp that is not cleared between pulses gives 102 to 140 ns. Note that the width
   then depends on the length of P1, so on the 1.024 MHz clock.
@@ -235,8 +235,8 @@ swung 330 mV.
   (7.4 uA at most, ff_hot). The gate opens when the stage has decided (so D never shows the
   set-reset latch's old state) and closes 8 ns later at tt, from an RC of its own, long before
   the strobe ends. Over a 4 ns step the capacitor is 25 uS, so no step can move the node by
-  more than about 0.3 V. A 1 mV decision reaches D in 5.3 ns at tt (2.6 ns before), and the
-  comparator draws 0.94 uA in its block bench (0.35 uA before).
+  more than about 0.3 V. A 1 mV decision reaches D in 4.4 ns at tt (2.6 ns before), and the
+  comparator draws 0.87 uA in its block bench (0.35 uA before).
 - The chopper divider's master and slave, and the strobe flop's, are the same held node
   (sigil_clkgen_hold). A keeper of L = 20 left no operating point at ss_cold in the clkgen
   bench; L = 8 converges. No static latch is left in the clock generator.
