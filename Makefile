@@ -6,7 +6,7 @@ VPY       := $(VENV)/bin/python
 CTRL_SO   := build/rtl/sigil_ctrl_cosim.so
 RTL       := rtl/sigil_ctrl.sv rtl/sigil_ctrl_cosim.v
 
-.PHONY: all rtl venv sim test pytest signoff tables crossings clean
+.PHONY: all rtl venv sim test pytest signoff tables crossings model-runs linearity noise clean
 
 all: rtl
 
@@ -65,6 +65,20 @@ crossings: venv rtl layout
 	    PATH=$(abspath $(VENV))/bin:$$PATH signoff sim crossings/sigil_crossings.toml $$bench --samples 0 \
 	        > build/crossings/$$bench.log 2>&1 || echo "$$bench: see build/crossings/$$bench.log"; \
 	done
+
+# MODEL RECORDS, OUTSIDE CI
+# The model bench at every corner leaves its parameters in its run folders, and the records
+# (count against dC over the range, noise against the number of cycles) are run from them.
+MODEL_RUNS := build/signoff/sigil.sim.model/spec/model
+
+model-runs: venv rtl layout
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/sigil.toml model --samples 0
+
+linearity: model-runs
+	$(VPY) -m model.records linearity $(MODEL_RUNS)
+
+noise: model-runs
+	$(VPY) -m model.records noise $(MODEL_RUNS)
 
 clean:
 	rm -rf build

@@ -53,8 +53,11 @@ CHOLD hold_src csc {chold}
 .tran 20n {tlast+20n}
 
 .control
-save v(out) i(vproben)
+set wr_singlescale
+set wr_vecnames
+save v(out) i(vproben) v(ch) v(p2) v(rst)
 run
+wrdata offset_chop.txt v(ch) v(p2) v(rst)
 meas tran ofirst find v(out) at=$&tfirst
 meas tran odrift0 find v(out) at=$&tdrift0
 meas tran odrift1 find v(out) at=$&tdrift1

@@ -53,6 +53,7 @@ def print_parameters(parameters):
         "flicker_1khz_nv": (p.noise_flicker / 1e3 ** p.flicker_exponent) ** 0.5 * 1e9,
         "flicker_exponent": p.flicker_exponent,
         "dead_zone_af": sigil_model.dead_zone(p) * 1e18,
+        "chopper_rate": p.chopper_rate,
     }
     for name, value in lines.items():
         print(wrdata.figure(name, value))

@@ -11,6 +11,7 @@ import numpy as np
 from scipy import optimize
 
 from measure import settle, wrdata
+from measure.signal import falling_edges, rising_edges
 from model.sigil_model import ModelError, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,14 +115,17 @@ def flicker_fit(frequency, density):
         raise ModelError("too few noise points in the fitting band")
     f, s = frequency[band], density[band]
 
-    def shape(f, white, flicker, exponent):
-        return np.log(white + flicker / f ** exponent)
+    # Fitted as logarithms, since the two levels lie orders of magnitude apart
+    def shape(f, log_white, log_flicker, exponent):
+        return np.logaddexp(log_white, log_flicker - exponent * np.log(f))
 
-    start = (float(s[-1]), float(s[0] * f[0]), 1.0)
+    start = (math.log(s[-1]), math.log(s[0] * f[0]), 1.0)
     try:
-        fit, _ = optimize.curve_fit(shape, f, np.log(s), p0=start, bounds=([0, 0, 0.5], [np.inf, np.inf, 1.5]))
+        fit, _ = optimize.curve_fit(shape, f, np.log(s), p0=start,
+                                    bounds=([-np.inf, -np.inf, 0.5], [np.inf, np.inf, 1.5]))
     except (RuntimeError, ValueError) as error:
         raise ModelError(f"noise fit failed: {error}") from None
+    fit = (math.exp(fit[0]), math.exp(fit[1]), fit[2])
     return tuple(float(value) for value in fit)
 
 
@@ -137,6 +141,21 @@ def slew_fit(settle_s, step_v, tau_s):
     if settle_s <= linear_only:
         return math.inf
     return optimize.brentq(lambda rate: time(rate) - settle_s, step_v / settle_s, 1e6 * step_v / tau_s)
+
+
+def chopper_rate(record, supply):
+    """CH toggles a cycle, read at the middle of every P2 after RST is released."""
+    time = record["time"]
+    releases = falling_edges(time, record["v(rst)"], supply / 2)
+    if len(releases) == 0:
+        raise ModelError("offset record: RST is never released")
+    rises = rising_edges(time, record["v(p2)"], supply / 2)
+    falls = falling_edges(time, record["v(p2)"], supply / 2)
+    middles = [(rise + falls[falls > rise][0]) / 2 for rise in rises if rise > releases[0] and (falls > rise).any()]
+    if len(middles) < 3:
+        raise ModelError(f"offset record: {len(middles)} whole P2 phases after reset, too few for the chopper")
+    levels = np.interp(middles, time, record["v(ch)"]) > supply / 2
+    return float(np.mean(levels[1:] != levels[:-1]))
 
 
 # ALL BLOCKS AT ONE CORNER
@@ -162,13 +181,16 @@ def parameters(folder, logs, netlist, corner):
     if trim["ref_code"] != offset["ref_code"]:
         raise ModelError("the offset and settle benches chose different reference codes")
 
+    # The settling row also checks that the packets met both chopper states; the model takes the worst time.
     names = ["v(out)", "v(sum)", "v(p2)", "v(p2e)", "v(rst)", "v(ch)"]
     try:
-        records = {(packet, lead): wrdata.read(folder / "settle" / f"settle_{packet}_{lead}.txt", names)
-                   for packet in settle.PACKETS for lead in settle.LEADS}
-        settled = settle.packet_figures(records, corner["vdd"], corner["vcm"], settle.LINEAR_LIMIT)
+        settle_s = max(settle.figures(wrdata.read(folder / "settle" / f"settle_{packet}_{lead}.txt", names),
+                                      corner["vdd"], corner["vcm"], settle.LINEAR_LIMIT)["settle_ns"]
+                       for packet in settle.PACKETS for lead in settle.LEADS) * 1e-9
+        rate = chopper_rate(wrdata.read(folder / "offset" / "offset_chop.txt", ["v(ch)", "v(p2)", "v(rst)"]),
+                            corner["vdd"])
     except wrdata.MeasureError as error:
-        raise ModelError(f"settle: {error}") from None
+        raise ModelError(f"settle or offset record: {error}") from None
 
     densities = []
     for chop in (0, 1):
@@ -187,7 +209,7 @@ def parameters(folder, logs, netlist, corner):
     tau_s = 1.0 / (2.0 * math.pi * unity)
     period = 1.0 / 1.024e6
     load = 10.4e-12
-    rate = slew_fit(settled["settle_ns"] * 1e-9, FULL_SCALE * corner["vdd"] / cf, tau_s)
+    slew = slew_fit(settle_s, FULL_SCALE * corner["vdd"] / cf, tau_s)
     return Parameters(
         vdrv=corner["vdd"],
         cref=offset["ref_code"] * unit,
@@ -196,11 +218,12 @@ def parameters(folder, logs, netlist, corner):
         temp_c=corner["temp"],
         gain=10.0 ** (loop["gain_db"] / 20.0),
         unity_hz=unity,
-        slew_a=rate * load,
+        slew_a=slew * load,
         cload=load,
         t_settle=period / 2.0 - P2_GAPS,
         offset_res=offset["offset_uv"] * 1e-6,
         noise_white=white,
         noise_flicker=flicker,
         flicker_exponent=exponent,
+        chopper_rate=rate,
     )

@@ -33,6 +33,7 @@ class Parameters:
     noise_white: float = 0.0       # OTA input-referred white noise, V^2/Hz
     noise_flicker: float = 0.0     # OTA input-referred 1/f noise at 1 Hz, V^2/Hz
     flicker_exponent: float = 1.0  # of 1/f^n
+    chopper_rate: float = 1.0      # CH toggles a cycle
     clock_hz: float = 1.024e6
 
     def __post_init__(self):
@@ -43,7 +44,7 @@ class Parameters:
         for name in ("vdrv", "cref", "cf", "cin", "gain", "unity_hz", "slew_a", "cload", "t_settle", "clock_hz"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} must be positive: {getattr(self, name)!r}")
-        for name in ("cbase", "noise_white", "noise_flicker"):
+        for name in ("cbase", "noise_white", "noise_flicker", "chopper_rate"):
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} must not be negative: {getattr(self, name)!r}")
         if self.temp_c < -273.15:
@@ -111,17 +112,19 @@ def sampled_white_variance(parameters):
 
 # ONE CONVERSION
 # Per cycle k, with D_k from the previous strobe (0 in the first cycle, as the reset leaves it) and
-# the chopper sign c_k (+1 first, as RST sets CH = 0):
+# the chopper sign c_k (+1 first, as RST sets CH = 0, and turned over at the chopper's rate):
 #   Q_k = (C1 - C2 - Cbase) VDRV - (2 D_k - 1) Cref VDRV        charge into SUM, lowers OUT
 #   Q_k <- Q_k (1 - settling error left at the end of P2)
 #   x_k = alpha x_(k-1) - g Q_k / Cf + (Cin / Cf) (Vres + c_k (Vraw + v1f_k) + vw_k) + (q1_k + q2_k) / Cf
 #   D_(k+1) = 1 when x_k < 0 (OUT below VCM)
 @numba.njit(cache=True)
-def _loop(cycles, dq, qref, cf, cin, alpha, g, vres, vraw, vwhite, v1f, qktc, slew_v, tau_s, t_settle, settling):
+def _loop(cycles, dq, qref, cf, cin, alpha, g, vres, vraw, vwhite, v1f, qktc, slew_v, tau_s, t_settle, settling,
+          chop_rate):
     x = 0.0
     d = 0
     ones = 0
     chop = 1.0
+    turns = 0.0
     decisions = np.zeros(cycles, dtype=np.int8)
     trace = np.zeros(cycles)
     for k in range(cycles):
@@ -140,7 +143,9 @@ def _loop(cycles, dq, qref, cf, cin, alpha, g, vres, vraw, vwhite, v1f, qktc, sl
         x = alpha * x - g * q / cf + cin / cf * (vres + chop * (vraw + v1f[k]) + vwhite[k]) + qktc[k] / cf
         trace[k] = x
         d = 1 if x < 0.0 else 0
-        chop = -chop
+        if math.floor(turns + chop_rate) > math.floor(turns):
+            chop = -chop
+        turns += chop_rate
     return ones, x, decisions, trace
 
 
@@ -178,7 +183,7 @@ def convert(parameters, dc, cycles=128, effects=Effects(), seed=1):
     tau_s = tau(p) if settling else 1.0
     dq = (2.0 * dc - p.cbase) * p.vdrv
     return _loop(cycles, dq, p.cref * p.vdrv, p.cf, p.cin, alpha, g, vres, vraw, vwhite, v1f, qktc,
-                 slew_v, tau_s, p.t_settle, settling)
+                 slew_v, tau_s, p.t_settle, settling, p.chopper_rate)
 
 
 def ideal_count(dc, cycles=128, cref=2e-12, cbase=0.0):

@@ -1,0 +1,96 @@
+"""Records too long for CI: linearity and noise against cycles, per corner, from the model.
+
+    python3 -m model.records linearity FOLDER [CORNER ...]
+    python3 -m model.records noise FOLDER [CORNER ...]
+
+FOLDER holds signoff's model runs (build/signoff/sigil.sim.model/spec/model), one folder per corner
+with the parameters.json that the model bench wrote there. Results go to build/records/ as CSV,
+and a summary is printed as a Markdown table.
+"""
+
+import csv
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model.sigil_model import ModelError, Parameters, convert, estimate, ideal_count, noise
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+RECORDS = Path("build/records")
+LINEARITY_DC = np.round(np.linspace(-0.8e-12, 0.8e-12, 161), 18)
+LINEARITY_CYCLES = 4096
+NOISE_CYCLES = (128, 256, 512, 1024, 2048, 4096, 16384, 65536)
+NOISE_DC = 0.5e-12
+NOISE_SEEDS = range(1, 65)
+
+
+def load(folder, corner):
+    path = Path(folder) / corner / "parameters.json"
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file; run the model bench at {corner} first")
+    try:
+        return Parameters.from_dict(json.loads(path.read_text()))
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: {error}") from None
+
+
+def linearity(folder, corners):
+    rows = []
+    for corner in corners:
+        parameters = load(folder, corner)
+        for dc in LINEARITY_DC:
+            ones, x_final, decisions, _ = convert(parameters, dc, LINEARITY_CYCLES)
+            rows.append({"corner": corner, "dc_pf": dc * 1e12, "cycles": LINEARITY_CYCLES, "count": ones,
+                         "ideal_count": ideal_count(dc, LINEARITY_CYCLES, 2e-12),
+                         "estimate_pf": estimate(parameters, decisions, x_final) / 2 * 1e12})
+    write(RECORDS / "linearity.csv", rows)
+    print("| Corner | Worst count - ideal (counts) | At dC (pF) | Worst estimate - dC (aF) |")
+    print("|---|---|---|---|")
+    for corner in corners:
+        mine = [row for row in rows if row["corner"] == corner]
+        worst = max(mine, key=lambda row: abs(row["count"] - row["ideal_count"]))
+        error = max(abs(row["estimate_pf"] - row["dc_pf"]) for row in mine) * 1e6
+        print(f"| {corner} | {worst['count'] - worst['ideal_count']:+.1f} | {worst['dc_pf']:+.2f} | {error:.0f} |")
+
+
+def noise_record(folder, corners):
+    rows = []
+    for corner in corners:
+        parameters = load(folder, corner)
+        for cycles in NOISE_CYCLES:
+            rows.append({"corner": corner, "cycles": cycles,
+                         "noise_af": noise(parameters, NOISE_DC, cycles, NOISE_SEEDS) * 1e18,
+                         "noise_count_af": noise(parameters, NOISE_DC, cycles, NOISE_SEEDS, weighted=False) * 1e18})
+    write(RECORDS / "noise.csv", rows)
+    print("| Cycles | " + " | ".join(corners) + " |")
+    print("|---" * (len(corners) + 1) + "|")
+    for cycles in NOISE_CYCLES:
+        cells = [f"{row['noise_af']:.1f} ({row['noise_count_af']:.1f})" for row in rows if row["cycles"] == cycles]
+        print(f"| {cycles} | " + " | ".join(cells) + " |")
+
+
+def write(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def main(argv):
+    if len(argv) < 3 or argv[1] not in ("linearity", "noise"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    corners = argv[3:] or CORNERS
+    try:
+        {"linearity": linearity, "noise": noise_record}[argv[1]](argv[2], corners)
+    except ModelError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
