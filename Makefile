@@ -6,7 +6,7 @@ VPY       := $(VENV)/bin/python
 CTRL_SO   := build/rtl/sigil_ctrl_cosim.so
 RTL       := rtl/sigil_ctrl.sv rtl/sigil_ctrl_cosim.v
 
-.PHONY: all rtl venv sim test pytest signoff tables crossings clean
+.PHONY: all rtl venv sim test pytest signoff tables crossings flow clean
 
 all: rtl
 
@@ -31,6 +31,11 @@ $(VENV)/.done: requirements.txt
 .PHONY: layout
 layout: venv
 	$(VPY) layout/sigil_ota.py build/gds/sigil_ota.gds
+
+# CONTROLLER FLOW
+# ORFS from the RTL to the routed controller, then STA of 6_final.odb at four Liberty corners.
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # GM/ID TABLES
 tables:

@@ -107,6 +107,7 @@ build/venv and the Verilated controller in build/rtl):
 | `make test` | Runs what CI runs: pytest, then `signoff run` on signoff/sigil_ota.toml and signoff/sigil.toml, then prints signoff/pending |
 | `make layout` | Draws the OTA core into build/gds/sigil_ota.gds (gdstk, from PyPI) |
 | `make crossings` | Runs each block's shortest bench at the crossed corners, outside CI |
+| `make flow` | Places and routes the controller with OpenROAD-flow-scripts into build/flow and prints its worst setup and hold slack and its routing violations |
 
 The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Verilator, g++,
 GNU make, Python 3.11, the SKY130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off
@@ -121,6 +122,7 @@ which also lists every part of the specification that is not built yet.
 |---|---|
 | circuit/ | One subcircuit per block and the top level sigil.spice |
 | rtl/ | The controller and its d_cosim wrapper |
+| flow/ | OpenROAD-flow-scripts configuration, SDC and run script for the controller |
 | benches/ | ngspice decks, one per row group, and the stimulus they share |
 | measure/ | Python that reads the benches' results and prints their figures |
 | sizing/ | gm/ID tables and the script that generates them |
