@@ -429,3 +429,57 @@ boost pulse is 91 and 97 ns wide with low passives (the plan asks about 120 ns, 
 ff with high passives against 10 uA (11.1 uA before the held nodes). The P1 margin is thinnest
 at ss with low passives (61.5 degrees against 60). These stand in the pending list.
 
+
+## Controller flow
+
+The controller (rtl/sigil_ctrl.sv) is placed and routed by the stock OpenROAD-flow-scripts on
+sky130hd, from the RTL to 6_final.odb, with the configuration in flow/. `make flow` runs it into
+build/flow, and the sign-off bench `flow` runs the same script in its own folder. After the flow,
+OpenSTA reads 6_final.odb and the extracted 6_final.spef once for each Liberty view, in a session
+of its own, with the committed SDC and derates of 0.95 early and 1.05 late.
+
+- **Corners.** DVDD runs from 1.62 to 1.98 V, and the kit's nearest views outside that range
+  are ss at 1.60 V and ff at 1.95 V. Both exist at -40 and 100 C (the kit has no 125 C view),
+  and all four are timed. The flow repairs at ss, -40 C and ff, -40 C, which came out as the
+  slowest and the fastest views.
+- **Repair after the tree.** The flow's own repair after clock tree synthesis is skipped, and a
+  post-CTS script reads the SDC again with propagated clocks before it repairs, so that hold
+  repair sees the built tree. The repair margins are 0.2 ns.
+- **Extraction.** 6_final.spef comes from the platform's single OpenRCX rule set, so the
+  corners differ in their Liberty only, not in their RC.
+
+The constraints, with a 976.6 ns clock and 0.25 ns (setup) and 0.10 ns (hold) of uncertainty:
+
+| Port | Constraint | Reason |
+|---|---|---|
+| comp | input delay 0 to 480 ns after CLK rises, sampled at the falling edge | the decision comes shortly after the CLK rise; 480 ns is a budget that leaves the ones adder 8 ns |
+| pd | 20 ns maximum delay, no hold or removal check | asynchronous; the state machine stays in OFF for two edges after release |
+| osr[1:0] | 20 ns maximum delay, no hold check | asynchronous, enters a two-flop synchroniser |
+| run, rst, eoc, dout[16:0] | settle 100 ns before CLK falls, 20 fF load | the clock generator samples RST as P2 begins; the microcontroller reads on its own clock |
+
+The negedge ones counter's half-cycle paths (from the state register and into dout) are timed
+as they stand, with no exception.
+
+### Results
+
+Run: `signoff sim signoff/sigil.toml flow --corner tt` on commit 511b258, NUM_CORES = 2. All
+three rows are met.
+
+| Liberty view | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| ss, 1.60 V, -40 C | 5.159 | 0.849 |
+| ss, 1.60 V, 100 C | 5.557 | 0.840 |
+| ff, 1.95 V, -40 C | 7.370 | 0.199 |
+| ff, 1.95 V, 100 C | 7.389 | 0.215 |
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns (worst, comp into the ones counter at ss, -40 C) | 5.159 |
+| hold_slack_ns (worst, a state register's own loop at ff, -40 C) | 0.199 |
+| route_violations (routing DRC 0, antenna nets 0) | 0 |
+| registers | 69 (17 on the falling edge) |
+| die | 8622 um2, 46 % of the core filled by cells |
+| wall time | 1 min 49 s, 2.5 CPU minutes (detailed routing 47 s) |
+
+Repair after the tree inserted 6 hold buffers. No step failed. We did not run the flow's own
+LVS (`make lvs`), which fails with the installed flow scripts, and nothing depends on it.
