@@ -278,6 +278,8 @@ module sigil_ctrl_tb;
     int state_code;
     value = seed;
     state_code = $random(value) & 7;
+
+    // Icarus refuses a plain assignment to the enum state and has no $cast, so the code goes in through $sscanf.
     void'($sscanf($sformatf("%0d", state_code), "%d", dut.state));
     dut.pd_sync     = $random(value);
     dut.osr_meta    = $random(value);

@@ -429,3 +429,89 @@ boost pulse is 91 and 97 ns wide with low passives (the plan asks about 120 ns, 
 ff with high passives against 10 uA (11.1 uA before the held nodes). The P1 margin is thinnest
 at ss with low passives (61.5 degrees against 60). These stand in the pending list.
 
+
+## Controller verification
+
+The controller's RTL (rtl/sigil_ctrl.sv) is simulated in Icarus Verilog 13 with `-g2012` by the
+logic bench (`python3 -m model.logic_bench`, testbench benches/logic/sigil_ctrl_tb.sv). The
+driver runs the behavioural model at nominal parameters (no corner) for 28 conversions between
+-0.8 and +0.8 pF, each with its own fixed seed, and writes each decision stream and its ones count
+to the run folder. The testbench keeps its own cycle count of the sequence from the release of PD
+(2 synchroniser cycles, 4 wait cycles, one reset cycle, then N integration cycles) and feeds the
+model's decisions to COMP in the integration cycles it expects. COMP changes 20 ns after the rising
+edge (400 ns in one stretch of the 4096-cycle runs), because D follows the strobe at the end of
+P2, which is CLK low. Outside integration COMP carries random bits, which the controller must
+ignore. PD, OSR and register upsets are applied a quarter period after a rising edge.
+
+The outputs are compared at every falling edge. Each check reports once:
+
+| Check | Fails when |
+|---|---|
+| convN.sequence | RUN or RST differs from the expected sequence in any cycle of conversion N |
+| convN.hold | DOUT moves before the conversion's EOC |
+| convN.eoc | EOC is not high in exactly the reset cycle after the last integration cycle |
+| convN.count | DOUT in that cycle is not the model's ones count |
+| pdN.outputs | 5 ns after PD rises, the outputs are not RUN = 0, RST = 1, EOC = 0, DOUT = 0 |
+| pdN.held | those values do not hold at every falling edge while PD is high |
+| startN.sequence | the outputs between a release (or an upset) and the first integration cycle differ |
+| eoc.width, eoc.pulses | an EOC pulse is not one clock period long, or the pulses do not match the conversions |
+| plan | the testbench could not apply its plan (stream missing or of the wrong length or count) |
+
+A check that did not run, or one that no plan asked for, counts as a failure. The driver exits
+non-zero when Icarus cannot build or run, or when its output cannot be read (no summary line, a
+garbled check line, a VVP error).
+
+The plan covers:
+
+- power-up with random values in every register and PD high, then 5 back-to-back conversions at OSR 00
+- 3 conversions at OSR 01, 2 at OSR 10 and 2 at OSR 11, each OSR code set in the middle of the
+  conversion before (one conversion at OSR 11 has the input changed twice)
+- PD raised in cycle 1500 of a 4096-cycle conversion, held 10 cycles, then released
+- four more random register starts, two with the values deposited before PD rises and two after it,
+  and PD raised in a wait cycle
+- the four unused state codes (010, 100, 101, 111) forced with PD low, in integration, in a wait
+  cycle and in the first reset cycle, each followed by a restart from OFF and a checked conversion
+
+A second testbench (benches/logic/sigil_ctrl_reset_tb.sv) starts with every register unknown,
+raises PD out of X, and samples the 20 output bits 5 ns later, at 4 falling edges with PD high and
+at every falling edge of the 128-cycle conversion that follows. The figure reset_unknowns is the
+number of output bits seen X or Z at any of those 165 samples.
+
+### Results
+
+Run `signoff sim signoff/sigil.toml logic --corner tt` on commit e4a9fd6 (the figures do not
+depend on the corner):
+
+| Figure | Value |
+|---|---|
+| logic.failures | 0 (127 checks) |
+| logic.reset_unknowns | 0 |
+| Wall time | 7.6 s (6.2 s in the command) |
+
+No RTL fault was found, and the RTL is unchanged. Icarus parses it with two warnings that do not
+change the simulation: `unique` is ignored, and the always_comb block is made sensitive to the
+whole of pd_sync. Icarus refuses a direct assignment to the enum-typed state and has no `$cast`,
+so the testbench writes the state code through `$sscanf`. A `case` on a string compiled but failed
+in vvp, so the plan is read with an if-else chain.
+
+To see what the bench catches, we planted slips by hand in scratch copies of the RTL and ran the
+bench on each:
+
+| Slip | failures | reset_unknowns |
+|---|---|---|
+| ones counter on the rising edge (planted fault ctrl_ones_rising_edge) | 28 | 0 |
+| OSR taken in every cycle, not only in the reset cycle | 33 | 0 |
+| 3 wait cycles | 79 | 0 |
+| end of conversion one cycle late (cycle counter compared without the +1) | 79 | 0 |
+| DOUT loaded in the EOC cycle instead of at its start | 40 | 0 |
+| DOUT not cleared by PD | 37 | 17 |
+| one-flop PD synchroniser | 66 | 0 |
+| unused states held instead of going to OFF | 14 | 0 |
+| EOC held for two cycles | 12 | 0 |
+| OSR 11 decoded as 4096 cycles | 10 | 0 |
+| ones counter not cleared by PD | 0 | 0 |
+
+The last slip is invisible at the outputs, because the counter is also cleared at the falling edge
+of every cycle outside integration. Note that DOUT[16] is never seen at 1: the first decision of
+every conversion is 0, so the count stays below 65536 at the longest OSR. Its reset to 0 is
+checked. The Verilator build (`make rtl`) was not rerun, as the RTL did not change.
