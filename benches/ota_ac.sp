@@ -6,6 +6,8 @@ SIGIL integrator loop gain and OTA open-loop gain
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 let pm_worst = 1000
 let gain_worst = 1000
 
@@ -46,6 +48,7 @@ foreach phase p2 p2boost p1 reset
     let loop = -v(sum)/v(inn)
     let loop_db = db(loop)
     let loop_deg = 180/pi*ph(loop)
+    wrdata ota_ac_{$phase}_ch{$chop}.txt loop_db loop_deg
     meas ac unity when loop_db=0 fall=last
     meas ac phase find loop_deg at=unity
     let pm = 180 - abs(phase)
