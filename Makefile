@@ -6,7 +6,7 @@ VPY       := $(VENV)/bin/python
 CTRL_SO   := build/rtl/sigil_ctrl_cosim.so
 RTL       := rtl/sigil_ctrl.sv rtl/sigil_ctrl_cosim.v
 
-.PHONY: all rtl venv sim test pytest signoff tables crossings clean
+.PHONY: all rtl venv sim test pytest signoff tables crossings plots clean
 
 all: rtl
 
@@ -65,6 +65,18 @@ crossings: venv rtl layout
 	    PATH=$(abspath $(VENV))/bin:$$PATH signoff sim crossings/sigil_crossings.toml $$bench --samples 0 \
 	        > build/crossings/$$bench.log 2>&1 || echo "$$bench: see build/crossings/$$bench.log"; \
 	done
+
+# DATASHEET CURVES
+# The loop gain comes from its own ota_ac run at tt; settling and the transistor counts come from the
+# sign-off results in PLOTS_FROM, and the model curves from build/records.
+PLOTS_FROM ?= build/signoff/sigil/spec
+OTA_AC_RUN := build/signoff/sigil.sim.ota_ac/spec/ota_ac/tt
+
+$(OTA_AC_RUN)/ota_ac_p2_ch0.txt: benches/ota_ac.sp benches/integrator_static.inc $(wildcard circuit/*.spice) | rtl layout
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/sigil.toml ota_ac --corner tt --samples 0
+
+plots: venv $(OTA_AC_RUN)/ota_ac_p2_ch0.txt
+	$(VPY) doc/plots.py --from $(PLOTS_FROM) --ota-ac $(OTA_AC_RUN)
 
 clean:
 	rm -rf build
