@@ -107,6 +107,7 @@ build/venv and the Verilated controller in build/rtl):
 | `make test` | Runs what CI runs: pytest, then `signoff run` on signoff/sigil_ota.toml and signoff/sigil.toml, then prints signoff/pending |
 | `make layout` | Draws the OTA core into build/gds/sigil_ota.gds (gdstk, from PyPI) |
 | `make crossings` | Runs each block's shortest bench at the crossed corners, outside CI |
+| `make plots` | Runs the ota_ac bench at tt if needed and draws the datasheet curves into doc/plots from it, the sign-off results in PLOTS_FROM and the model's records |
 
 The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Verilator, g++,
 GNU make, Python 3.11, the SKY130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off
@@ -126,4 +127,4 @@ which also lists every part of the specification that is not built yet.
 | sizing/ | gm/ID tables and the script that generates them |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest for the measurement code, planted faults in tests/faults |
-| doc/ | Design review table and design notes |
+| doc/ | Datasheet, design review table, design notes, and the datasheet curves with their script (plots/, plots.py) |
