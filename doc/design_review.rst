@@ -27,7 +27,8 @@ specification.
      - Rows ``conv_pos``, ``conv_neg``, ``conv_full_pos``, ``conv_full_neg`` at tt;
        project rows ``loop_sign_density`` and ``loop_sign_swing`` (bench ``loop``: the first
        16 decisions at dC = +0.5 pF have 11 to 13 ones and OUT stays within 0.3 V of VCM).
-       The model test of the first two cycles is still to come.
+       In the model, pytest ``test_first_two_cycles_at_plus_half_picofarad`` works the first
+       two cycles at dC = +0.5 pF by hand.
    * - R2
      - Settling. The full-scale packet of up to 7.13 pC with a 40 uA tail and 330 uS takes
        420 to 540 ns to reach 0.1 % against 400 ns, because slewing alone is Q/I.
@@ -49,8 +50,8 @@ specification.
      - major
      - Cf is 28 pF, and the plate drivers are slope-limited: a res_high_po sets a 15 ns time
        constant, and a clamp closes about 100 ns into P2.
-     - Row ``swing`` at tt (peak over 128 cycles at +-0.8 pF), still missed at 313 mV and on
-       the pending list; ``conv`` prints the extremes of OUT and SUM at every corner.
+     - Row ``swing`` at tt (peak over 128 cycles at +-0.8 pF, met at 253 mV in the CI run of
+       commit 8e7354c); ``conv`` prints the extremes of OUT and SUM at every corner.
    * - R5
      - Start-up origin. Counting from the start of a 20 us ramp fails by construction, and
        a bias that never starts is within 1 % of its own last sample.
@@ -65,7 +66,9 @@ specification.
      - major
      - PD must be high while the supplies rise. The controller ends a conversion at
        count >= N and sends every unused state to power-down.
-     - In the RTL now. The logic bench from random initial states is still to come.
+     - Bench ``logic`` (row ``logic_bench``): five power-ups from random register values with
+       PD high, and the unused state codes forced, each followed by a checked conversion; row
+       ``logic_reset`` (Icarus, every output known after PD from an all-unknown start).
    * - R7
      - Offset from the input-node switches. Their charge injection has the same sign every
        cycle and is not chopped: 400 to 600 uV referred to the 15 pF input node.
@@ -88,15 +91,18 @@ specification.
      - major
      - The model is split into a short ``model`` bench and an ``agree`` bench; a 128-cycle
        conversion must take at most 2 minutes on one thread.
-     - Conversion times at tt and ss_cold and the whole CI time are in the README. The
-       model and agree benches are still to come.
+     - Conversion times at tt and ss_cold and the whole CI time are in the README. Bench
+       ``model`` runs only block benches and the model (about 3.5 minutes at tt), and bench
+       ``agree`` carries the two transistor conversions at each corner.
    * - R10
      - Minor sequences. OSR sampled without a synchroniser, the strobe of the reset cycle
        racing the release of RST, and DOUT replaced every N + 1 cycles.
      - minor
      - OSR passes two flops and is sampled in the reset cycle; STB is gated off in reset;
        DOUT holds from one EOC to the next.
-     - In the RTL and the clock generator now. The logic bench cases are still to come.
+     - Bench ``logic`` (row ``logic_bench``): OSR changed mid-conversion takes effect at the
+       next one, back-to-back conversions hold DOUT from one EOC to the next, PD raised and
+       released mid-conversion.
    * - S1
      - Baseline array never exercised. No bench sets BASE away from 0, so plates wired with
        the wrong polarity (dC = +0.5 pF against a 1.0 pF baseline counting about 128 instead
@@ -107,7 +113,8 @@ specification.
        arrays on its own. The model's charge equation gets Cbase.
      - Project rows ``conv_base`` (dC = +0.5 pF, BASE = 100, 64 +- 2 at tt) and
        ``ref_bits`` and ``base_bits`` (bench ``bits``: each bit alone against 2^bit units,
-       within 5 %, at tt). Cbase in the model is still to come with the model.
+       within 5 %, at tt). In the model, pytest ``test_noise_free_model_gives_the_ideal_count``
+       sweeps dC at BASE of 0, 1.0 and 2.55 pF.
 
 Review of the first cut
 -----------------------

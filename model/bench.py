@@ -21,6 +21,8 @@ NOISE_SEEDS = range(1, 65)
 NOISE_DC = (-0.5e-12, 0.0, 0.5e-12)     # at both conversion points and the middle, all dead-zone centres
 AGREE_DC = (0.5e-12, -0.5e-12)
 AGREE_CYCLES = 128
+# The transistor transient carries no device noise, so neither does the model it is held against.
+AGREE_EFFECTS = sigil_model.Effects(ktc=False, white=False, flicker=False)
 
 
 def corner():
@@ -97,7 +99,7 @@ def agree_bench(folder, header, netlist, conditions):
     print_parameters(parameters)
     errors = {}
     for dc, count in counts.items():
-        ones = sigil_model.convert(parameters, dc, AGREE_CYCLES)[0]
+        ones = sigil_model.convert(parameters, dc, AGREE_CYCLES, AGREE_EFFECTS)[0]
         sign = "pos" if dc > 0 else "neg"
         errors[sign] = ones - count
         print(wrdata.figure(f"transistor_{sign}", count))
