@@ -15,12 +15,13 @@ from pathlib import Path
 
 import numpy as np
 
-from model.sigil_model import ModelError, Parameters, convert, estimate, ideal_count, noise
+from model.sigil_model import ModelError, Parameters, convert, count_estimate, estimate, ideal_count, noise
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RECORDS = Path("build/records")
 LINEARITY_DC = np.round(np.linspace(-0.8e-12, 0.8e-12, 161), 18)
 LINEARITY_CYCLES = 4096
+CONVERSION_CYCLES = 128         # beside the transistor conversions in the datasheet
 NOISE_CYCLES = (128, 256, 512, 1024, 2048, 4096, 16384, 65536)
 NOISE_DC = 0.5e-12
 NOISE_SEEDS = range(1, 65)
@@ -40,19 +41,32 @@ def linearity(folder, corners):
     rows = []
     for corner in corners:
         parameters = load(folder, corner)
-        for dc in LINEARITY_DC:
-            ones, x_final, decisions, _ = convert(parameters, dc, LINEARITY_CYCLES)
-            rows.append({"corner": corner, "dc_pf": dc * 1e12, "cycles": LINEARITY_CYCLES, "count": ones,
-                         "ideal_count": ideal_count(dc, LINEARITY_CYCLES, 2e-12),
-                         "estimate_pf": estimate(parameters, decisions, x_final) / 2 * 1e12})
+        for cycles in (CONVERSION_CYCLES, LINEARITY_CYCLES):
+            for dc in LINEARITY_DC:
+                ones, x_final, decisions, _ = convert(parameters, dc, cycles)
+                rows.append({"corner": corner, "dc_pf": dc * 1e12, "cycles": cycles, "count": ones,
+                             "ideal_count": ideal_count(dc, cycles, parameters.cref),
+                             "estimate_pf": estimate(parameters, decisions, x_final) / 2 * 1e12,
+                             "count_estimate_pf": count_estimate(parameters, ones, x_final, cycles) / 2 * 1e12})
     write(RECORDS / "linearity.csv", rows)
-    print("| Corner | Worst count - ideal (counts) | At dC (pF) | Worst estimate - dC (aF) |")
-    print("|---|---|---|---|")
+
+    # Against the ideal count with this corner's trimmed Cref, and the estimate against its own
+    # straight line, which leaves the dead zones and the settling error
+    print("| Corner | Cref (pF) | Worst count - ideal (counts) | At dC (pF) | Offset of the line (aF) "
+          "| Worst deviation from the line (aF) | The same, count and residue alone (aF) |")
+    print("|---|---|---|---|---|---|---|")
     for corner in corners:
-        mine = [row for row in rows if row["corner"] == corner]
+        mine = [row for row in rows if row["corner"] == corner and row["cycles"] == LINEARITY_CYCLES]
         worst = max(mine, key=lambda row: abs(row["count"] - row["ideal_count"]))
-        error = max(abs(row["estimate_pf"] - row["dc_pf"]) for row in mine) * 1e6
-        print(f"| {corner} | {worst['count'] - worst['ideal_count']:+.1f} | {worst['dc_pf']:+.2f} | {error:.0f} |")
+        dc = np.array([row["dc_pf"] for row in mine])
+        found = np.array([row["estimate_pf"] for row in mine])
+        slope, offset = np.polyfit(dc, found, 1)
+        deviation = np.max(np.abs(found - (slope * dc + offset))) * 1e6
+        plain = np.array([row["count_estimate_pf"] for row in mine])
+        plain_deviation = np.max(np.abs(plain - np.polyval(np.polyfit(dc, plain, 1), dc))) * 1e6
+        cref = load(folder, corner).cref * 1e12
+        print(f"| {corner} | {cref:.4f} | {worst['count'] - worst['ideal_count']:+.1f} | {worst['dc_pf']:+.2f} "
+              f"| {offset * 1e6:+.0f} | {deviation:.0f} | {plain_deviation:.0f} |")
 
 
 def noise_record(folder, corners):

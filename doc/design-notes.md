@@ -569,3 +569,120 @@ The last slip is invisible at the outputs, because the counter is also cleared a
 of every cycle outside integration. Note that DOUT[16] is never seen at 1: the first decision of
 every conversion is 0, so the count stays below 65536 at the longest OSR. Its reset to 0 is
 checked. The Verilator build (`make rtl`) was not rerun, as the RTL did not change.
+
+## Behavioural model
+
+model/sigil_model.py is the loop cycle by cycle. Each cycle takes the charge
+(C1 - C2 - Cbase) VDRV - (2D - 1) Cref VDRV into SUM, scaled by the part that settles in P2, and
+the integrator keeps alpha of its state, with alpha = (1 + 1/A) / (1 + (Cf + Cin) / (A Cf)). The
+residual offset enters every cycle as Cin Vres, the OTA's raw offset and its 1/f^n noise enter
+with the chopper's sign, and its white noise and the kT/C of the input node (once in P1, once in
+P2) enter as charges. D = 1 when OUT is below VCM, the first cycle uses the D = 0 that reset
+leaves, and CH = 0 in the first cycle. With every effect switched off the count is the ideal
+N (0.5 + (dC - Cbase / 2) / Cref) within one count (pytest, dC over the range at BASE of 0, 1.0
+and 2.55 pF).
+
+The parameters come from four block decks that model/blocks.py runs at the corner, on signoff's
+header and netlist, in the command bench's own folder:
+
+| Deck | Parameter |
+|---|---|
+| ota_ac | DC gain A, P2 crossover (boost off, worse chopper state) |
+| ota_noise (new) | white level, 1/f level and exponent, fitted to the .noise density at INN from 10 Hz to 10 MHz, worse chopper state |
+| offset | Cf, Cref (trim code times the unit), residual offset, chopper rate (CH read at the middle of every P2) |
+| settle | worst 0.1 % settling time, turned into an effective slew rate with the crossover's tau |
+
+Cin is read from the netlist: the units of both arrays on the input node (all 255 of each,
+parked or not, at the corner's unit) plus the bench's 10.5 pF of sensor and pad. The white noise
+reaches SUM through the closed loop, so its sampled variance is the density times pi/2 of the
+crossover.
+
+Parameters from `make model-runs` (signoff sim of bench model at every corner) on commit 18093e3,
+schematic blocks with the extracted OTA core:
+
+| | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| A (dB) | 78.0 | 77.9 | 74.2 | 76.6 |
+| P2 crossover (MHz) | 4.50 | 3.70 | 3.33 | 5.42 |
+| Cref (pF) | 2.000 | 2.011 | 2.011 | 1.993 |
+| Cf (pF) | 28.06 | 32.38 | 31.94 | 24.74 |
+| Cin (pF) | 18.15 | 19.55 | 19.55 | 16.90 |
+| residual offset (uV) | 11 | 259 | -168 | 14 |
+| white noise (nV/rtHz) | 13.3 | 12.2 | 17.9 | 15.0 |
+| 1/f at 1 kHz (nV/rtHz), exponent | 172, 0.85 | 162, 0.85 | 191, 0.85 | 189, 0.85 |
+| effective slew into 10.4 pF (uA) | 20.7 | 10.3 | 12.7 | 37.3 |
+| dead-zone half-width (aF) | 41 | 38 | 60 | 50 |
+| noise at 4096 cycles (aF) | 6.6 | 6.7 | 9.1 | 6.9 |
+
+The effective slew is far below the boost's 70 uA, because the settle bench's time also holds the
+50 ns plate edges, which the model does not draw. It only sets how much of a packet is left at
+the end of P2: for the full-scale packet 5e-6 of it at tt and 1.1e-4 and 1.5e-4 at ss_cold and ss_hot,
+a gain error far below one count.
+
+### Noise and the dead zones
+
+The noise figure is the rms over 64 fixed seeds of C1 - C2 estimated from one 4096-cycle
+conversion, at dC = -0.5, 0 and +0.5 pF, worst of the three. With an ideal integrator the count
+and the final residue give C1 - C2 with no quantization error. With the leak, the integrator
+forgets early cycles by alpha^(N - k), and the estimate from the count and residue alone keeps a
+part of the quantization error that depends on the path. At a dead-zone centre that part is large:
+at tt and +0.5 pF (a ones density of 3/4, where the leak locks the loop into 1110) it spread by
+27.8 aF over the seeds, against 6.6 aF elsewhere. The model weighs each decision by alpha^(N - k),
+which removes the quantization exactly, so noise_af is the noise alone. The bench prints the
+figure from the count and residue alone too (noise_count_*_af). We first ran the count and residue
+alone, which gave 32 aF at tt before the noise fit below was mended. The dead zones themselves
+are a linearity matter: their half-width of 38 to 60 aF is far inside one count at 4096 cycles
+(0.49 fF).
+
+### Records
+
+`make linearity` and `make noise` run the model from the parameters above (model.records, on the
+model-runs folders). Count against dC at 4096 cycles, 161 points over +-0.8 pF, against the ideal
+count with each corner's own trimmed Cref:
+
+| Corner | Cref (pF) | Worst count - ideal | At dC (pF) | Offset of the straight line (aF) | Worst deviation from it (aF) | The same, count and residue alone (aF) |
+|---|---|---|---|---|---|---|
+| tt | 1.9997 | -1.0 | +0.62 | -55 | 0 | 26 |
+| ss_cold | 2.0108 | -4.2 | +0.76 | -1562 | 8 | 8 |
+| ss_hot | 2.0108 | +3.2 | -0.76 | +1020 | 9 | 9 |
+| ff_hot | 1.9925 | -1.1 | +0.72 | -58 | 0 | 31 |
+
+The offsets of the line are the residual offset referred through Cin (-Cin Vres / 2 VDRV), so the
+counts at the slow corners are off by up to 4 counts at 4096 cycles, which the offset row already
+lists. Noise against the number of cycles at dC = +0.5 pF, weighted estimate (in brackets, count
+and residue alone), in aF:
+
+| Cycles | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 128 | 38.7 (61.5) | 39.2 (39.0) | 52.8 (52.4) | 40.0 (39.7) |
+| 256 | 27.8 (51.0) | 28.0 (28.0) | 38.1 (37.5) | 28.9 (28.5) |
+| 512 | 19.9 (41.8) | 20.0 (20.0) | 27.2 (26.9) | 20.6 (20.4) |
+| 1024 | 13.6 (36.2) | 13.7 (13.7) | 18.6 (18.6) | 14.1 (14.1) |
+| 2048 | 9.6 (25.2) | 9.7 (9.7) | 13.2 (13.4) | 10.0 (10.1) |
+| 4096 | 6.6 (27.8) | 6.7 (6.7) | 9.1 (9.1) | 6.9 (6.8) |
+| 16384 | 3.8 (19.5) | 3.8 (3.6) | 5.5 (4.9) | 4.0 (3.7) |
+| 65536 | 2.8 (5.1) | 2.8 (1.8) | 4.6 (2.5) | 3.2 (1.9) |
+
+The noise falls as 1/sqrt(N) up to a few thousand cycles and then flattens, because the leak
+(1 - alpha of 7.7e-5 to 1.2e-4) lets the integrator average over about 2 / (1 - alpha) cycles only.
+
+### Agreement with the transistors
+
+Bench agree runs the transistor conversion at dC = +0.5 and -0.5 pF and the model without device
+noise (the transient has none) at the same corner, with parameters from its own block runs. At tt
+(signoff sim on commit 33f4415) both gave 96 and 32.
+
+### Failures met
+
+- The first noise fit, white plus 1/f over 100 Hz to 300 kHz, read a white level of 29.8 nV/rtHz
+  where the density flattens at 14 nV/rtHz above 1 MHz, because the OTA's flicker noise falls as
+  1/f^0.85 and not 1/f. With the exponent fitted, over the whole sweep, the white level is 13.3
+  nV/rtHz at tt.
+- `noise` leaves its integrated plot current, and the plot numbers grow with each run, so the
+  deck's second chopper state found no plot noise1. The deck now steps back to the spectrum with
+  `setplot previous`.
+- The first planted fault for the model (the N cascode gate reference with its source on AVSS)
+  cut the OTA's gain from 78 to 40 dB, but the settle bench then saw the positive packet step the
+  wrong way and gave no value, which is no catch. The planted fault is now the chopper divider fed
+  from its own Q, which leaves CH at 0: the model read a chopper rate of 0 from the offset bench's
+  record and gave 31.6 aF at tt (scratch signoff sim of a patched copy).
