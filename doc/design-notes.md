@@ -616,8 +616,8 @@ schematic blocks with the extracted OTA core:
 
 The effective slew is far below the boost's 70 uA, because the settle bench's time also holds the
 50 ns plate edges, which the model does not draw. It only sets how much of a packet is left at
-the end of P2: for the full-scale packet 5e-6 of it at tt and 1.1e-4 and 1.5e-4 at ss_cold and ss_hot,
-a gain error far below one count.
+the end of P2: for the full-scale packet 5e-6 of it at tt and 1.1e-4 and 1.5e-4 at ss_cold and ss_hot.
+The linearity records below carry it.
 
 ### Noise and the dead zones
 
