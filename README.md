@@ -108,10 +108,14 @@ build/venv and the Verilated controller in build/rtl):
 | `make layout` | Draws the OTA core into build/gds/sigil_ota.gds (gdstk, from PyPI) |
 | `make crossings` | Runs each block's shortest bench at the crossed corners, outside CI |
 | `make flow` | Places and routes the controller with OpenROAD-flow-scripts into build/flow and prints its worst setup and hold slack and its routing violations |
+| `make model-runs` | Runs the model bench at every corner, which leaves the model's parameters in its run folders |
+| `make linearity` | The model's count against dC over +-0.8 pF at 128 and 4096 cycles, each corner, into build/records/linearity.csv |
+| `make noise` | The model's noise against the number of cycles, each corner, into build/records/noise.csv |
 | `make plots` | Runs the ota_ac bench at tt if needed and draws the datasheet curves into doc/plots from it, the sign-off results in PLOTS_FROM and the model's records |
 
-The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Verilator, g++,
-GNU make, Python 3.11, the SKY130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off
+The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
+Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, g++, GNU make,
+Python 3.11, the SKY130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off
 command that runs every bench at the corners of signoff/sigil.limits.toml and holds each
 figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending,
@@ -123,10 +127,11 @@ which also lists every part of the specification that is not built yet.
 |---|---|
 | circuit/ | One subcircuit per block and the top level sigil.spice |
 | rtl/ | The controller and its d_cosim wrapper |
+| model/ | The behavioural model of the loop, its parameter runs, the model, agree and logic benches, and the records |
 | flow/ | OpenROAD-flow-scripts configuration, SDC and run script for the controller |
-| benches/ | ngspice decks, one per row group, and the stimulus they share |
+| benches/ | ngspice decks, one per row group, the stimulus they share, and the controller's testbenches (logic/) |
 | measure/ | Python that reads the benches' results and prints their figures |
 | sizing/ | gm/ID tables and the script that generates them |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest for the measurement code, planted faults in tests/faults |
+| tests/ | pytest for the measurement code and the model, own inputs in tests/cases, planted faults in tests/faults |
 | doc/ | Datasheet, design review table, design notes, and the datasheet curves with their script (plots/, plots.py) |

@@ -130,7 +130,11 @@ divider"). In that run the OTA core is the extracted layout in every bench and t
 are schematics with junction areas and estimated wire loads, which signoff reports as "on the
 schematic". Rows marked "core alone" come from signoff/sigil_ota.toml in the same CI run, on the
 extracted core with kit capacitors around it. Rows marked "bench" are figures that the benches
-print without a limit of their own. The model and controller rows have not been run yet.
+print without a limit of their own. The model rows come from the behavioural model with
+parameters from block runs at each corner (`make model-runs`, signoff sim of bench model, on
+commit 18093e3), and are estimates from .noise where they are noise. The agreement row comes from
+a signoff sim of bench agree at every corner (AGREE_RUN). The controller rows come from signoff
+sims of benches logic (commit c352721) and flow (commit 511b258).
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C,
 passives high), ff_hot (1.98 V, 125 C, passives low).
@@ -143,8 +147,10 @@ passives high), ff_hot (1.98 V, 125 C, passives low).
 | Count, 128 cycles | dC = -0.8 pF (ideal 12.8) | 13 | | | | 10.8 to 14.8 | counts | CI, extracted core |
 | Count, 128 cycles | dC = +0.5 pF, Cbase = 1.0 pF (ideal 64) | 64 | | | | 62 to 66 | counts | CI, extracted core |
 | Count, 128 cycles | dC = +1.775 pF, Cbase = 2.55 pF (ideal 96) | 96 | | | | 95 to 97 | counts | CI, extracted core |
-| Model count minus transistor count | 128 cycles, dC = +0.5 and -0.5 pF | not yet run | not yet run | not yet run | not yet run | -1 to 1 | counts | model and CI |
-| Input-referred rms noise of C1 - C2 | 4096 cycles, quantization excluded, estimate from .noise | not yet run | not yet run | not yet run | not yet run | 25 (stretch 12) | aF | model |
+| Model count minus transistor count | 128 cycles, dC = +0.5 and -0.5 pF | AGREE_TT | AGREE_SS_COLD | AGREE_SS_HOT | AGREE_FF_HOT | -1 to 1 | counts | model and transistors, extracted core |
+| Input-referred rms noise of C1 - C2 | 4096 cycles, quantization excluded, estimate from .noise | 6.6 | 6.7 | 9.1 | 6.9 | 25 (stretch 12) | aF | model |
+| The same, from the count and residue alone | dC = +0.5 pF | 27.8 | 6.7 | 9.1 | 6.8 | | aF | model |
+| Dead-zone half-width around simple ones densities | from the OTA gain | 41 | 38 | 60 | 50 | | aF | model |
 | Residual input-referred offset, mean - 3 sigma to mean + 3 sigma | 24 mismatch samples, before trim | -101 to 101 | -570 to 1278 | -265 to -78 | -190 to 296 | -150 to 150 | uV | CI, extracted core |
 | Peak OUT excursion from 0.9 V | dC = +0.8 and -0.8 pF | 253 | | | | 300 | mV | CI, extracted core |
 | Peak OUT excursion from 0.9 V | dC = +0.5 and -0.5 pF | 224 | 185 | 181 | 287 | | mV | bench |
@@ -163,6 +169,12 @@ passives high), ff_hot (1.98 V, 125 C, passives low).
 | Worst reference bit error | against 2^bit x 20 fF | -0.042 | | | | -5 to 5 | % | CI, extracted core |
 | Worst baseline bit error | against 2^bit x 10 fF | -0.040 | | | | -5 to 5 | % | CI, extracted core |
 
+The noise is the rms over 64 fixed seeds of C1 - C2 estimated from one 4096-cycle conversion,
+worst of dC = -0.5, 0 and +0.5 pF. The estimate weighs each decision by the integrator's leak, so
+that the quantization drops out exactly. The count and residue alone leave a part of the
+quantization error in, which at a dead-zone centre (tt, +0.5 pF, a ones density of 3/4) spreads
+by 27.8 aF. The dead zones are far inside one count at 4096 cycles (0.49 fF).
+
 A blank cell is a corner at which the row is not run. The start-up figure of 0 means that the
 bias was already within 1 % when AVDD reached 99 %.
 
@@ -170,11 +182,17 @@ bias was already within 1 % when AVDD reached 99 %.
 
 | Parameter | Limit | Result | Source |
 |---|---|---|---|
-| Failures of the self-checking controller bench | 0 | not yet run | RTL around the model |
-| Unknown outputs after reset | 0 | not yet run | RTL in Icarus |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | not yet run | routed controller |
-| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | not yet run | routed controller |
-| Routing and antenna violations | 0 | not yet run | routed controller |
+| Failures of the self-checking controller bench | 0 | 0 of 127 checks | RTL in Icarus around the model |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.159 ns (ss, 1.60 V, -40 C) | routed controller, extracted RC |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.199 ns (ff, 1.95 V, -40 C) | routed controller, extracted RC |
+| Routing and antenna violations | 0 | 0 | routed controller |
+
+The controller is timed with the kit's ss views at 1.60 V (-40 and 100 C) and ff views at
+1.95 V (-40 and 100 C), the nearest outside the DVDD range. The kit has no view at 125 C. The
+setup slack is against a budget that lets D arrive as late as 480 ns after CLK rises, where in
+the converter it changes a few ns after the rise. The routed controller has 69 registers (17 on
+the falling edge) on a die of about 93 x 93 um.
 
 ## Typical curves
 
@@ -193,10 +211,18 @@ settling.png shows OUT in the stretched P2 of the settle bench at ss_cold, for b
 and both chopper states, with the 0.1 % band shaded. It was drawn from the settle run folder of
 the CI run above (extracted core).
 
-count_vs_dc.png (128-cycle count against dC, model curve per corner with the transistor
-conversions as points) and noise_vs_cycles.png (model noise against the number of cycles per
-corner, with the 4096-cycle limits) are not yet drawn, because the model's linearity and noise
-records have not been made.
+![128-cycle count against dC](plots/count_vs_dc.png)
+
+count_vs_dc.png shows the 128-cycle count against dC from the model at each corner (`make
+linearity` on the parameters of the model runs above), with the transistor conversions of the CI
+run above as points, and the count minus the ideal count below.
+
+![Noise against the number of cycles](plots/noise_vs_cycles.png)
+
+noise_vs_cycles.png shows the model's input-referred noise of C1 - C2 (estimate from .noise)
+against the number of cycles at dC = +0.5 pF (`make noise`). It falls as 1/sqrt(N) up to a few
+thousand cycles and then flattens, because the integrator's leak through the finite OTA gain
+lets it average over about 20,000 cycles only.
 
 The layout of the OTA core is drawn in sigil_ota_layout.png.
 
@@ -212,10 +238,6 @@ These rows stand in the pending list and are printed as unmet or not measured:
   in the design notes. At ss_hot the charge that remains shrinks with a longer clock period, so
   it is a settling effect and not leakage. At ss_cold it moved with small changes of the clock
   generator, which is not explained yet.
-- **Noise and model agreement.** The model's noise at 4096 cycles and its count against the
-  transistors at dC = +0.5 and -0.5 pF have not been run yet.
-- **Controller.** The self-checking bench, the Icarus reset test and the routed controller's
-  slack and violations have not been run yet.
 
 The project also lists these figures against its own budgets, with no specification row missed:
 
@@ -223,3 +245,4 @@ The project also lists these figures against its own budgets, with no specificat
   5 mV budget)
 - input node of 18.7 pF in P2 at tt against a 15 pF budget, because parked groups load it
 - boost pulse of 91 to 97 ns and 11.6 uA in the clock generator at some crossed corners
+- the whole CI run at 53 minutes and 341.5 CPU minutes against the 30 minutes aimed at

@@ -686,3 +686,16 @@ noise (the transient has none) at the same corner, with parameters from its own 
   wrong way and gave no value, which is no catch. The planted fault is now the chopper divider fed
   from its own Q, which leaves CH at 0: the model read a chopper rate of 0 from the offset bench's
   record and gave 31.6 aF at tt (scratch signoff sim of a patched copy).
+
+## Budgets of the plan that are not met
+
+No row of the specification is missed by these. They are figures that the plan set for a block
+or for the run, and they stay here until they are met.
+
+| Budget | Plan | Best figure | Where it comes from |
+|---|---|---|---|
+| Comparator offset, 3 sigma | 5 mV | 6.6 mV at tt (sigma 2.19 mV) | 30-seed scratch run of the first cut, not rerun since. A wider input pair would meet it at about twice the input capacitance. |
+| Input node in P2 | 15 pF | 18.7 pF at tt | Parked groups of both arrays load it. Settling holds (377 ns at ss_hot in the CI run of 8e7354c), and the model's noise, which carries it (18.1 pF at tt, 19.5 pF at the slow corners, read from the netlist), is 6.6 to 9.1 aF against 25 aF. |
+| Boost pulse at crossed corners | 100 to 140 ns | 91 ns (tt, rc low), 97 ns (ss_cold, rc low) | `make crossings`, section Crossed corners. Its RC follows the passives. |
+| Clock generator current at crossed corners | 10 uA | 11.6 uA (ff, rc high) | `make crossings`, section Crossed corners. |
+| Whole CI run | 30 minutes on 8 cores (150 CPU minutes) | 3187 s and 341.5 CPU minutes on the clean clone of 8e7354c | The README gives the time of each CI run. chgtol = 1e-16 C stays, because each looser setting tried broke a latch or an operating point, all before the latches that drive D, CH and the strobe were made held nodes. |
