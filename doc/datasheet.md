@@ -133,7 +133,7 @@ extracted core with kit capacitors around it. Rows marked "bench" are figures th
 print without a limit of their own. The model rows come from the behavioural model with
 parameters from block runs at each corner (`make model-runs`, signoff sim of bench model, on
 commit 18093e3), and are estimates from .noise where they are noise. The agreement row comes from
-a signoff sim of bench agree at every corner (AGREE_RUN). The controller rows come from signoff
+a signoff sim of bench agree at every corner on commit 6274333, in which the transistor counts were 96 and 32 at every corner. The controller rows come from signoff
 sims of benches logic (commit c352721) and flow (commit 511b258).
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C,
@@ -147,7 +147,7 @@ passives high), ff_hot (1.98 V, 125 C, passives low).
 | Count, 128 cycles | dC = -0.8 pF (ideal 12.8) | 13 | | | | 10.8 to 14.8 | counts | CI, extracted core |
 | Count, 128 cycles | dC = +0.5 pF, Cbase = 1.0 pF (ideal 64) | 64 | | | | 62 to 66 | counts | CI, extracted core |
 | Count, 128 cycles | dC = +1.775 pF, Cbase = 2.55 pF (ideal 96) | 96 | | | | 95 to 97 | counts | CI, extracted core |
-| Model count minus transistor count | 128 cycles, dC = +0.5 and -0.5 pF | AGREE_TT | AGREE_SS_COLD | AGREE_SS_HOT | AGREE_FF_HOT | -1 to 1 | counts | model and transistors, extracted core |
+| Model count minus transistor count | 128 cycles, dC = +0.5 and -0.5 pF | 0 | -1 (95 against 96) | 0 | 0 | -1 to 1 | counts | model and transistors, extracted core |
 | Input-referred rms noise of C1 - C2 | 4096 cycles, quantization excluded, estimate from .noise | 6.6 | 6.7 | 9.1 | 6.9 | 25 (stretch 12) | aF | model |
 | The same, from the count and residue alone | dC = +0.5 pF | 27.8 | 6.7 | 9.1 | 6.8 | | aF | model |
 | Dead-zone half-width around simple ones densities | from the OTA gain | 41 | 38 | 60 | 50 | | aF | model |

@@ -669,8 +669,16 @@ The noise falls as 1/sqrt(N) up to a few thousand cycles and then flattens, beca
 ### Agreement with the transistors
 
 Bench agree runs the transistor conversion at dC = +0.5 and -0.5 pF and the model without device
-noise (the transient has none) at the same corner, with parameters from its own block runs. At tt
-(signoff sim on commit 33f4415) both gave 96 and 32.
+noise (the transient has none) at the same corner, with parameters from its own block runs. In a
+signoff sim of the bench at every corner on commit 6274333 the transistors gave 96 and 32 at
+every corner, and the model 96 and 32 except 95 at ss_cold and +0.5 pF (count_error -1, within the
+limit). There the trimmed Cref is 2.011 pF and the ideal count 95.8, so the two sit on either side
+of a count boundary. The run took about 23 minutes of wall time at ss_cold, with the block decks
+and the two conversions in parallel.
+
+The planted chopper-divider fault was run the same way on a patched scratch copy at every corner:
+the model read a chopper rate of 0 and gave 31.6, 35.5, 41.8 and 29.4 aF at tt, ss_cold, ss_hot
+and ff_hot, so the noise row fails at each.
 
 ### Failures met
 
