@@ -117,7 +117,7 @@ def sampled_white_variance(parameters):
 #   Q_k <- Q_k (1 - settling error left at the end of P2)
 #   x_k = alpha x_(k-1) - g Q_k / Cf + (Cin / Cf) (Vres + c_k (Vraw + v1f_k) + vw_k) + (q1_k + q2_k) / Cf
 #   D_(k+1) = 1 when x_k < 0 (OUT below VCM)
-@numba.njit(cache=True)
+@numba.njit
 def _loop(cycles, dq, qref, cf, cin, alpha, g, vres, vraw, vwhite, v1f, qktc, slew_v, tau_s, t_settle, settling,
           chop_rate):
     x = 0.0
@@ -178,8 +178,9 @@ def convert(parameters, dc, cycles=128, effects=Effects(), seed=1):
         qktc = rng.standard_normal((2, cycles)).sum(axis=0) * math.sqrt(BOLTZMANN * kelvin * p.cin)
     v1f = flicker_sequence(cycles, p, rng) if effects.flicker else np.zeros(cycles)
     vres, vraw = (p.offset_res, p.offset_raw) if effects.offset else (0.0, 0.0)
-    settling = effects.settling and not (math.isinf(p.unity_hz) or math.isinf(p.slew_a))
-    slew_v = p.slew_a / p.cload if settling else 1.0
+    # A slew rate that no packet reaches leaves the linear part alone
+    settling = effects.settling and not math.isinf(p.unity_hz)
+    slew_v = p.slew_a / p.cload if settling and not math.isinf(p.slew_a) else 1e30
     tau_s = tau(p) if settling else 1.0
     dq = (2.0 * dc - p.cbase) * p.vdrv
     return _loop(cycles, dq, p.cref * p.vdrv, p.cf, p.cin, alpha, g, vres, vraw, vwhite, v1f, qktc,

@@ -149,3 +149,12 @@ XB0 A B sigil_cbase1
 .ends sigil_swnet
 """)
     assert blocks.input_units(netlist) == (3, 1)
+
+
+def test_linear_settling_alone_leaves_its_error():
+    slow = dataclasses.replace(NOMINAL, unity_hz=1.5e6, slew_a=math.inf)
+    settling_only = dataclasses.replace(Effects.none(), settling=True)
+    _, _, _, trace = convert(slow, 0.5e-12, 1, settling_only)
+    # 480 ns against tau = 106 ns leaves exp(-4.5) of the step, 1.1 %
+    left = math.exp(-2 * math.pi * 1.5e6 * slow.t_settle)
+    assert trace[0] == pytest.approx(-5.4e-12 / 28e-12 * (1 - left), rel=1e-9)
