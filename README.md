@@ -34,14 +34,18 @@ sensor imbalance.
 ## Results
 
 The table below is the one that `signoff run signoff/sigil.toml` wrote (build/signoff/sigil/spec/table.md)
-in one run of .ci/run on a clean clone of the commit "Strobe flop made of held nodes like the chopper
-divider". The OTA core (sigil_ota) is the extracted layout in every converter row; every other block is
-schematic, with junction areas and estimated wire loads (signoff's status column says "on the
-schematic" for that mix). The run ended in SIGNOFF OPEN: every row that failed (offset at ff_hot,
-ss_hot and ss_cold, and the rows of parts not built yet) stands in the pending list,
-signoff/pending, with its figures. The drawn core's own configuration, signoff/sigil_ota.toml,
-ended in SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched, stability_core met at every
-corner). Only SIGNOFF PASS is a sign-off.
+in one run of .ci/run on a clean clone of the commit "Model: linear settling kept when no packet
+slews" (be4ffeb). The OTA core (sigil_ota) is the extracted layout in every converter row; every
+other block is schematic, with junction areas and estimated wire loads (signoff's status column
+says "on the schematic" for that mix). The noise rows come from the behavioural model with
+parameters from block runs at each corner, and are estimates from .noise. The agreement row holds
+the model against transistor conversions at each corner. The controller rows come from the RTL in
+Icarus and from the routed controller (status "met", as no netlist of the converter bears on them).
+The run ended in SIGNOFF OPEN: the one row that failed (offset at ff_hot, ss_hot and ss_cold)
+stands in the pending list, signoff/pending, with its figures. All three planted faults of this
+configuration were caught. The drawn core's own configuration, signoff/sigil_ota.toml, ended in
+SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched, stability_core met at every corner, its
+layout fault caught). Only SIGNOFF PASS is a sign-off. doc/datasheet.md gives the figures per corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,14 +62,14 @@ corner). Only SIGNOFF PASS is a sign-off.
 | residual input-referred offset of the chopped integrator, before any trim | at least -150, at most 150 | 1277.9 | uV | ss_cold, 3sigma of 24 samples | -570.03 | 1277.9 | missed on the schematic |
 | phase margin of the integrator loop, worst of integration, hold and reset phases and both chopper states | at least 60 | 67.608 | deg | ss_cold | 67.608 | 73.448 | met on the schematic |
 | OTA DC gain at the slow, cold corner | at least 70 | 77.943 | dB | ss_cold | 77.943 | 77.943 | met on the schematic (stretch) |
-| input-referred rms noise of C1 - C2 at 4096 cycles, quantization excluded (model; estimate from .noise) | at most 25 |  | aF |  |  |  | not measured |
-| input-referred rms noise of C1 - C2 at 4096 cycles (model; estimate from .noise) | at most 12 |  | aF |  |  |  | not measured (stretch) |
-| model count minus transistor count, 128 cycles at dC = +0.5 and -0.5 pF | at least -1, at most 1 |  | counts |  |  |  | not measured |
-| failures of the self-checking controller bench | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
+| input-referred rms noise of C1 - C2 at 4096 cycles, quantization excluded (model; estimate from .noise) | at most 25 | 9.1067 | aF | ss_hot | 6.6229 | 9.1067 | met on the schematic |
+| input-referred rms noise of C1 - C2 at 4096 cycles (model; estimate from .noise) | at most 12 | 9.1067 | aF | ss_hot | 6.6229 | 9.1067 | met on the schematic (stretch) |
+| model count minus transistor count, 128 cycles at dC = +0.5 and -0.5 pF | at least -1, at most 1 | -1 | counts | ss_cold | -1 | 0 | met on the schematic |
+| failures of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 5.159 | ns | tt | 5.159 | 5.159 | met |
+| worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 0.199 | ns | tt | 0.199 | 0.199 | met |
+| routing and antenna violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | ones among the first 16 decisions at dC = +0.5 pF (3/4 expected) | at least 11, at most 13 | 12 | counts | tt dc=0.5p | 12 | 12 | met on the schematic |
 | peak \|OUT - VCM\| over the first 16 cycles at dC = +0.5 pF | at most 300 | 224.47 | mV | tt dc=0.5p | 224.47 | 224.47 | met on the schematic |
 | 128-cycle conversion at dC = +0.5 pF with the baseline at 1.0 pF (ideal 64) | at least 62, at most 66 | 64 | counts | tt basecode=100 dc=0.5p | 64 | 64 | met on the schematic |
@@ -87,14 +91,17 @@ corner). Only SIGNOFF PASS is a sign-off.
 
 ## CPU time
 
-That run of .ci/run took 3187 s on this machine's 8 cores and 341.5 CPU minutes, about 2.8 hours
-on 2 cores, against the 30 minutes and 150 CPU minutes aimed at. Every simulation runs with
+That run of .ci/run took 5767 s on this machine's 8 cores and 630.1 CPU minutes, about 5.3 hours
+on 2 cores, against the 30 minutes and 150 CPU minutes aimed at. The previous run, without the
+model, agree, logic and flow benches, took 3187 s and 341.5 CPU minutes. The agree bench adds
+eight transistor conversions (two at each corner, beside the conv bench's own), which are most of
+the difference, and the planted faults took 438 s at the end. Every simulation runs with
 chgtol = 1e-16 C. Looser settings let ngspice cross chains of gates in one step, and the static
 latches of the first cuts changed state in such steps; those latches are now held nodes (design
 notes, Decisions that change after their strobe), and the looser settings have not been tried
 again since. In scratch runs of the same decks, with all eight cores busy, a 128-cycle conversion
-took 13 to 19 minutes of CPU, against the plan's 2 minutes. The design notes list the tolerances tried. The
-offset bench's 100 runs and the twelve conversions take most of the time.
+took 13 to 19 minutes of CPU, against the plan's 2 minutes. The design notes list the tolerances
+tried. The offset bench's 100 runs and the twenty conversions take most of the time.
 
 ## Using it
 

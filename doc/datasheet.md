@@ -125,16 +125,17 @@ tenths of a microsecond before the bias is within 1 % (see the wake-up rows belo
 ## Electrical characteristics
 
 Unless noted, every figure comes from one whole `signoff run signoff/sigil.toml` made by the
-project's CI on a clean clone of commit 8e7354c ("Strobe flop made of held nodes like the chopper
-divider"). In that run the OTA core is the extracted layout in every bench and the other blocks
+project's CI on a clean clone of commit be4ffeb ("Model: linear settling kept when no packet
+slews"). In that run the OTA core is the extracted layout in every bench and the other blocks
 are schematics with junction areas and estimated wire loads, which signoff reports as "on the
 schematic". Rows marked "core alone" come from signoff/sigil_ota.toml in the same CI run, on the
 extracted core with kit capacitors around it. Rows marked "bench" are figures that the benches
-print without a limit of their own. The model rows come from the behavioural model with
-parameters from block runs at each corner (`make model-runs`, signoff sim of bench model, on
-commit 18093e3), and are estimates from .noise where they are noise. The agreement row comes from
-a signoff sim of bench agree at every corner on commit 6274333, in which the transistor counts were 96 and 32 at every corner. The controller rows come from signoff
-sims of benches logic (commit c352721) and flow (commit 511b258).
+print without a limit of their own. The model rows come from the behavioural model in the same
+run, with parameters from block runs at each corner, and are estimates from .noise where they are
+noise. The agreement row holds the model against the transistor conversions of the agree bench,
+which gave 96 and 32 at every corner. The controller rows come from the logic and flow benches of
+the same run. The figures of the previous CI run (commit 8e7354c) are the same in every row that
+both have.
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C,
 passives high), ff_hot (1.98 V, 125 C, passives low).
@@ -147,10 +148,10 @@ passives high), ff_hot (1.98 V, 125 C, passives low).
 | Count, 128 cycles | dC = -0.8 pF (ideal 12.8) | 13 | | | | 10.8 to 14.8 | counts | CI, extracted core |
 | Count, 128 cycles | dC = +0.5 pF, Cbase = 1.0 pF (ideal 64) | 64 | | | | 62 to 66 | counts | CI, extracted core |
 | Count, 128 cycles | dC = +1.775 pF, Cbase = 2.55 pF (ideal 96) | 96 | | | | 95 to 97 | counts | CI, extracted core |
-| Model count minus transistor count | 128 cycles, dC = +0.5 and -0.5 pF | 0 | -1 (95 against 96) | 0 | 0 | -1 to 1 | counts | model and transistors, extracted core |
-| Input-referred rms noise of C1 - C2 | 4096 cycles, quantization excluded, estimate from .noise | 6.6 | 6.7 | 9.1 | 6.9 | 25 (stretch 12) | aF | model |
-| The same, from the count and residue alone | dC = +0.5 pF | 27.8 | 6.7 | 9.1 | 6.8 | | aF | model |
-| Dead-zone half-width around simple ones densities | from the OTA gain | 41 | 38 | 60 | 50 | | aF | model |
+| Model count minus transistor count | 128 cycles, dC = +0.5 and -0.5 pF | 0 | -1 (95 against 96) | 0 | 0 | -1 to 1 | counts | CI, model and extracted core |
+| Input-referred rms noise of C1 - C2 | 4096 cycles, quantization excluded, estimate from .noise | 6.6 | 6.7 | 9.1 | 6.9 | 25 (stretch 12) | aF | CI, model |
+| The same, from the count and residue alone | dC = +0.5 pF | 27.8 | 6.7 | 9.1 | 6.8 | | aF | CI, model (bench) |
+| Dead-zone half-width around simple ones densities | from the OTA gain | 41 | 38 | 60 | 50 | | aF | CI, model (bench) |
 | Residual input-referred offset, mean - 3 sigma to mean + 3 sigma | 24 mismatch samples, before trim | -101 to 101 | -570 to 1278 | -265 to -78 | -190 to 296 | -150 to 150 | uV | CI, extracted core |
 | Peak OUT excursion from 0.9 V | dC = +0.8 and -0.8 pF | 253 | | | | 300 | mV | CI, extracted core |
 | Peak OUT excursion from 0.9 V | dC = +0.5 and -0.5 pF | 224 | 185 | 181 | 287 | | mV | bench |
@@ -182,11 +183,11 @@ bias was already within 1 % when AVDD reached 99 %.
 
 | Parameter | Limit | Result | Source |
 |---|---|---|---|
-| Failures of the self-checking controller bench | 0 | 0 of 127 checks | RTL in Icarus around the model |
-| Unknown outputs after reset | 0 | 0 | RTL in Icarus |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.159 ns (ss, 1.60 V, -40 C) | routed controller, extracted RC |
-| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.199 ns (ff, 1.95 V, -40 C) | routed controller, extracted RC |
-| Routing and antenna violations | 0 | 0 | routed controller |
+| Failures of the self-checking controller bench | 0 | 0 | CI, RTL in Icarus around the model (127 checks) |
+| Unknown outputs after reset | 0 | 0 | CI, RTL in Icarus |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.159 ns (ss, 1.60 V, -40 C) | CI, routed controller, extracted RC |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.199 ns (ff, 1.95 V, -40 C) | CI, routed controller, extracted RC |
+| Routing and antenna violations | 0 | 0 | CI, routed controller |
 
 The controller is timed with the kit's ss views at 1.60 V (-40 and 100 C) and ff views at
 1.95 V (-40 and 100 C), the nearest outside the DVDD range. The kit has no view at 125 C. The
@@ -214,8 +215,9 @@ the CI run above (extracted core).
 ![128-cycle count against dC](plots/count_vs_dc.png)
 
 count_vs_dc.png shows the 128-cycle count against dC from the model at each corner (`make
-linearity` on the parameters of the model runs above), with the transistor conversions of the CI
-run above as points, and the count minus the ideal count below.
+linearity` on the parameters of `make model-runs` on commit 18093e3, which equal those of the CI
+run's model bench), with the transistor conversions of the CI run above as points, and the count
+minus the ideal count below.
 
 ![Noise against the number of cycles](plots/noise_vs_cycles.png)
 
@@ -245,4 +247,4 @@ The project also lists these figures against its own budgets, with no specificat
   5 mV budget)
 - input node of 18.7 pF in P2 at tt against a 15 pF budget, because parked groups load it
 - boost pulse of 91 to 97 ns and 11.6 uA in the clock generator at some crossed corners
-- the whole CI run at 53 minutes and 341.5 CPU minutes against the 30 minutes aimed at
+- the whole CI run at 96 minutes and 630.1 CPU minutes against the 30 minutes aimed at

@@ -706,4 +706,4 @@ or for the run, and they stay here until they are met.
 | Input node in P2 | 15 pF | 18.7 pF at tt | Parked groups of both arrays load it. Settling holds (377 ns at ss_hot in the CI run of 8e7354c), and the model's noise, which carries it (18.1 pF at tt, 19.5 pF at the slow corners, read from the netlist), is 6.6 to 9.1 aF against 25 aF. |
 | Boost pulse at crossed corners | 100 to 140 ns | 91 ns (tt, rc low), 97 ns (ss_cold, rc low) | `make crossings`, section Crossed corners. Its RC follows the passives. |
 | Clock generator current at crossed corners | 10 uA | 11.6 uA (ff, rc high) | `make crossings`, section Crossed corners. |
-| Whole CI run | 30 minutes on 8 cores (150 CPU minutes) | 3187 s and 341.5 CPU minutes on the clean clone of 8e7354c | The README gives the time of each CI run. chgtol = 1e-16 C stays, because each looser setting tried broke a latch or an operating point, all before the latches that drive D, CH and the strobe were made held nodes. |
+| Whole CI run | 30 minutes on 8 cores (150 CPU minutes) | 5767 s and 630.1 CPU minutes on the clean clone of be4ffeb, with the model, agree, logic and flow benches (3187 s and 341.5 CPU minutes on 8e7354c, without them) | The README gives the time of each CI run. chgtol = 1e-16 C stays, because each looser setting tried broke a latch or an operating point, all before the latches that drive D, CH and the strobe were made held nodes. |
