@@ -72,8 +72,7 @@ def noise_bench(folder, header, netlist, conditions):
     worst = 0.0
     for dc in NOISE_DC:
         name = f"{dc * 1e12:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
-        rms = sigil_model.noise(parameters, dc, NOISE_CYCLES, NOISE_SEEDS)
-        plain = sigil_model.noise(parameters, dc, NOISE_CYCLES, NOISE_SEEDS, weighted=False)
+        rms, plain = sigil_model.noise(parameters, dc, NOISE_CYCLES, NOISE_SEEDS)
         print(wrdata.figure(f"noise_{name}_af", rms * 1e18))
         print(wrdata.figure(f"noise_count_{name}_af", plain * 1e18))
         worst = max(worst, rms)

@@ -74,9 +74,8 @@ def noise_record(folder, corners):
     for corner in corners:
         parameters = load(folder, corner)
         for cycles in NOISE_CYCLES:
-            rows.append({"corner": corner, "cycles": cycles,
-                         "noise_af": noise(parameters, NOISE_DC, cycles, NOISE_SEEDS) * 1e18,
-                         "noise_count_af": noise(parameters, NOISE_DC, cycles, NOISE_SEEDS, weighted=False) * 1e18})
+            rms, plain = noise(parameters, NOISE_DC, cycles, NOISE_SEEDS)
+            rows.append({"corner": corner, "cycles": cycles, "noise_af": rms * 1e18, "noise_count_af": plain * 1e18})
     write(RECORDS / "noise.csv", rows)
     print("| Cycles | " + " | ".join(corners) + " |")
     print("|---" * (len(corners) + 1) + "|")

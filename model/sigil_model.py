@@ -212,13 +212,11 @@ def count_estimate(parameters, ones, x_final, cycles):
     return p.cbase + p.cref * (2.0 * ones / cycles - 1.0) - p.cf * x_final / (p.vdrv * cycles)
 
 
-def noise(parameters, dc=0.5e-12, cycles=4096, seeds=range(1, 65), effects=Effects(), weighted=True):
-    """rms of C1 - C2 as estimated over fixed seeds, in F."""
-    estimates = []
+def noise(parameters, dc=0.5e-12, cycles=4096, seeds=range(1, 65), effects=Effects()):
+    """rms of C1 - C2 over fixed seeds, in F: weighted by the leak, and from the count and residue alone."""
+    weighted, plain = [], []
     for seed in seeds:
         ones, x_final, decisions, _ = convert(parameters, dc, cycles, effects, seed)
-        if weighted:
-            estimates.append(estimate(parameters, decisions, x_final, effects))
-        else:
-            estimates.append(count_estimate(parameters, ones, x_final, cycles))
-    return float(np.std(estimates, ddof=1))
+        weighted.append(estimate(parameters, decisions, x_final, effects))
+        plain.append(count_estimate(parameters, ones, x_final, cycles))
+    return float(np.std(weighted, ddof=1)), float(np.std(plain, ddof=1))
