@@ -103,6 +103,16 @@ again since. In scratch runs of the same decks, with all eight cores busy, a 128
 took 13 to 19 minutes of CPU, against the plan's 2 minutes. The design notes list the tolerances
 tried. The offset bench's 100 runs and the twenty conversions take most of the time.
 
+The time depends heavily on the machine. A later run of .ci/run on a clean clone of commit a4e5ac9
+(the model's noise function changed, no circuit or deck), on a machine whose 8 cores report
+"Intel Xeon Processor @ 2.00GHz", was stopped after 123 minutes, before the loop, bits, baseline
+conversions, logic, flow and faults had run. There each 128-cycle conversion took 41 to 49 minutes
+on a core of its own, about 2.7 times the 13 to 19 minutes above, so the whole run would have taken
+well over the 120 minutes that CI allows. Up to where it was stopped its figures were the same as in
+the table: pytest passed (199 cases), signoff/sigil_ota.toml ended in SIGNOFF PASS, and the ten
+conversions of the conv bench gave 96 and 32 at every corner and 115 and 13 at tt. On that machine
+the model bench alone at tt (`signoff sim`) gave noise_af = 6.6229 aF, as in the table.
+
 ## Using it
 
 Two commands do all the set-up they need on a fresh machine (a Python environment in

@@ -226,7 +226,11 @@ against the number of cycles at dC = +0.5 pF (`make noise`). It falls as 1/sqrt(
 thousand cycles and then flattens, because the integrator's leak through the finite OTA gain
 lets it average over about 20,000 cycles only.
 
-The layout of the OTA core is drawn in sigil_ota_layout.png.
+![Layout of the OTA core](plots/sigil_ota_layout.png)
+
+sigil_ota_layout.png shows the drawn OTA core, the one block that is laid out, which every
+converter row above simulates as its extracted netlist. It is rendered by layout/render.py in
+KLayout from the GDS that layout/sigil_ota.py writes.
 
 Every curve is drawn by doc/plots.py (`make plots`) from simulation results.
 
@@ -247,4 +251,6 @@ The project also lists these figures against its own budgets, with no specificat
   5 mV budget)
 - input node of 18.7 pF in P2 at tt against a 15 pF budget, because parked groups load it
 - boost pulse of 91 to 97 ns and 11.6 uA in the clock generator at some crossed corners
-- the whole CI run at 96 minutes and 630.1 CPU minutes against the 30 minutes aimed at
+- the whole CI run at 96 minutes and 630.1 CPU minutes against the 30 minutes aimed at; on a
+  slower machine (8 cores at 2.0 GHz) each conversion took about 2.7 times as long, and that run
+  was stopped at 123 minutes (README, CPU time)

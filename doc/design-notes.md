@@ -204,6 +204,33 @@ cycles in place of 8.45), and the bits deck leaves reset after one cycle in plac
 runs as four pairs of bits side by side. With these, .ci/run on a clean clone took 3953 s on 8
 cores and 437.9 CPU minutes (README), against 8287 s and 973.5 before.
 
+## Simulation time, third round
+
+On a slower machine (8 cores reporting "Intel Xeon Processor @ 2.00GHz") a clean-clone run of
+.ci/run at commit a4e5ac9 was stopped after 123 minutes (README, CPU time): its conversions took
+41 to 49 minutes each on a core of their own, against 13 to 19 minutes of CPU on the machine of the
+be4ffeb run. chgtol = 1e-15 C without bypass was then tried again, now that the latches that drive
+D, CH and the strobe are held nodes. Each case ran with `signoff sim` on a scratch copy of the
+project whose only change was that option, on the same machine, four to six runs sharing it:
+
+| Bench, corner | chgtol = 1e-16 C (kept; CI run of a4e5ac9, stopped) | chgtol = 1e-15 C, no bypass | CPU |
+|---|---|---|---|
+| conv, ss_cold, +0.5 pF | 96, 173 mV, no stray D, CH or strobe fault | 96, 172 mV, none | 35 min against about 49 |
+| conv, ss_cold, -0.5 pF | 32, 185 mV, none | 32, 184 mV, none | 35 min against about 49 |
+| conv, tt, +0.8 pF | 115, 253 mV, none | 115, 251 mV, none | 33 min against about 44 |
+| conv, tt, -0.8 pF | 13, 234 mV, none | 13, 259 mV, none | 32 min against about 44 |
+| loop, ss_cold | 16 CH edges, no stuck cycle, one strobe a cycle, no stray D (CI run of be4ffeb) | the same, 11 ones in 16 | 8.4 min |
+| settle, ss_cold | 374 ns, bias 3.51 uA (CI run of be4ffeb) | 372 ns, bias 3.53 uA | 8.9 min |
+| offset, ss_cold, no mismatch | 259 uV (CI run of be4ffeb) | 266 uV | 3.1 min |
+
+Both failures that chgtol = 1e-15 C with bypass gave in the second round are gone without bypass:
+the loop bench keeps all 16 CH edges at ss_cold, and the settle bench starts its bias. A
+conversion takes about 1.3 to 1.45 times less CPU. The peak excursion at -0.8 pF moved by 25 mV
+(234 to 259 mV, still inside 300 mV), so that figure depends on the time step by about that much.
+The option is not adopted: it would have to hold over a whole CI run at every corner, with the
+offset samples, the bits and the baseline conversions, which has not been run. Even with it, a run
+on the slower machine would take more than 120 minutes.
+
 ## Decisions that change after their strobe
 
 Row conv_decision_stray counts D edges that no strobe explains, and rows conv_chopper_faults and
@@ -706,4 +733,4 @@ or for the run, and they stay here until they are met.
 | Input node in P2 | 15 pF | 18.7 pF at tt | Parked groups of both arrays load it. Settling holds (377 ns at ss_hot in the CI run of 8e7354c), and the model's noise, which carries it (18.1 pF at tt, 19.5 pF at the slow corners, read from the netlist), is 6.6 to 9.1 aF against 25 aF. |
 | Boost pulse at crossed corners | 100 to 140 ns | 91 ns (tt, rc low), 97 ns (ss_cold, rc low) | `make crossings`, section Crossed corners. Its RC follows the passives. |
 | Clock generator current at crossed corners | 10 uA | 11.6 uA (ff, rc high) | `make crossings`, section Crossed corners. |
-| Whole CI run | 30 minutes on 8 cores (150 CPU minutes) | 5767 s and 630.1 CPU minutes on the clean clone of be4ffeb, with the model, agree, logic and flow benches (3187 s and 341.5 CPU minutes on 8e7354c, without them) | The README gives the time of each CI run. chgtol = 1e-16 C stays, because each looser setting tried broke a latch or an operating point, all before the latches that drive D, CH and the strobe were made held nodes. |
+| Whole CI run | 30 minutes on 8 cores (150 CPU minutes) | 5767 s and 630.1 CPU minutes on the clean clone of be4ffeb, with the model, agree, logic and flow benches (3187 s and 341.5 CPU minutes on 8e7354c, without them) | The README gives the time of each CI run. chgtol = 1e-16 C stays, because each looser setting tried broke a latch or an operating point, all before the latches that drive D, CH and the strobe were made held nodes. chgtol = 1e-15 C without bypass, tried again on single benches (section Simulation time, third round), held every figure it was run on and cut a conversion's CPU by 1.3 to 1.45 times; it has not yet run over a whole CI run. On a slower machine (2.0 GHz Xeon cores) a clean-clone run of a4e5ac9 was stopped at 123 minutes. |
