@@ -107,7 +107,8 @@ The time depends heavily on the machine. A later run of .ci/run on a clean clone
 (the model's noise function changed, no circuit or deck), on a machine whose 8 cores report
 "Intel Xeon Processor @ 2.00GHz", was stopped after 123 minutes, before the loop, bits, baseline
 conversions, logic, flow and faults had run. There each 128-cycle conversion took 41 to 49 minutes
-on a core of its own, about 2.7 times the 13 to 19 minutes above, so the whole run would have taken
+on a core of its own, about 2.7 times the 13 to 19 minutes of the earlier scratch runs above (not
+necessarily on the machine of the be4ffeb run), and by those times the whole run would have taken
 well over the 120 minutes that CI allows. Up to where it was stopped its figures were the same as in
 the table: pytest passed (199 cases), signoff/sigil_ota.toml ended in SIGNOFF PASS, and the ten
 conversions of the conv bench gave 96 and 32 at every corner and 115 and 13 at tt. On that machine

@@ -252,5 +252,5 @@ The project also lists these figures against its own budgets, with no specificat
 - input node of 18.7 pF in P2 at tt against a 15 pF budget, because parked groups load it
 - boost pulse of 91 to 97 ns and 11.6 uA in the clock generator at some crossed corners
 - the whole CI run at 96 minutes and 630.1 CPU minutes against the 30 minutes aimed at; on a
-  slower machine (8 cores at 2.0 GHz) each conversion took about 2.7 times as long, and that run
+  slower machine (8 cores at 2.0 GHz) each conversion took about 2.7 times as long as in earlier runs, and that run
   was stopped at 123 minutes (README, CPU time)

@@ -208,8 +208,8 @@ cores and 437.9 CPU minutes (README), against 8287 s and 973.5 before.
 
 On a slower machine (8 cores reporting "Intel Xeon Processor @ 2.00GHz") a clean-clone run of
 .ci/run at commit a4e5ac9 was stopped after 123 minutes (README, CPU time): its conversions took
-41 to 49 minutes each on a core of their own, against 13 to 19 minutes of CPU on the machine of the
-be4ffeb run. chgtol = 1e-15 C without bypass was then tried again, now that the latches that drive
+41 to 49 minutes each on a core of their own, against the 13 to 19 minutes of CPU of earlier scratch
+runs (README, CPU time). chgtol = 1e-15 C without bypass was then tried again, now that the latches that drive
 D, CH and the strobe are held nodes. Each case ran with `signoff sim` on a scratch copy of the
 project whose only change was that option, on the same machine, four to six runs sharing it:
 
@@ -228,8 +228,8 @@ the loop bench keeps all 16 CH edges at ss_cold, and the settle bench starts its
 conversion takes about 1.3 to 1.45 times less CPU. The peak excursion at -0.8 pF moved by 25 mV
 (234 to 259 mV, still inside 300 mV), so that figure depends on the time step by about that much.
 The option is not adopted: it would have to hold over a whole CI run at every corner, with the
-offset samples, the bits and the baseline conversions, which has not been run. Even with it, a run
-on the slower machine would take more than 120 minutes.
+offset samples, the bits and the baseline conversions, which has not been run. By the times above, a run
+on the slower machine would still take more than 120 minutes with it.
 
 ## Decisions that change after their strobe
 
