@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure import conv, wrdata
-from model import blocks, sigil_model
+from model import blocks, runs, sigil_model
 from model.sigil_model import ModelError
 
 NOISE_CYCLES = 4096
@@ -21,6 +21,8 @@ NOISE_SEEDS = range(1, 65)
 NOISE_DC = (-0.5e-12, 0.0, 0.5e-12)     # at both conversion points and the middle, all dead-zone centres
 AGREE_DC = (0.5e-12, -0.5e-12)
 AGREE_CYCLES = 128
+CONV_WAIT_S = 45 * 60           # the conv bench's own runs at +-0.5 pF are the first that the sign-off starts
+MODEL_WAIT_S = 45 * 60          # the model bench at the corner starts just before
 # The transistor transient carries no device noise, so neither does the model it is held against.
 AGREE_EFFECTS = sigil_model.Effects(ktc=False, white=False, flicker=False)
 
@@ -79,10 +81,37 @@ def noise_bench(folder, header, netlist, conditions):
     print(wrdata.figure("noise_af", worst * 1e18))
 
 
+def model_parameters(header, netlist, conditions):
+    """The parameters that the model bench found at this corner for the same circuit, or None."""
+    run = runs.folder("model", conditions["name"])
+    if run is None:
+        return None
+
+    def ready(run):
+        try:
+            return sigil_model.Parameters.from_dict(json.loads((run / "parameters.json").read_text()))
+        except (OSError, ValueError, TypeError, ModelError):
+            return None
+
+    parameters = runs.wait_for(run, ready, MODEL_WAIT_S)
+    if parameters is None or not runs.same_circuit(run, header, netlist, deck="header.spice"):
+        print(f"model: no parameters of the model bench at {conditions['name']} for this circuit, blocks simulated here",
+              file=sys.stderr)
+        return None
+    print(f"model: parameters taken from {run}", file=sys.stderr)
+    return parameters
+
+
 def agree_bench(folder, header, netlist, conditions):
     def transistor(dc):
-        run = folder / f"conv_dc{dc * 1e12:+.1f}p"
-        blocks.simulate(run, "conv", header, netlist, {"dc": f"{dc * 1e12:g}p"}, minutes=90)
+        value = f"{dc * 1e12:g}p"
+        done = runs.reuse("conv", runs.point_name(conditions["name"], dc=value), "count", header, netlist,
+                          {"dc": value, "basecode": 0}, wait_s=CONV_WAIT_S)
+        if done is None:
+            run = folder / f"conv_dc{dc * 1e12:+.1f}p"
+            blocks.simulate(run, "conv", header, netlist, {"dc": value}, minutes=90)
+        else:
+            run = done[0]
         names = ["v(eoc)", "v(xdut.rst)"] + [f"v(dout{bit})" for bit in range(conv.BITS)]
         try:
             logic = wrdata.read(run / "conv_logic.txt", names)
@@ -92,7 +121,9 @@ def agree_bench(folder, header, netlist, conditions):
 
     with ThreadPoolExecutor(max_workers=3) as pool:
         counts = {dc: pool.submit(transistor, dc) for dc in AGREE_DC}
-        parameters = pool.submit(blocks.run, folder / "blocks", header, netlist, conditions).result()
+        parameters = model_parameters(header, netlist, conditions)
+        if parameters is None:
+            parameters = pool.submit(blocks.run, folder / "blocks", header, netlist, conditions).result()
         counts = {dc: future.result() for dc, future in counts.items()}
     save(folder, parameters)
     print_parameters(parameters)

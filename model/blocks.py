@@ -12,6 +12,7 @@ from scipy import optimize
 
 from measure import settle, wrdata
 from measure.signal import falling_edges, rising_edges
+from model import runs
 from model.sigil_model import ModelError, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -159,22 +160,31 @@ def chopper_rate(record, supply):
 
 
 # ALL BLOCKS AT ONE CORNER
+# The sign-off's own loop-gain and settle runs at the corner serve where they simulated this netlist.
+# Its offset run without mismatch comes after the model in its order, so the offset is simulated here.
+REUSED = {"ota_ac": "ibias_ratio", "settle": "settle_ns"}
+REUSE_WAIT_S = 45 * 60
+
+
 def run(folder, header, netlist, corner):
     """Parameters at this corner from the OTA's loop gain and noise, the offset and settle benches."""
     folder = Path(folder)
-    jobs = {
-        "ota_ac": lambda: simulate(folder / "ota_ac", "ota_ac", header, netlist),
-        "ota_noise": lambda: simulate(folder / "ota_noise", "ota_noise", header, netlist),
-        "offset": lambda: simulate(folder / "offset", "offset", header, netlist),
-        "settle": lambda: simulate(folder / "settle", "settle", header, netlist),
-    }
+    found = {}
+    for name, figure in REUSED.items():
+        done = runs.reuse(name, corner["name"], figure, header, netlist, wait_s=REUSE_WAIT_S)
+        if done is not None:
+            found[name] = done
+    jobs = {name: (lambda name=name: simulate(folder / name, name, header, netlist))
+            for name in ("ota_ac", "ota_noise", "offset", "settle") if name not in found}
     with ThreadPoolExecutor(max_workers=int(os.environ.get("SIGIL_MODEL_JOBS", "2"))) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
-        logs = {name: future.result() for name, future in futures.items()}
-    return parameters(folder, logs, netlist, corner)
+        done = {name: (folder / name, future.result()) for name, future in futures.items()}
+    done.update(found)
+    return parameters({name: run for name, (run, _) in done.items()},
+                      {name: log for name, (_, log) in done.items()}, netlist, corner)
 
 
-def parameters(folder, logs, netlist, corner):
+def parameters(folders, logs, netlist, corner):
     loop = figures(logs["ota_ac"], ["gain_db", "unity_p2_ch0_mhz", "unity_p2_ch1_mhz"])
     offset = figures(logs["offset"], ["offset_uv", "cf_pf", "cref_unit_ff", "ref_code"])
     trim = figures(logs["settle"], ["ref_code", "cref_unit_ff"])
@@ -184,10 +194,10 @@ def parameters(folder, logs, netlist, corner):
     # The settling row also checks that the packets met both chopper states; the model takes the worst time.
     names = ["v(out)", "v(sum)", "v(p2)", "v(p2e)", "v(rst)", "v(ch)"]
     try:
-        settle_s = max(settle.figures(wrdata.read(folder / "settle" / f"settle_{packet}_{lead}.txt", names),
+        settle_s = max(settle.figures(wrdata.read(folders["settle"] / f"settle_{packet}_{lead}.txt", names),
                                       corner["vdd"], corner["vcm"], settle.LINEAR_LIMIT)["settle_ns"]
                        for packet in settle.PACKETS for lead in settle.LEADS) * 1e-9
-        rate = chopper_rate(wrdata.read(folder / "offset" / "offset_chop.txt", ["v(ch)", "v(p2)", "v(rst)"]),
+        rate = chopper_rate(wrdata.read(folders["offset"] / "offset_chop.txt", ["v(ch)", "v(p2)", "v(rst)"]),
                             corner["vdd"])
     except wrdata.MeasureError as error:
         raise ModelError(f"settle or offset record: {error}") from None
@@ -195,7 +205,7 @@ def parameters(folder, logs, netlist, corner):
     densities = []
     for chop in (0, 1):
         try:
-            record = wrdata.read(folder / "ota_noise" / f"ota_noise_ch{chop}.txt", ["inoise_spectrum"])
+            record = wrdata.read(folders["ota_noise"] / f"ota_noise_ch{chop}.txt", ["inoise_spectrum"])
         except wrdata.MeasureError as error:
             raise ModelError(f"noise: {error}") from None
         frequency = record[next(iter(record))]
