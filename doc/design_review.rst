@@ -90,10 +90,13 @@ specification.
        to 39 minutes on 8 cores.
      - major
      - The model is split into a short ``model`` bench and an ``agree`` bench; a 128-cycle
-       conversion must take at most 2 minutes on one thread.
-     - Conversion times at tt and ss_cold and the whole CI time are in the README. Bench
-       ``model`` runs only block benches and the model (about 3.5 minutes at tt), and bench
-       ``agree`` carries the two transistor conversions at each corner.
+       conversion must take at most 2 minutes on one thread. Neither bench reruns a transistor
+       simulation that the sign-off makes at the same corner: ``model`` reads its loop-gain and
+       settle runs, and ``agree`` the model bench's parameters and the conv bench's conversions
+       at +-0.5 pF, each after checking that they simulated the same cells.
+     - Conversion times and the whole CI time are in the README, and the design notes give the
+       times of each bench (Simulation time, fourth round). tests/test_runs.py holds the checks
+       on which runs may be read.
    * - R10
      - Minor sequences. OSR sampled without a synchroniser, the strobe of the reset cycle
        racing the release of RST, and DOUT replaced every N + 1 cycles.
@@ -186,14 +189,17 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
    * - F5
      - CPU time: 4.6 to 8 minutes for one conversion, 121 CPU-minutes for the whole CI.
      - major
-     - Looser tolerances were tried and none kept: reltol = 2e-3 let latches flip at tt
+     - Looser tolerances were tried first and none kept: reltol = 2e-3 let latches flip at tt
        (seven stray decisions and an 849 mV peak at +0.8 pF), and chgtol = 1e-15 C with bypass
        lost two chopper edges in the loop bench at ss_cold and left the settle bench's
        operating point there with the bias off. The time came from the benches instead: the
        offset sample calibrates on the step that sets D (6.45 cycles in place of 8.45), and
        the bits deck leaves reset after one cycle and runs as four pairs of bits side by side.
-       A conversion still costs more than 2 minutes of CPU; the README gives the time.
-     - The CPU time section of the README; the line that .ci/run prints at its end; the two
+       Once the latches that hold D, CH and the strobe were held nodes (F13), the default
+       chgtol held every figure read and cut a conversion's CPU by about 1.6 times; bypass
+       still breaks the settle and offset benches and stays off. A conversion still costs more
+       than 2 minutes of CPU; the README gives the time.
+     - The CPU time section of the README; the line that .ci/run prints at its end; the four
        simulation-time sections of the design notes.
    * - F6
      - The gain-trim calibration was in two decks and the static-code block in two includes.

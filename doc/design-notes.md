@@ -231,6 +231,81 @@ The option is not adopted: it would have to hold over a whole CI run at every co
 offset samples, the bits and the baseline conversions, which has not been run. By the times above, a run
 on the slower machine would still take more than 120 minutes with it.
 
+## Simulation time, fourth round
+
+The CI run of f50ce58 did not finish within CI's 120 minutes; it was still in the converter's
+specification check when it was stopped. Everything below ran on the slower machine (8 cores
+reporting "Intel Xeon Processor @ 2.00GHz"), with `signoff sim` on scratch clones of the project
+or on copies of the decks that signoff wrote, several runs sharing the machine, so CPU times
+compare only roughly and iterations exactly.
+
+**Where a conversion spends its time.** The converter on transistors is 807 transistors (197 of
+them in the extracted OTA, where every finger is a device) and 530 MIM units. `rusage` over the
+first 15 us of a conversion at tt gave 69 % of the analysis time in device evaluation, 17 % in
+factoring and 7 % in solving. With chgtol = 1e-16 C a running cycle took about 500 accepted
+points, 60 % of them in the 24 ns around each clock edge.
+
+| chgtol | Points per running cycle | Iterations over the first 15 us |
+|---|---|---|
+| 1e-16 C (previous) | 500 | 20922 |
+| 1e-15 C | 330 | 16867 |
+| 1e-14 C (ngspice's default) | 200 | 13044 |
+
+**Default chgtol.** Since the latches that hold D, CH and the strobe became held nodes, no setting
+tried has flipped one. At the default chgtol every figure read held:
+
+| Bench, corner | chgtol = 1e-16 C (CI run of be4ffeb) | Default chgtol |
+|---|---|---|
+| conv, ss_cold, +0.5 / -0.5 pF | 96, 32; no stray D, CH or strobe fault | 96 (176 mV), 32 (177 mV); none |
+| conv, ss_hot, +0.5 / -0.5 pF | 96, 32; none | 96 (179 mV), 32 (178 mV); none |
+| conv, ff_hot, +0.5 / -0.5 pF | 96, 32; none | 96 (288 mV), 32 (259 mV); none |
+| conv, tt, +0.5 / -0.5 pF | 96, 32; none | 96 (224 mV), 32 (161 mV); none |
+| conv, tt, +0.8 / -0.8 pF | 115 (253 mV), 13 (234 mV) | 115 (253 mV), 13 (227 mV); none |
+| conv, tt, baseline codes 100 and 255 | 64, 96 | 64, 96; none |
+| settle, ss_hot | 377 ns | 357 ns, bias ratio 1.009 |
+| startup, ss_cold | 2.88 us | 2.88 us |
+| loop, ss_cold and tt | 16 CH edges, one strobe a cycle, no stray D; 12 ones at tt | the same; 11 ones at ss_cold, 12 at tt, 223 mV at tt |
+| settle, ss_cold | 374 ns, bias ratio 1.00 | 384 ns, bias ratio 1.007 |
+| offset, tt, no mismatch | 11 uV | 12 uV, bias ratio 0.997 |
+| ota_ac, tt | 69.8 deg, 78.0 dB | the same |
+| wakeup, ss_hot | 8.35 us | 8.40 us |
+
+A conversion took 23 to 28 minutes of CPU here, against 41 to 49 with chgtol = 1e-16 C. The
+settling time moved by 10 ns at ss_cold (toward its 400 ns limit) and by -20 ns at ss_hot, so it
+depends on the time step by about that much.
+
+**Tried and not kept.**
+
+- bypass = 1 at the default chgtol: the settle bench at ss_cold stepped OUT the wrong way on
+  its first packet (its bias came up off, as in the second round), and the offset bench at tt
+  held OUT 299 mV below VCM where it sits 20 mV above.
+- A larger print step in the conv deck (50 and 100 ns in place of 20 ns, which also sets the
+  largest time step): 1607 and 1521 accepted points over the first 15 us against 1937, but 12878
+  and 12899 iterations against 13044, so no time was saved.
+- gminsteps = 0 or 10: the operating point of the offset bench then failed both gmin and source
+  stepping and fell back to a transient.
+- Setting the trimmed code on the bit sources with `alter` in place of `alterparam` and `reset`:
+  the same iterations, but the main transient took 128 s of analysis against 90 s, with the
+  factor and solve times doubled, so the reset stays.
+
+**Kept besides the tolerance.**
+
+- The gain-trim calibration ran its 18 ns transient from the converter's operating point, which
+  took 2048 iterations (24 s of a 138 s offset run at tt). It now starts without one (uic),
+  since the reference copy is driven on its own, and the code and unit came out the same at all
+  four corners (code 85 and 23.656 fF at ss_cold and ss_hot, 119 and 16.744 fF at ff_hot, 100
+  and 19.997 fF at tt).
+- The model bench reads signoff's own loop-gain and settle runs at its corner, and the agree
+  bench reads the model bench's parameters and the conv bench's conversions at +-0.5 pF, each
+  only after checking that those runs simulated the same cells under the same header (and, for
+  a conversion, the same dC and baseline code). Whatever it can't find it simulates, as before,
+  so `signoff sim` of either bench alone and the planted faults still run their own blocks. This
+  takes eight conversions, eight settle, eight loop-gain, four offset and four noise runs out of a
+  CI run.
+- signoff starts runs in the order of the rows, the specification's first. The two baseline
+  conversions now come first among the project's rows, so that they start before the loop and
+  bits benches.
+
 ## Decisions that change after their strobe
 
 Row conv_decision_stray counts D edges that no strobe explains, and rows conv_chopper_faults and
