@@ -132,10 +132,12 @@ schematic". Rows marked "core alone" come from signoff/sigil_ota.toml in the sam
 extracted core with kit capacitors around it. Rows marked "bench" are figures that the benches
 print without a limit of their own. The model rows come from the behavioural model in the same
 run, with parameters from block runs at each corner, and are estimates from .noise where they are
-noise. The agreement row holds the model against the transistor conversions of the agree bench,
-which gave 96 and 32 at every corner. The controller rows come from the logic and flow benches of
+noise. The agreement row holds the model against transistor conversions at +-0.5 pF (in that run the
+agree bench's own, which gave 96 and 32 at every corner). The controller rows come from the logic and flow benches of
 the same run. The figures of the previous CI run (commit 8e7354c) are the same in every row that
-both have.
+both have. Since that run the simulations use ngspice's default chgtol in place of 1e-16 C; single
+runs at the four corners moved the settling time by up to 20 ns and no count (design notes,
+Simulation time, fourth round).
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C,
 passives high), ff_hot (1.98 V, 125 C, passives low).
@@ -251,6 +253,6 @@ The project also lists these figures against its own budgets, with no specificat
   5 mV budget)
 - input node of 18.7 pF in P2 at tt against a 15 pF budget, because parked groups load it
 - boost pulse of 91 to 97 ns and 11.6 uA in the clock generator at some crossed corners
-- the whole CI run at 96 minutes and 630.1 CPU minutes against the 30 minutes aimed at; on a
-  slower machine (8 cores at 2.0 GHz) each conversion took about 2.7 times as long as in earlier runs, and that run
-  was stopped at 123 minutes (README, CPU time)
+- the whole CI run at 96 minutes and 630.1 CPU minutes against the 30 minutes aimed at. A slower
+  machine (8 cores at 2.0 GHz) did not finish it in 120 minutes; the default chgtol and the shared
+  block runs have since cut the work (README, CPU time)
