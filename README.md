@@ -106,11 +106,11 @@ read its loop-gain, settle and conversion runs (after checking that these simula
 cells), which takes eight conversions and twenty-four block runs out of a CI run. The offset
 bench's 100 runs and the twelve conversions now take most of the time.
 
-On that slower machine, .ci/run on a clean clone of de4897b (the table above) passed pytest (217
-cases) and sigil_ota's SIGNOFF PASS in its first minutes, and the converter's specification check
-took 4900 s. The planted faults then ran for at least 12 minutes more; the whole run's time and
-the faults' outcome were not yet known when this was written, so the table's run has no CPU total
-here. The offset row widened at tt with the default chgtol (signoff/pending).
+On that slower machine, .ci/run on a clean clone of de4897b (the table above) exited 0 after
+6032 s on 8 cores and 615.1 CPU minutes: pytest passed (217 cases), sigil_ota ended in SIGNOFF
+PASS, the converter's specification check took 4900 s, and its three planted faults were all
+caught in 958 s. That is 100 minutes of CI's 120 on the slowest machine seen. The offset row
+widened at tt with the default chgtol (signoff/pending).
 
 ## Using it
 

@@ -307,7 +307,8 @@ depends on the time step by about that much.
   bits benches.
 
 **Whole run.** .ci/run on a clean clone of de4897b on the slower machine: the converter's
-specification check took 4900 s. Every figure but the offset's matched the single runs above; the
+specification check took 4900 s, the faults 958 s (3 of 3 caught), the whole run 6032 s and
+615.1 CPU minutes. Every figure but the offset's matched the single runs above; the
 offset's 3-sigma spread at tt widened from -101..101 uV (CI run of be4ffeb, chgtol = 1e-16 C) to
 -232..181 uV, while the tt figure without mismatch stayed at 12 uV. The offset bench resolves
 about 1 fC a cycle, so its samples carry more of the solver's error at the looser tolerance. The
@@ -816,4 +817,4 @@ or for the run, and they stay here until they are met.
 | Input node in P2 | 15 pF | 18.7 pF at tt | Parked groups of both arrays load it. Settling holds (377 ns at ss_hot in the CI run of 8e7354c), and the model's noise, which carries it (18.1 pF at tt, 19.5 pF at the slow corners, read from the netlist), is 6.6 to 9.1 aF against 25 aF. |
 | Boost pulse at crossed corners | 100 to 140 ns | 91 ns (tt, rc low), 97 ns (ss_cold, rc low) | `make crossings`, section Crossed corners. Its RC follows the passives. |
 | Clock generator current at crossed corners | 10 uA | 11.6 uA (ff, rc high) | `make crossings`, section Crossed corners. |
-| Whole CI run | 30 minutes on 8 cores (150 CPU minutes) | 5767 s and 630.1 CPU minutes on the clean clone of be4ffeb (a faster machine). On the slower machine (2.0 GHz Xeon cores) the clean clone of de4897b took 4900 s for the converter's specification check alone | The README gives the time of each CI run. The default chgtol and the shared block runs cut the work (section Simulation time, fourth round); the offset row widened at tt with the default chgtol. |
+| Whole CI run | 30 minutes on 8 cores (150 CPU minutes) | 5767 s and 630.1 CPU minutes on the clean clone of be4ffeb (a faster machine). On the slower machine (2.0 GHz Xeon cores) the clean clone of de4897b took 6032 s and 615.1 CPU minutes | The README gives the time of each CI run. The default chgtol and the shared block runs cut the work (section Simulation time, fourth round); the offset row widened at tt with the default chgtol. |
