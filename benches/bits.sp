@@ -20,6 +20,7 @@ SIGIL charge of each reference and baseline bit
 .param tafter={2*tperiod+450n}
 
 .include integrator.inc
+.include sensor.inc
 
 VDRVH vdrvh_src 0 {vdrvh}
 VDRVL vdrvl_src 0 {vdrvl}

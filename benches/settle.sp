@@ -20,6 +20,7 @@ SIGIL integrator settling of both full-scale packets in both chopper states
 .param tend={tpacket+thigh+tstretch}
 
 .include integrator.inc
+.include sensor.inc
 
 * CLOCK
 * Three ordinary cycles, then the packet's P1 and its stretched P2, then one more P1 edge.
