@@ -46,15 +46,21 @@ sim: venv rtl layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/sigil.toml conv --corner tt --samples 0
 
 # WHAT CI RUNS
+# Each step's CPU time goes into build/cpu, and the CPU table of the converter's sign-off is printed last.
+TIMED = /usr/bin/time -f "%U %S" -o
+
 pytest: venv rtl
-	$(VPY) -m pytest -q tests
+	mkdir -p build/cpu
+	$(TIMED) build/cpu/pytest.txt $(VPY) -m pytest -q tests
 
 # The benches' measurement scripts run as python3, so the environment goes first on PATH.
 # The drawn core is checked on its own first, then the converter runs on its extraction.
 signoff: venv rtl layout
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/sigil_ota.toml; core=$$?; \
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/sigil.toml; converter=$$?; \
+	mkdir -p build/cpu
+	PATH=$(abspath $(VENV))/bin:$$PATH $(TIMED) build/cpu/signoff_sigil_ota.txt signoff run signoff/sigil_ota.toml; core=$$?; \
+	PATH=$(abspath $(VENV))/bin:$$PATH $(TIMED) build/cpu/signoff_sigil.txt signoff run signoff/sigil.toml; converter=$$?; \
 	echo "unmet and pending (signoff/pending):"; cat signoff/pending; \
+	echo "CPU time of the converter's sign-off:"; $(VPY) -m measure.cpu build/signoff/sigil build/cpu; \
 	test $$core -eq 0 && test $$converter -eq 0
 
 test: pytest signoff

@@ -73,4 +73,5 @@ repeat 2
 end
 
 .endc
+.include cpu.inc
 .end

@@ -202,4 +202,5 @@ echo "rst_ok = $&rst_ok"
 echo "en_freeze_ok = $&en_freeze_ok"
 .endc
 
+.include cpu.inc
 .end

@@ -91,4 +91,5 @@ echo "icomp_ua = $&icomp_ua"
 echo "rst_ok = $&rst_ok"
 .endc
 
+.include cpu.inc
 .end

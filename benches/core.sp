@@ -140,4 +140,5 @@ if closed = 1
   echo pm_deg = $&pm_worst
 end
 .endc
+.include cpu.inc
 .end

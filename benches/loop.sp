@@ -19,4 +19,5 @@ save time v(xdut.out) v(clk) v(xdut.d) v(xdut.rst) v(xdut.ch) v(xdut.chb) v(xdut
 run
 wrdata loop.txt v(xdut.out) v(clk) v(xdut.d) v(xdut.rst) v(xdut.ch) v(xdut.chb) v(xdut.stb)
 .endc
+.include cpu.inc
 .end

@@ -75,4 +75,5 @@ echo ibias_ua = $ibias_last
 echo pm_deg = $&pm_worst
 echo gain_db = $&gain_worst
 .endc
+.include cpu.inc
 .end

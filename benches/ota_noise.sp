@@ -23,4 +23,5 @@ foreach chop 0 1
   setplot const
 end
 .endc
+.include cpu.inc
 .end

@@ -20,4 +20,5 @@ meas tran iavg avg i(vavdd) from=10u to=20u
 let ipd = -iavg * 1e6
 echo "ipd_ua = $&ipd"
 .endc
+.include cpu.inc
 .end

@@ -64,4 +64,5 @@ let ibias_p = i(VPROBEP)
 wrdata startup_1m.txt avdd ibias_n ibias_p
 .endc
 
+.include cpu.inc
 .end

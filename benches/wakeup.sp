@@ -49,4 +49,5 @@ let started_p = i(VREFP)
 wrdata wakeup.txt pd rst ibias_n ibias_p started_n started_p
 .endc
 
+.include cpu.inc
 .end

@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -70,3 +71,12 @@ def figure(name, value, digits=6):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name}: no value")
     return f"{name} = {value:.{digits}g}"
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total

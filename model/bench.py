@@ -146,6 +146,7 @@ def main(argv):
         conditions = corner()
         folder = wrdata.run_dir()
         {"noise": noise_bench, "agree": agree_bench}[argv[1]](folder, header, netlist, conditions)
+        print(wrdata.figure("cpu_s", wrdata.cpu_seconds()))
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

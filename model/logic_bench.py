@@ -280,6 +280,7 @@ def main():
           f"{time.monotonic() - start:.1f} s")
     print(wrdata.figure("failures", len(failures)))
     print(wrdata.figure("reset_unknowns", unknowns))
+    print(wrdata.figure("cpu_s", wrdata.cpu_seconds()))
     return 0
 
 

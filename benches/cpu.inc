@@ -1,0 +1,4 @@
+* CPU TIME
+.control
+shell sh $ROOT/benches/cpu.sh
+.endc
