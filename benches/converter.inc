@@ -12,10 +12,13 @@ CVCM vcm 0 1n
 
 * SENSOR
 * Off-chip differential sensor with an estimated 0.5 pF of pad and trace on each pin.
-C1 cs1 csc {5p+dc}
-C2 cs2 csc {5p-dc}
-CP1 cs1 0 0.5p
-CP2 cs2 0 0.5p
+* VSENSE1 and VSENSE2 carry the current that the drivers put into each driven pin.
+VSENSE1 cs1 cs1_pad 0
+VSENSE2 cs2 cs2_pad 0
+C1 cs1_pad csc {5p+dc}
+C2 cs2_pad csc {5p-dc}
+CP1 cs1_pad 0 0.5p
+CP2 cs2_pad 0 0.5p
 CPC csc 0 0.5p
 
 * CLOCK AND CONTROL PINS

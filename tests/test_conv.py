@@ -29,7 +29,11 @@ def analog_record(low=-0.25, high=0.1, current=100e-6, drive=20e-6):
     summing[(time > 60e-6) & (time < 61e-6)] = VCM + 0.05
     drawn = np.where((time > 10e-6) & (time < 135e-6), current, 1e-3)
     driven = np.where((time > 10e-6) & (time < 135e-6), drive, 1e-3)
-    return {"time": time, "v(xdut.out)": out, "v(xdut.sum)": summing, "i(vavdd)": -drawn, "i(vdrvh)": -driven}
+    # Each pin takes 30 uA for a quarter of every microsecond and gives it back in the next quarter.
+    phase = np.mod(time, 1e-6)
+    pin = np.where(phase < 0.25e-6, 30e-6, np.where(phase < 0.5e-6, -30e-6, 0.0))
+    return {"time": time, "v(xdut.out)": out, "v(xdut.sum)": summing, "i(vavdd)": -drawn, "i(vdrvh)": -driven,
+            "i(vsense1)": pin, "i(vsense2)": np.roll(pin, 50)}
 
 
 def test_count_read_from_dout_at_eoc():
@@ -93,6 +97,16 @@ def test_figures_of_a_whole_record():
     assert values["iavdd_ua"] == pytest.approx(120, rel=0.01)
     assert values["iavdd_only_ua"] == pytest.approx(100, rel=0.01)
     assert values["ivdrvh_ua"] == pytest.approx(20, rel=0.01)
+    assert values["isensor_ua"] == pytest.approx(15, rel=0.01)
+    assert values["iavdd_arrays_ua"] == pytest.approx(105, rel=0.01)
+
+
+def test_sensor_drive_takes_only_the_charge_into_the_pins():
+    record = analog_record()
+    record["i(vsense1)"] = -record["i(vsense1)"]
+    assert conv.sensor_drive_ua(record, 10.5e-6, 134.5e-6) == pytest.approx(15, rel=0.01)
+    record["i(vsense2)"] = np.zeros_like(record["time"])
+    assert conv.sensor_drive_ua(record, 10.5e-6, 134.5e-6) == pytest.approx(7.5, rel=0.01)
 
 
 def test_main_fails_without_files(tmp_path, monkeypatch):
