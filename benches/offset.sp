@@ -1,17 +1,20 @@
 SIGIL residual offset of the chopped integrator
 .include ../circuit/sigil.spice
 
-* Drives at rest: both drive levels at VCM, so every plate driver holds its plate there, no
-* plate moves and only offset integrates. The run starts from the operating point in reset and
-* leaves reset at once. OUT drifts over one chopper period with D held at 0 and one with D held
-* at 1, so both chopper states and both reference states count alike. The step of CHOLD that
-* turns D from 0 to 1 is a known charge on the sensor's common pin, taken into the input node in
+* The integrator runs as in a conversion, with the drive levels at AVDD and AVSS, but no plate
+* moves: the sensor's far plates sit on a quiet level of the bench (C1 and C2 still load CSC) and
+* both arrays are parked, so D steers no charge and only offset integrates. With both drive levels
+* at VCM, the plate drivers' n sides were off at ss_cold and a plate driven low floated, and the
+* charge that followed D read as offset. The run starts from the operating point in reset and
+* leaves reset at once. OUT drifts over one chopper period on each side of VCM, since D still
+* sets the side and the drift differs between them. The step of CHOLD that moves OUT from one
+* side to the other is a known charge on the sensor's common pin, taken into the input node in
 * one P2, and gives the charge that moves OUT by one volt. The drift's charge per cycle is
 * referred to the OTA input through the input node's capacitance: the bench sensor and pad and
 * every array unit at this corner's value. Wiring and switch junctions are left out, so the
 * figure reads a few per cent high.
 .param dc=0
-.param refcode=100
+.param refcode=0
 .param basecode=0
 .param tperiod=976.6n
 .param thigh=488.3n
@@ -26,21 +29,29 @@ SIGIL residual offset of the chopped integrator
 .include integrator.inc
 
 VCLK clk_src 0 pulse(0 {dvdd} 0 2n 2n {thigh-2n} {tperiod})
-VDRVH vdrvh_src 0 {vcm}
-VDRVL vdrvl_src 0 {vcm}
+VDRVH vdrvh_src 0 {vdd}
+VDRVL vdrvl_src 0 0
+
+* SENSOR HELD
+VFAR far 0 {vcm}
+C1 far csc {5p+dc}
+C2 far csc {5p-dc}
+CP1 cs1 0 0.5p
+CP2 cs2 0 0.5p
+CPC csc 0 0.5p
 
 * DECISION HOLD AND CALIBRATION CHARGE
-* A comparator that decides at random near VCM moves the reference drivers at random, and their
-* small charge, which follows D, then reads as offset. 0.56 V on 1 pF in the first P2 lifts OUT
-* about 20 mV above VCM, so D = 0, and the step of 1.12 V in the fourth P2 takes it as far below,
-* so D = 1. Each step comes 150 ns into a P2, while the input node is on SUM, so the second one
-* puts chold x vstep into the integrator in that cycle alone: about 40 mV on OUT, against a drift
-* of microvolts, which calibrates the charge per volt to well under 1 %.
+* 0.56 V on 1 pF in the first P2 lifts OUT about 20 mV above VCM, so D = 0, and the step of 1.12 V
+* in the fourth P2 takes it as far below, so D = 1. Each step comes 150 ns into a P2, while the
+* input node is on SUM, so the second one puts chold x vstep into the integrator in that cycle
+* alone: about 40 mV on OUT, against a drift of microvolts, which calibrates the charge per volt
+* to well under 1 %.
 VHOLD hold_src 0 pwl(0 0 {thigh+150n} 0 {thigh+160n} {-vstep/2} {3*tperiod+thigh+150n} {-vstep/2}
 + {3*tperiod+thigh+160n} {vstep/2})
 CHOLD hold_src csc {chold}
 
-.include trim.inc
+* The trim is calibrated and printed for the model, but the reference stays parked.
+.include calibration.inc
 
 * Only the first of several .meas results reaches .control as a vector, so the times come
 * across as .csparam and the measures are taken in .control.
@@ -50,6 +61,10 @@ CHOLD hold_src csc {chold}
 .csparam tlast={tlast}
 .csparam qstep={chold*vstep}
 .csparam vcmlevel={vcm}
+* The drift is a few fC a cycle on an input node near 0.9 V, and at the default reltol of 1e-3 the
+* solver's error moved mismatch samples by up to 200 uV. At 2e-4 every sample tried lay within 3 uV
+* of reltol = 1e-4 with chgtol = 1e-16 C, at about twice the default's time.
+.options reltol=2e-4
 .tran 20n {tlast+20n}
 
 .control
@@ -90,4 +105,5 @@ echo "cinput_pf = $&cinput_pf"
 echo "ibias_ua = $&ibias_ua"
 echo "offset_uv = $&offset"
 .endc
+.include cpu.inc
 .end

@@ -10,8 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from measure import settle, wrdata
-from measure.signal import falling_edges, rising_edges
+from measure import offset as offset_bench, settle, wrdata
 from model import runs
 from model.sigil_model import ModelError, Parameters
 
@@ -144,40 +143,30 @@ def slew_fit(settle_s, step_v, tau_s):
     return optimize.brentq(lambda rate: time(rate) - settle_s, step_v / settle_s, 1e6 * step_v / tau_s)
 
 
-def chopper_rate(record, supply):
-    """CH toggles a cycle, read at the middle of every P2 after RST is released."""
-    time = record["time"]
-    releases = falling_edges(time, record["v(rst)"], supply / 2)
-    if len(releases) == 0:
-        raise ModelError("offset record: RST is never released")
-    rises = rising_edges(time, record["v(p2)"], supply / 2)
-    falls = falling_edges(time, record["v(p2)"], supply / 2)
-    middles = [(rise + falls[falls > rise][0]) / 2 for rise in rises if rise > releases[0] and (falls > rise).any()]
-    if len(middles) < 3:
-        raise ModelError(f"offset record: {len(middles)} whole P2 phases after reset, too few for the chopper")
-    levels = np.interp(middles, time, record["v(ch)"]) > supply / 2
-    return float(np.mean(levels[1:] != levels[:-1]))
-
-
 # ALL BLOCKS AT ONE CORNER
-# The sign-off's own loop-gain and settle runs at the corner serve where they simulated this netlist.
-# Its offset run without mismatch comes after the model in its order, so the offset is simulated here.
-REUSED = {"ota_ac": "ibias_ratio", "settle": "settle_ns"}
+# The sign-off's own loop-gain, settle and offset runs at the corner (the offset without mismatch) serve
+# where they simulated this netlist. The noise run is the model's own, so it starts before the waits.
+REUSED = {"ota_ac": "ibias_ratio", "settle": "settle_ns", "offset": "ibias_ratio"}
 REUSE_WAIT_S = 45 * 60
+BLOCKS = ("ota_ac", "ota_noise", "offset", "settle")
 
 
 def run(folder, header, netlist, corner):
     """Parameters at this corner from the OTA's loop gain and noise, the offset and settle benches."""
     folder = Path(folder)
+
+    def job(name):
+        return lambda: simulate(folder / name, name, header, netlist)
+
     found = {}
-    for name, figure in REUSED.items():
-        done = runs.reuse(name, corner["name"], figure, header, netlist, wait_s=REUSE_WAIT_S)
-        if done is not None:
-            found[name] = done
-    jobs = {name: (lambda name=name: simulate(folder / name, name, header, netlist))
-            for name in ("ota_ac", "ota_noise", "offset", "settle") if name not in found}
     with ThreadPoolExecutor(max_workers=int(os.environ.get("SIGIL_MODEL_JOBS", "2"))) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        futures = {name: pool.submit(job(name)) for name in BLOCKS if name not in REUSED}
+        for name, figure in REUSED.items():
+            done = runs.reuse(name, corner["name"], figure, header, netlist, wait_s=REUSE_WAIT_S)
+            if done is None:
+                futures[name] = pool.submit(job(name))
+            else:
+                found[name] = done
         done = {name: (folder / name, future.result()) for name, future in futures.items()}
     done.update(found)
     return parameters({name: run for name, (run, _) in done.items()},
@@ -197,8 +186,8 @@ def parameters(folders, logs, netlist, corner):
         settle_s = max(settle.figures(wrdata.read(folders["settle"] / f"settle_{packet}_{lead}.txt", names),
                                       corner["vdd"], corner["vcm"], settle.LINEAR_LIMIT)["settle_ns"]
                        for packet in settle.PACKETS for lead in settle.LEADS) * 1e-9
-        rate = chopper_rate(wrdata.read(folders["offset"] / "offset_chop.txt", ["v(ch)", "v(p2)", "v(rst)"]),
-                            corner["vdd"])
+        chop = wrdata.read(folders["offset"] / "offset_chop.txt", offset_bench.RECORD_NAMES)
+        rate = offset_bench.chopper_rate(chop, corner["vdd"])
     except wrdata.MeasureError as error:
         raise ModelError(f"settle or offset record: {error}") from None
 
