@@ -17,9 +17,9 @@ SIGIL 128-cycle conversion from PD release
 .control
 set wr_singlescale
 set wr_vecnames
-save time v(xdut.out) v(xdut.sum) i(vavdd) i(vdrvh) i(vsense1) i(vsense2) v(xdut.d) v(xdut.stb) v(xdut.ch) v(eoc) v(xdut.rst) v(xdut.d) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16)
+save time v(xdut.out) v(xdut.sum) i(vavdd) i(vdrvh) i(vsense1) i(vsense2) v(xdut.p2) v(xdut.d) v(xdut.stb) v(xdut.ch) v(eoc) v(xdut.rst) v(xdut.d) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16)
 run
-wrdata conv_analog.txt v(xdut.out) v(xdut.sum) i(vavdd) i(vdrvh) i(vsense1) i(vsense2) v(xdut.d) v(xdut.stb) v(xdut.ch)
+wrdata conv_analog.txt v(xdut.out) v(xdut.sum) i(vavdd) i(vdrvh) i(vsense1) i(vsense2) v(xdut.p2) v(xdut.d) v(xdut.stb) v(xdut.ch)
 linearize v(eoc) v(xdut.rst) v(xdut.d) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16)
 wrdata conv_logic.txt v(eoc) v(xdut.rst) v(xdut.d) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16)
 .endc

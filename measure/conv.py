@@ -64,15 +64,16 @@ def average_current_ua(analog, start, end, name):
     return 1e6 * float(np.trapezoid(drawn, time[mask]) / (time[mask][-1] - time[mask][0]))
 
 
-def sensor_drive_ua(analog, start, end):
+def sensor_drive_ua(analog, start, end, avdd):
     """Current that VDRVH puts into the sensor pins over the conversion, in uA.
 
-    A driver charges its pin from VDRVH and discharges it into VDRVL, so the pin current's positive
-    part is the sensor's share of VDRVH.
+    CS1 is pulled up to VDRVH while P2 is high and CS2 while it is low, so the pin current over those
+    windows, with its sign, is the sensor's share of VDRVH.
     """
     time = analog["time"]
     mask = window_mask(time, start, end)
-    into_pins = sum(np.maximum(analog[name][mask], 0.0) for name in ("i(vsense1)", "i(vsense2)"))
+    pulled_up = analog["v(xdut.p2)"][mask] > avdd / 2
+    into_pins = np.where(pulled_up, analog["i(vsense1)"][mask], analog["i(vsense2)"][mask])
     return 1e6 * float(np.trapezoid(into_pins, time[mask]) / (time[mask][-1] - time[mask][0]))
 
 
@@ -145,8 +146,9 @@ def figures(analog, logic, supply, vcm, avdd=None):
     # The array drive comes through VDRVH, so the converting current counts all of it with AVDD,
     # the sensor's own drive included, which makes the figure stricter than the analog supply alone.
     values["iavdd_ua"] = values["iavdd_only_ua"] + values["ivdrvh_ua"]
-    values["isensor_ua"] = sensor_drive_ua(analog, start, end)
-    values["iavdd_arrays_ua"] = values["iavdd_ua"] - values["isensor_ua"]
+    if avdd is not None:
+        values["isensor_ua"] = sensor_drive_ua(analog, start, end, avdd)
+        values["iavdd_arrays_ua"] = values["iavdd_ua"] - values["isensor_ua"]
     return values
 
 
@@ -154,7 +156,7 @@ def main():
     folder = wrdata.run_dir()
     try:
         analog = wrdata.read(folder / "conv_analog.txt", ["v(xdut.out)", "v(xdut.sum)", "i(vavdd)", "i(vdrvh)",
-                                                          "i(vsense1)", "i(vsense2)", "v(xdut.d)", "v(xdut.stb)", "v(xdut.ch)"])
+                                                          "i(vsense1)", "i(vsense2)", "v(xdut.p2)", "v(xdut.d)", "v(xdut.stb)", "v(xdut.ch)"])
         names = ["v(eoc)", "v(xdut.rst)"] + [f"v(dout{bit})" for bit in range(BITS)]
         logic = wrdata.read(folder / "conv_logic.txt", names)
         values = figures(analog, logic, wrdata.corner_value("DVDD"), wrdata.corner_value("VCM"),

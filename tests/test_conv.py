@@ -29,11 +29,13 @@ def analog_record(low=-0.25, high=0.1, current=100e-6, drive=20e-6):
     summing[(time > 60e-6) & (time < 61e-6)] = VCM + 0.05
     drawn = np.where((time > 10e-6) & (time < 135e-6), current, 1e-3)
     driven = np.where((time > 10e-6) & (time < 135e-6), drive, 1e-3)
-    # Each pin takes 30 uA for a quarter of every microsecond and gives it back in the next quarter.
+    # P2 is high in the first half of every microsecond. CS1 takes 30 uA for the first quarter and
+    # gives it back at the start of P1, CS2 the other way round.
     phase = np.mod(time, 1e-6)
-    pin = np.where(phase < 0.25e-6, 30e-6, np.where(phase < 0.5e-6, -30e-6, 0.0))
+    p2 = np.where(phase < 0.5e-6, SUPPLY, 0.0)
+    pin1 = np.where(phase < 0.25e-6, 30e-6, np.where((phase >= 0.5e-6) & (phase < 0.75e-6), -30e-6, 0.0))
     return {"time": time, "v(xdut.out)": out, "v(xdut.sum)": summing, "i(vavdd)": -drawn, "i(vdrvh)": -driven,
-            "i(vsense1)": pin, "i(vsense2)": np.roll(pin, 50)}
+            "i(vsense1)": pin1, "i(vsense2)": -pin1, "v(xdut.p2)": p2}
 
 
 def test_count_read_from_dout_at_eoc():
@@ -97,16 +99,20 @@ def test_figures_of_a_whole_record():
     assert values["iavdd_ua"] == pytest.approx(120, rel=0.01)
     assert values["iavdd_only_ua"] == pytest.approx(100, rel=0.01)
     assert values["ivdrvh_ua"] == pytest.approx(20, rel=0.01)
-    assert values["isensor_ua"] == pytest.approx(15, rel=0.01)
-    assert values["iavdd_arrays_ua"] == pytest.approx(105, rel=0.01)
+    assert "isensor_ua" not in values
 
 
-def test_sensor_drive_takes_only_the_charge_into_the_pins():
+def test_sensor_drive_counts_the_pull_up_windows_with_their_sign():
     record = analog_record()
-    record["i(vsense1)"] = -record["i(vsense1)"]
-    assert conv.sensor_drive_ua(record, 10.5e-6, 134.5e-6) == pytest.approx(15, rel=0.01)
-    record["i(vsense2)"] = np.zeros_like(record["time"])
-    assert conv.sensor_drive_ua(record, 10.5e-6, 134.5e-6) == pytest.approx(7.5, rel=0.01)
+    assert conv.sensor_drive_ua(record, 10.5e-6, 134.5e-6, SUPPLY) == pytest.approx(15, rel=0.01)
+    # Charge that comes and goes while a pin is held high moves nothing from VDRVH.
+    phase = np.mod(record["time"], 1e-6)
+    record["i(vsense1)"] = record["i(vsense1)"] + np.where((phase >= 0.3e-6) & (phase < 0.35e-6), -10e-6,
+                                                           np.where((phase >= 0.35e-6) & (phase < 0.4e-6), 10e-6, 0))
+    assert conv.sensor_drive_ua(record, 10.5e-6, 134.5e-6, SUPPLY) == pytest.approx(15, rel=0.01)
+    # The pins' roles swapped against P2 would read the discharge instead.
+    record["v(xdut.p2)"] = SUPPLY - record["v(xdut.p2)"]
+    assert conv.sensor_drive_ua(record, 10.5e-6, 134.5e-6, SUPPLY) == pytest.approx(-15, rel=0.01)
 
 
 def test_main_fails_without_files(tmp_path, monkeypatch):
