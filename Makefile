@@ -28,9 +28,18 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # LAYOUT
+# The converter simulates the core from Magic's netlist with each set of fingers merged into one
+# device. A layout that does not match its schematic leaves no merged netlist and does not stop
+# the build, so the planted layout fault still reaches lvs.
 .PHONY: layout
 layout: venv
 	$(VPY) layout/sigil_ota.py build/gds/sigil_ota.gds
+	rm -f build/extracted/sigil_ota.spice build/extracted/sigil_ota_merged.spice
+	if signoff extract signoff/sigil_ota.toml sigil_ota; then \
+	    $(VPY) layout/merge_fingers.py build/extracted/sigil_ota.spice build/extracted/sigil_ota_merged.spice; \
+	else \
+	    echo "sigil_ota: no merged netlist"; \
+	fi
 
 # CONTROLLER FLOW
 # ORFS from the RTL to the routed controller, then STA of 6_final.odb at four Liberty corners.
