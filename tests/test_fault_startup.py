@@ -21,9 +21,12 @@ def project_copy(destination):
         target = destination / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
-    # The converter's configuration reads the drawn OTA, so the copy draws its own.
-    subprocess.run([sys.executable, "layout/sigil_ota.py", "build/gds/sigil_ota.gds"], cwd=destination,
-                   check=True, capture_output=True)
+    # The converter's configuration reads the drawn OTA and its merged extraction, so the copy makes its own.
+    for command in ([sys.executable, "layout/sigil_ota.py", "build/gds/sigil_ota.gds"],
+                    ["signoff", "extract", "signoff/sigil_ota.toml", "sigil_ota"],
+                    [sys.executable, "layout/merge_fingers.py", "build/extracted/sigil_ota.spice",
+                     "build/extracted/sigil_ota_merged.spice"]):
+        subprocess.run(command, cwd=destination, check=True, capture_output=True)
     return destination
 
 
