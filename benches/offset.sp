@@ -62,8 +62,8 @@ CHOLD hold_src csc {chold}
 .csparam qstep={chold*vstep}
 .csparam vcmlevel={vcm}
 * The drift is a few fC a cycle on an input node near 0.9 V, and at the default reltol of 1e-3 the
-* solver's error moved mismatch samples by up to 200 uV. At 2e-4 every sample tried lay within 3 uV
-* of reltol = 1e-4 with chgtol = 1e-16 C, at about twice the default's time.
+* solver's error moved mismatch samples by up to 200 uV. At 2e-4, 15 of 16 samples lay within 3 uV
+* of reltol = 1e-4 with chgtol = 1e-16 C and one within 12 uV, at about twice the default's time.
 .options reltol=2e-4
 .tran 20n {tlast+20n}
 
