@@ -6,7 +6,7 @@ VPY       := $(VENV)/bin/python
 CTRL_SO   := build/rtl/sigil_ctrl_cosim.so
 RTL       := rtl/sigil_ctrl.sv rtl/sigil_ctrl_cosim.v
 
-.PHONY: all rtl venv sim test pytest signoff tables crossings flow model-runs linearity noise plots clean
+.PHONY: all rtl venv sim test pytest signoff tables crossings flow model-runs linearity noise offset-loop plots clean
 
 all: rtl
 
@@ -84,6 +84,18 @@ linearity: model-runs
 
 noise: model-runs
 	$(VPY) -m model.records noise $(MODEL_RUNS)
+
+# LOOP OFFSET, OUTSIDE CI
+# The integrator and comparator converting at dC = 0, at every corner of records/sigil_records.toml
+# without mismatch, two runs at a time; each corner's figures are printed from its post log.
+OFFSET_LOOP_OUT := build/records/offset_loop
+
+offset-loop: venv rtl layout
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim records/sigil_records.toml offset_loop --samples 0 -j 2 \
+	    --out $(OFFSET_LOOP_OUT)
+	@for run in $(OFFSET_LOOP_OUT)/spec/offset_loop/*/; do \
+	    echo "$$(basename $$run):"; sed 's/^/    /' $$run/post.log; \
+	done
 
 # DATASHEET CURVES
 # The loop gain comes from its own ota_ac run at tt; settling and the transistor counts come from the
