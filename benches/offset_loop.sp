@@ -39,6 +39,9 @@ CKICK kick_src csc {chold}
 .include trim.inc
 
 .csparam qkick={chold*vkick}
+* The offset bench's tolerance. At the default tolerances, chgtol = 1e-16 C moved the figure at
+* ff_hot by about 1 fC a cycle (55 uV at the input), as much as the charge it measures there.
+.options reltol=2e-4
 .tran 20n {tstop}
 
 .control
@@ -65,4 +68,5 @@ let qkick_pc = 1e12 * qkick
 echo "cinput_pf = $&cinput_pf"
 echo "qkick_pc = $&qkick_pc"
 .endc
+.include cpu.inc
 .end
