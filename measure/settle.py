@@ -25,11 +25,20 @@ def settle_time(time, out, start, end, band=BAND):
     if abs(step) < 1e-3:
         raise MeasureError(f"step of {step * 1e3:.3f} mV is too small to measure")
     mask = (time >= start) & (time <= end)
-    outside = np.abs(out[mask] - final) > band * abs(step)
+    window = time[mask]
+    error = np.abs(out[mask] - final) - band * abs(step)
+    outside = error > 0
     if not outside.any():
         return 0.0, step
     last = np.nonzero(outside)[0][-1]
-    return float(time[mask][last] - start), step
+
+    # band crossing between the last point outside and the next one
+    # The solver's steps reach 5 ns in the tail, so the raw point alone reads up to a step early.
+    if last + 1 == len(window):
+        return float(window[last] - start), step
+    fraction = error[last] / (error[last] - error[last + 1])
+    crossing = window[last] + fraction * (window[last + 1] - window[last])
+    return float(crossing - start), step
 
 
 def time_beyond(time, signal, level, start, end, limit):

@@ -115,3 +115,27 @@ def test_stretched_packet_is_the_last_p2():
     data["v(p2e)"] = np.where(early, SUPPLY, data["v(p2e)"])
     data["v(rst)"] = np.where(data["time"] < 0.5e-6, SUPPLY, 0.0)
     assert settle.figures(data, SUPPLY, VCM, 0.11)["settle_ns"] == pytest.approx(40 * np.log(1000), abs=1)
+
+
+
+def coarse_tail(tau, lag, step):
+    """An exponential step on 5 ns points, the first point after the band crossing `lag` late."""
+    exact = tau * np.log(1000)
+    time = np.arange(0, 3e-6, 5e-9) + (exact + lag) % 5e-9
+    time = np.concatenate(([0.0], time))
+    return time, step * (1 - np.exp(-time / tau)), exact
+
+
+@pytest.mark.parametrize("lag", [0.5e-9, 2e-9, 4.5e-9])
+def test_band_crossing_is_interpolated_between_coarse_points(lag):
+    time, out, exact = coarse_tail(40e-9, lag, -0.2)
+    settled, step = settle.settle_time(time, out, 0.0, time[-1])
+    assert step == pytest.approx(-0.2, rel=1e-6)
+    assert settled == pytest.approx(exact, abs=0.15e-9)
+
+
+def test_coarse_tail_is_read_later_than_its_last_point_outside():
+    time, out, exact = coarse_tail(80e-9, 4e-9, 0.2)
+    settled, _ = settle.settle_time(time, out, 0.0, time[-1])
+    assert settled == pytest.approx(exact, abs=0.15e-9)
+    assert settled - time[time < exact][-1] == pytest.approx(1e-9, abs=0.15e-9)
