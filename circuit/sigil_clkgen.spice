@@ -135,14 +135,15 @@ Xstbn clkp p2elow stbgo stbn AVDD AVSS sigil_clkgen_nand3
 XoSTB stbn STB AVDD AVSS sigil_clkgen_inv wn=0.84 wp=1.68
 
 * BOOST PULSE
-* The boost delay senses a rising ramp. The sense inverter trips lower in VDD at the slow corners, which shortens
-* the delay there and offsets part of the RC spread across the passive corners. The ramp is not cleared between
-* pulses. What is left of it after P1 is largest at ss_hot and trims the longest pulse, so the width depends on
-* the 1.024 MHz clock.
+* The ramp is cleared outside P2, so the width does not depend on the clock. The sense inverter trips near the
+* nfet threshold, which is a larger part of VDD at the slow corners and lengthens the pulse where the OTA is
+* slowest. The OTA kicks OUT by about 2 % of a full-scale step as the boost ends, so a longer pulse stops paying
+* beyond about 180 ns at ss_cold.
 Xbdrive n2 bdrive AVDD AVSS sigil_clkgen_inv
-XRb bdrive bramp AVSS sky130_fd_pr__res_high_po w=0.35 l=520   ;* about 520 kOhm, 105 ns at tt and 103 to 140 ns over corners
+XRb bdrive bramp AVSS sky130_fd_pr__res_high_po w=0.35 l=600   ;* 126 ns at tt, 165 to 181 ns at the ss corners
 XCb bramp AVSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-Xbsense bramp n2late AVDD AVSS sigil_clkgen_inv wn=0.42 wp=1 l=0.5 lp=0.5
+XMbclr bramp n2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbsense bramp n2late AVDD AVSS sigil_clkgen_inv wn=2 wp=0.42 l=0.5 lp=2
 Xn2lateb n2late n2lateb AVDD AVSS sigil_clkgen_inv
 Xbn n2 n2lateb boostb AVDD AVSS sigil_clkgen_nor2
 Xb boostb boostn AVDD AVSS sigil_clkgen_inv
