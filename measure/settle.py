@@ -108,7 +108,11 @@ def main():
         log = folder / "run.log"
         if not log.is_file():
             raise MeasureError(f"{log}: no such file")
-        print(wrdata.figure("ibias_ratio", bias.ratio(log.read_text(), wrdata.corner_name())))
+        # The started bias is known at the sign-off corners only; a crossed corner keeps the
+        # deck's own ibias_ua and has no ratio.
+        corner = wrdata.corner_name()
+        if corner in bias.STARTED_UA:
+            print(wrdata.figure("ibias_ratio", bias.ratio(log.read_text(), corner)))
     except MeasureError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

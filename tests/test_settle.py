@@ -139,3 +139,32 @@ def test_coarse_tail_is_read_later_than_its_last_point_outside():
     settled, _ = settle.settle_time(time, out, 0.0, time[-1])
     assert settled == pytest.approx(exact, abs=0.15e-9)
     assert settled - time[time < exact][-1] == pytest.approx(1e-9, abs=0.15e-9)
+
+
+def write_run(folder, corner, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    for (packet, lead), data in packet_records().items():
+        names = ["time", "v(out)", "v(sum)", "v(p2)", "v(p2e)", "v(rst)", "v(ch)"]
+        rows = np.column_stack([data[name] for name in names])
+        np.savetxt(folder / f"settle_{packet}_{lead}.txt", rows, header=" ".join(names), comments="")
+    (folder / "run.log").write_text("ibias_ua = 5.01\n")
+
+
+def test_main_gives_the_bias_ratio_at_a_signoff_corner(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "tt", monkeypatch)
+    assert settle.main() == 0
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(figures["ibias_ratio"]) == pytest.approx(1.0)
+    assert float(figures["settle_ns"]) == pytest.approx(40 * np.log(1000), abs=1)
+
+
+def test_main_leaves_the_ratio_out_at_a_crossed_corner(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "ss_cold_rc_low", monkeypatch)
+    assert settle.main() == 0
+    printed = capsys.readouterr().out
+    assert "ibias_ratio" not in printed
+    assert "settle_ns = " in printed
