@@ -62,7 +62,7 @@ test: pytest signoff
 # CROSSED CORNERS, OUTSIDE CI
 # Each block's shortest bench at every corner of crossings/sigil_crossings.toml; the logs are read
 # into the crossings table of the design notes.
-CROSSING_BENCHES := startup ota_ac comp clkgen loop
+CROSSING_BENCHES := startup ota_ac comp clkgen loop settle
 
 crossings: venv rtl layout
 	mkdir -p build/crossings

@@ -51,7 +51,7 @@ CINJ inj_src csc 0.3p
 .control
 set wr_singlescale
 set wr_vecnames
-save time v(out) v(sum) v(p2) v(p2e) v(rst) v(ch) i(vproben)
+save time v(out) v(sum) v(p1) v(p2) v(p2e) v(rst) v(ch) v(boost) v(stb) i(vproben)
 
 * one run per packet sign and chopper state
 set case = 0
@@ -67,7 +67,7 @@ foreach packet pos neg
     alterparam npre = $pre
     reset
     run
-    wrdata settle_{$packet}_{$pre}.txt v(out) v(sum) v(p2) v(p2e) v(rst) v(ch)
+    wrdata settle_{$packet}_{$pre}.txt v(out) v(sum) v(p2) v(p2e) v(rst) v(ch) v(p1) v(boost) v(stb)
     if $case = 0
       meas tran ibias avg i(vproben) from=0.5u to=1.5u
       let ibias_ua = abs(ibias) * 1e6
