@@ -77,4 +77,5 @@ foreach packet pos neg
   end
 end
 .endc
+.include cpu.inc
 .end
