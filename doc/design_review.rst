@@ -204,7 +204,7 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
    * - F6
      - The gain-trim calibration was in two decks and the static-code block in two includes.
      - minor
-     - ``benches/trim.inc`` and ``benches/codes.inc``.
+     - ``benches/calibration.inc`` (with ``benches/trim.inc``, which applies its code) and ``benches/codes.inc``.
      - The conv, settle and offset decks include them.
    * - F7
      - Arrays that are off still kicked the input node through the tri-stated drivers: bit 0
@@ -268,3 +268,126 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
      - Project rows ``conv_decision_stray`` at every corner (bench ``conv`` at +-0.5 pF: D
        edges away from a strobe, expected 0) and ``loop_decision_stray``; pytest
        ``tests/test_conv.py`` and ``tests/test_loop.py``.
+
+Review of the built converter
+-----------------------------
+
+The converter with its model, controller flow and datasheet was read as netlists, decks and
+waveforms, its CI was run on a clean clone, and the offset bench was rerun at ss_cold with its
+conditions changed one at a time. Rows ``F14`` to ``F17`` are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F14
+     - The offset bench held both drive levels at VCM, outside the operating conditions. Every
+       plate driver's n side then had its source at 0.9 V and its body at AVSS, was off at
+       ss_cold, and let a plate driven low float, so a charge that followed D (+784 and
+       -430 uV a cycle on OUT) read as offset: 293.6 uV at ss_cold without mismatch.
+     - blocker
+     - The bench runs at VDRVH = AVDD and VDRVL = AVSS with the sensor's far plates on a bench
+       level at VCM and both arrays parked, so no plate moves and D steers no charge. OUT drifts
+       over one chopper period on each side of VCM. The deck runs at reltol = 2e-4, chosen on 8
+       mismatch samples at tt and ss_cold against reltol = 1e-4 with chgtol = 1e-16 C.
+     - Row ``offset`` (24 samples, every corner) and project rows ``bias_op_offset`` and
+       ``model_chopper_rate``; the tolerance runs in the design notes (Offset at the working
+       drive levels). In the CI run of c32be4d the row is met at tt, ss_cold and ss_hot and
+       missed at ff_hot (mean + 3 sigma 225 uV), which stands in the pending list.
+   * - F15
+     - The CI run took 6032 s of CI's 7200 s and 615.1 CPU minutes on the slower machine, and
+       the chopper fault reran the whole model bench at four corners.
+     - major
+     - Every run prints its CPU seconds and ``make test`` prints the table by bench. The core is
+       simulated from its extraction with the fingers merged, the conversion deck runs at
+       reltol = 2e-3 (every figure held at the four corners), the model bench starts its own
+       noise run before it waits and reads the sign-off's offset run too, and the chopper fault
+       is aimed at the chopper rate of the offset bench's record.
+     - The CPU table of the design notes (Simulation time, fifth round) and the README; the
+       line that .ci/run prints at its end.
+   * - F16
+     - The worst settling, 384 ns at ss_cold against 400 ns, lay within the 10 to 20 ns by which
+       the figure moved with the time step, and the band crossing was read from a raw point.
+     - major
+     - The crossing is interpolated. The boost ramp is cleared outside P2 and sensed near the
+       nfet threshold, so the pulse is longest at the slow corners (181 ns at ss_cold, 126 ns
+       at tt). Three solver settings were run at ss_cold and ss_hot.
+     - Row ``settling``; pytest ``tests/test_settle.py`` (interpolated crossing within 0.15 ns);
+       ``make crossings`` with settle (design notes, Settling margin).
+   * - F17
+     - ``conv.iavdd_ua`` adds all of VDRVH to AVDD, the sensor's own drive (about 25 uA) included.
+     - minor
+     - The stricter total stays the row's figure. The conversion deck also prints the sensor's
+       share of VDRVH (``isensor_ua``, the current into CS1 and CS2 over their pull-up phases)
+       and AVDD plus the arrays' own drive (``iavdd_arrays_ua``).
+     - Row ``conv_current``; pytest ``tests/test_conv.py``; the datasheet gives both.
+
+Review of the plan for this step
+--------------------------------
+
+The plan for the offset bench, the settling margin and the CI time was read against the
+findings above, looking for places where it would measure the wrong thing or hide a defect.
+Rows ``G1`` to ``G5`` are its findings; G5 concerns the step after this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A quiet offset bench cannot see an error that needs plate activity: at zero input the
+       loop locks D to the chopper state, so a settling residue that keeps its sign when the
+       packet reverses, or a charge that depends on OUT and differs between chopper states,
+       becomes a steady offset.
+     - major
+     - ``make offset-loop`` runs the integrator at dC = 0 with the sensor driven, REF at its
+       trim code and the loop free, over 16 cycles of equal ones and zeros, once from each
+       side of VCM, at each corner without mismatch. Where it differs from the quiet bench by
+       more than 30 uV the model carries the difference.
+     - ``make offset-loop`` (records/sigil_records.toml), outside CI; its figures beside the
+       quiet bench's in the design notes (Offset with the loop converting). The two agree
+       within 5 uV at tt, ss_cold and ss_hot and within 27 uV at ff_hot, so the model carries
+       no zero-input error.
+   * - G2
+     - The bench's own error would enter the offset row: a tolerance chosen on nominal runs,
+       and a single drift span whose side of VCM sets the drift.
+     - blocker
+     - The tolerance is chosen on 8 mismatch samples at tt and ss_cold. The bench keeps equal
+       spans on both sides of VCM.
+     - Bench ``offset`` as committed; the tolerance table of the design notes.
+   * - G3
+     - The first levers listed could not reach the CI target: chgtol = 1e-15 C is tighter than
+       the default in use, bypass started the settle bench at ss_cold with its bias off, and a
+       setting checked at two corners lets the solver use a whole margin.
+     - major
+     - The levers are the merged-finger extraction, through signoff's ``extracted`` key with
+       every capacitor kept and LVS matched, and a looser reltol kept only where every figure
+       moves by less than a quarter of its margin at all four corners. bypass stays off.
+     - The merged-finger and conversion-tolerance tables of the design notes (Simulation time,
+       fifth round).
+   * - G4
+     - Settling margin would be won where it is not at risk: the boost length follows the
+       passives, the crossings ran no settle bench, one tighter tolerance proves no
+       convergence, and the crossing was read from a raw point.
+     - major
+     - settle joins the crossings and ota_ac is rerun there, three solver settings are run at
+       ss_cold and ss_hot, and the crossing is interpolated.
+     - ``make crossings`` (settle in CROSSING_BENCHES); the settling tables of the design notes.
+       The slow crossing is ff, 1.98 V, 125 C with high passives (368 ns, within 400 ns).
+   * - G5
+     - Drawing the bias would make its planted resistor fault uncatchable: the fault patches
+       the schematic, the converter would simulate the extraction of an unchanged layout, and
+       LVS does not compare resistor bodies.
+     - major
+     - The slip moves into the bias's layout script when the bias is drawn, and a second
+       circuit fault goes into a block that stays schematic, on a short bench.
+     - Still to come, with the drawn bias.

@@ -34,19 +34,21 @@ sensor imbalance.
 ## Results
 
 The table below is the one that `signoff run signoff/sigil.toml` wrote (build/signoff/sigil/spec/table.md)
-in one run of .ci/run on a clean clone of the commit "Design notes: fourth round of simulation
-time" (de4897b), on the slower machine described under CPU time. The OTA core (sigil_ota) is the extracted layout in every converter row; every
-other block is schematic, with junction areas and estimated wire loads (signoff's status column
-says "on the schematic" for that mix). The noise rows come from the behavioural model with
-parameters from block runs at each corner, and are estimates from .noise. The agreement row holds
-the model against transistor conversions at each corner. The controller rows come from the RTL in
-Icarus and from the routed controller (status "met", as no netlist of the converter bears on them).
-The run ended in SIGNOFF OPEN: the one row that failed (offset, now at every corner; tt was met
-at chgtol = 1e-16 C in the CI run of be4ffeb) stands in the pending list, signoff/pending, with
-its figures. All three planted faults of this
-configuration were caught. The drawn core's own configuration, signoff/sigil_ota.toml, ended in
-SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched, stability_core met at every corner, its
-layout fault caught). Only SIGNOFF PASS is a sign-off. doc/datasheet.md gives the figures per corner.
+in one run of .ci/run on a clean clone of the commit "Conversion deck at reltol 2e-3, held at every
+corner" (c32be4d), on the machine described under CPU time. The OTA core (sigil_ota) is its
+extracted layout in every converter row, simulated from Magic's netlist with each set of parallel
+fingers merged into one device (`make layout`). Every other block is schematic, with junction areas
+and estimated wire loads (signoff's status column says "on the schematic" for that mix). The noise
+rows come from the behavioural model with parameters from block runs at each corner, and are
+estimates from .noise. The agreement row holds the model against transistor conversions at each
+corner. The controller rows come from the RTL in Icarus and from the routed controller (status
+"met", as no netlist of the converter bears on them). The run ended in SIGNOFF OPEN. The one row
+that failed, the offset, is met at tt, ss_cold and ss_hot and missed at ff_hot (mean + 3 sigma
+225 uV), and stands in the pending list, signoff/pending, with its figures. All three planted
+faults of this configuration were caught. The drawn core's own configuration,
+signoff/sigil_ota.toml, ended in SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched,
+stability_core met at every corner, its layout fault caught). Only SIGNOFF PASS is a sign-off.
+doc/datasheet.md gives the figures per corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,18 +56,18 @@ layout fault caught). Only SIGNOFF PASS is a sign-off. doc/datasheet.md gives th
 | 128-cycle conversion from wake-up, dC = -0.5 pF | at least 30, at most 34 | 32 | counts | tt dc=-0.5p | 32 | 32 | met on the schematic |
 | 128-cycle conversion at the top of the range, dC = +0.8 pF (ideal 115.2) | at least 113.2, at most 117.2 | 115 | counts | tt dc=0.8p | 115 | 115 | met on the schematic |
 | 128-cycle conversion at the bottom of the range, dC = -0.8 pF (ideal 12.8) | at least 10.8, at most 14.8 | 13 | counts | tt dc=-0.8p | 13 | 13 | met on the schematic |
-| peak integrator output excursion from 0.9 V over a full-range conversion | at most 300 | 252.58 | mV | tt dc=0.8p | 226.73 | 252.58 | met on the schematic |
-| analog supply current while converting, 1.8 V, 27 C, typical | at most 190 | 168 | uA | tt dc=0.5p | 168 | 168 | met on the schematic |
-| PD release to bias current within 1% and integrator out of reset | at most 10 | 8.3964 | us | ss_hot | 7.7653 | 8.3964 | met on the schematic |
-| analog supply current in power-down | at most 5 | 0.27654 | uA | ff_hot | 0.0006655 | 0.27654 | met on the schematic |
-| bias current within 1% of its settled value, from AVDD at 99% after a 20 us and a 1 ms ramp | at most 10 | 2.8807 | us | ss_cold | 0 | 2.8807 | met on the schematic |
-| integrator step settling to 0.1% within the integration phase | at most 400 | 384.13 | ns | ss_cold | 229.28 | 384.13 | met on the schematic |
-| residual input-referred offset of the chopped integrator, before any trim | at least -150, at most 150 | 1291.5 | uV | ss_cold, 3sigma of 24 samples | -539.18 | 1291.5 | missed on the schematic |
-| phase margin of the integrator loop, worst of integration, hold and reset phases and both chopper states | at least 60 | 67.608 | deg | ss_cold | 67.608 | 73.448 | met on the schematic |
-| OTA DC gain at the slow, cold corner | at least 70 | 77.951 | dB | ss_cold | 77.951 | 77.951 | met on the schematic (stretch) |
-| input-referred rms noise of C1 - C2 at 4096 cycles, quantization excluded (model; estimate from .noise) | at most 25 | 9.1069 | aF | ss_hot | 6.6229 | 9.1069 | met on the schematic |
-| input-referred rms noise of C1 - C2 at 4096 cycles (model; estimate from .noise) | at most 12 | 9.1069 | aF | ss_hot | 6.6229 | 9.1069 | met on the schematic (stretch) |
-| model count minus transistor count, 128 cycles at dC = +0.5 and -0.5 pF | at least -1, at most 1 | -1 | counts | ss_cold | -1 | 0 | met on the schematic |
+| peak integrator output excursion from 0.9 V over a full-range conversion | at most 300 | 252.34 | mV | tt dc=0.8p | 234.94 | 252.34 | met on the schematic |
+| analog supply current while converting, 1.8 V, 27 C, typical | at most 190 | 172.92 | uA | tt dc=0.5p | 172.92 | 172.92 | met on the schematic |
+| PD release to bias current within 1% and integrator out of reset | at most 10 | 7.7656 | us | tt | 7.7653 | 7.7656 | met on the schematic |
+| analog supply current in power-down | at most 5 | 0.27637 | uA | ff_hot | 0.00051572 | 0.27637 | met on the schematic |
+| bias current within 1% of its settled value, from AVDD at 99% after a 20 us and a 1 ms ramp | at most 10 | 2.8835 | us | ss_cold | 0 | 2.8835 | met on the schematic |
+| integrator step settling to 0.1% within the integration phase | at most 400 | 355.76 | ns | ss_cold | 234.32 | 355.76 | met on the schematic |
+| residual input-referred offset of the chopped integrator, before any trim | at least -150, at most 150 | 225.18 | uV | ff_hot, 3sigma of 24 samples | -116 | 225.18 | missed on the schematic |
+| phase margin of the integrator loop, worst of integration, hold and reset phases and both chopper states | at least 60 | 67.485 | deg | ss_cold | 67.485 | 73.385 | met on the schematic |
+| OTA DC gain at the slow, cold corner | at least 70 | 77.986 | dB | ss_cold | 77.986 | 77.986 | met on the schematic (stretch) |
+| input-referred rms noise of C1 - C2 at 4096 cycles, quantization excluded (model; estimate from .noise) | at most 25 | 9.1012 | aF | ss_hot | 6.6238 | 9.1012 | met on the schematic |
+| input-referred rms noise of C1 - C2 at 4096 cycles (model; estimate from .noise) | at most 12 | 9.1012 | aF | ss_hot | 6.6238 | 9.1012 | met on the schematic (stretch) |
+| model count minus transistor count, 128 cycles at dC = +0.5 and -0.5 pF | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | failures of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 5.159 | ns | tt | 5.159 | 5.159 | met |
@@ -74,9 +76,9 @@ layout fault caught). Only SIGNOFF PASS is a sign-off. doc/datasheet.md gives th
 | 128-cycle conversion at dC = +0.5 pF with the baseline at 1.0 pF (ideal 64) | at least 62, at most 66 | 64 | counts | tt basecode=100 dc=0.5p | 64 | 64 | met on the schematic |
 | 128-cycle conversion at dC = +1.775 pF with the baseline at 2.55 pF (ideal 96) | at least 95, at most 97 | 96 | counts | tt basecode=255 dc=1.775p | 96 | 96 | met on the schematic |
 | ones among the first 16 decisions at dC = +0.5 pF (3/4 expected) | at least 11, at most 13 | 12 | counts | tt dc=0.5p | 12 | 12 | met on the schematic |
-| peak \|OUT - VCM\| over the first 16 cycles at dC = +0.5 pF | at most 300 | 223.36 | mV | tt dc=0.5p | 223.36 | 223.36 | met on the schematic |
-| worst charge error of a reference bit against 2^bit x 20 fF | at least -5, at most 5 | -0.047778 | % | tt pair=0 | -0.047778 | -0.04158 | met on the schematic |
-| worst charge error of a baseline bit against 2^bit x 10 fF | at least -5, at most 5 | -0.029427 | % | tt pair=3 | -0.029427 | 0.022222 | met on the schematic |
+| peak \|OUT - VCM\| over the first 16 cycles at dC = +0.5 pF | at most 300 | 223.19 | mV | tt dc=0.5p | 223.19 | 223.19 | met on the schematic |
+| worst charge error of a reference bit against 2^bit x 20 fF | at least -5, at most 5 | -0.047778 | % | tt pair=0 | -0.047778 | -0.040972 | met on the schematic |
+| worst charge error of a baseline bit against 2^bit x 10 fF | at least -5, at most 5 | -0.055556 | % | tt pair=0 | -0.055556 | -0.030035 | met on the schematic |
 | CH edges over the first 16 cycles after RST is released | at least 16, at most 16 | 16 | edges | tt dc=0.5p | 16 | 16 | met on the schematic |
 | cycles among the first 16 in which CH kept its level | at most 0 | 0 | cycles | tt dc=0.5p | 0 | 0 | met on the schematic |
 | fewest strobes after any one P2 of the first 16 cycles | at least 1 | 1 | strobes | tt dc=0.5p | 1 | 1 | met on the schematic |
@@ -86,31 +88,30 @@ layout fault caught). Only SIGNOFF PASS is a sign-off. doc/datasheet.md gives th
 | CH toggles missed, doubled or runt over a 128-cycle conversion, against one a cycle | at most 0 | 0 | cycles | tt dc=0.5p | 0 | 0 | met on the schematic |
 | strobes missed or added over a 128-cycle conversion, against one a cycle | at most 0 | 0 | cycles | tt dc=0.5p | 0 | 0 | met on the schematic |
 | unit bias current of the started bias at 1.8 V, 27 C, typical | at least 4.75, at most 5.25 | 5.0116 | uA | tt | 5.0116 | 5.0116 | met on the schematic |
-| bias current in the settle bench over that of the started bias | at least 0.97, at most 1.03 | 1.0088 |  | ss_hot | 1.0072 | 1.0088 | met on the schematic |
-| bias current in the offset bench over that of the started bias, without mismatch | at least 0.97, at most 1.03 | 0.99512 |  | ss_hot | 0.99512 | 0.99709 | met on the schematic |
-| bias current in the loop-gain bench over that of the started bias | at least 0.97, at most 1.03 | 0.99967 |  | ff_hot | 0.99967 | 1.0003 | met on the schematic |
+| bias current in the settle bench over that of the started bias | at least 0.97, at most 1.03 | 1.0083 |  | tt | 1.0072 | 1.0083 | met on the schematic |
+| bias current in the offset bench over that of the started bias, without mismatch | at least 0.97, at most 1.03 | 0.99409 |  | ss_cold | 0.99409 | 0.99765 | met on the schematic |
+| bias current in the loop-gain bench over that of the started bias | at least 0.97, at most 1.03 | 1.004 |  | ss_cold | 0.99967 | 1.004 | met on the schematic |
+| CH toggles a cycle in the offset bench's record, as the model reads them | at least 1, at most 1 | 1 | toggles a cycle | tt | 1 | 1 | met on the schematic |
 
 ## CPU time
 
-That run of .ci/run took 5767 s on its machine's 8 cores and 630.1 CPU minutes, against the 30
-minutes and 150 CPU minutes aimed at. A later run of the same work on a slower machine, whose 8
-cores report "Intel Xeon Processor @ 2.00GHz", did not finish within CI's 120 minutes: there a
-128-cycle conversion took 41 to 49 minutes of CPU with chgtol = 1e-16 C.
+That run of .ci/run took 1960 s on 8 cores and 218.0 CPU minutes, on a machine whose 8 cores
+report "AMD EPYC". The CI aims at 30 minutes; this run is 2.7 minutes over it here. The run before,
+on the commit de4897b, took 6032 s and 615.1 CPU minutes on a slower machine (8 cores reporting
+"Intel Xeon Processor @ 2.00GHz"), where single runs took 2.0 to 2.9 times as long as here (a
+128-cycle conversion 23 to 28 minutes of CPU there, 10 to 11 here at the same settings). By that
+factor this run would take about 440 to 630 CPU minutes and 65 to 95 minutes there. That is not
+measured, and it would miss the target on that machine, 400 CPU minutes and 55 minutes, by 10 to
+70 %.
 
-Two changes have since cut the work (design notes, Simulation time, fourth round). Every
-simulation now runs at ngspice's default chgtol, which the latches that hold D, CH and the
-strobe allow since they became held nodes; on the slower machine a conversion then takes 23 to
-28 minutes of CPU, and every figure read in single-bench runs at the four corners held. The
-model and agree benches no longer repeat what the sign-off simulates at the same corner: they
-read its loop-gain, settle and conversion runs (after checking that these simulated the same
-cells), which takes eight conversions and twenty-four block runs out of a CI run. The offset
-bench's 100 runs and the twelve conversions now take most of the time.
-
-On that slower machine, .ci/run on a clean clone of de4897b (the table above) exited 0 after
-6032 s on 8 cores and 615.1 CPU minutes: pytest passed (217 cases), sigil_ota ended in SIGNOFF
-PASS, the converter's specification check took 4900 s, and its three planted faults were all
-caught in 958 s. That is 100 minutes of CI's 120 on the slowest machine seen. The offset row
-widened at tt with the default chgtol (signoff/pending).
+The cause is the offset bench. Its 100 runs now need reltol = 2e-4, because at the default the
+solver's own error moved the samples by up to 200 uV, and they take 109 of the 218 CPU minutes.
+The rest was cut: the OTA core is simulated from its merged-finger extraction (23 % less CPU a
+conversion, 43 % an offset run), the conversion deck runs at reltol = 2e-3 (about 0.7 of the time,
+every figure held at the four corners), and the chopper fault is now caught on four offset runs in
+place of the model bench at four corners. The twelve conversions take 61 CPU minutes, the three
+planted faults 4. Each run prints its CPU seconds, `make test` prints the table by bench at its end,
+and the design notes keep that table (Simulation time, fifth round).
 
 ## Using it
 
@@ -121,8 +122,9 @@ build/venv and the Verilated controller in build/rtl):
 |---|---|
 | `make sim` | Runs the 128-cycle conversion at tt (dC = +0.5 pF and the baseline case) and prints the count |
 | `make test` | Runs what CI runs: pytest, then `signoff run` on signoff/sigil_ota.toml and signoff/sigil.toml, then prints signoff/pending |
-| `make layout` | Draws the OTA core into build/gds/sigil_ota.gds (gdstk, from PyPI) |
-| `make crossings` | Runs each block's shortest bench at the crossed corners, outside CI |
+| `make layout` | Draws the OTA core into build/gds/sigil_ota.gds (gdstk, from PyPI), extracts it with `signoff extract` and writes the extraction with its parallel fingers merged, which the converter simulates, to build/extracted/sigil_ota_merged.spice |
+| `make crossings` | Runs each block's shortest bench, and the settle bench, at the crossed corners, outside CI |
+| `make offset-loop` | Runs the offset bench with the loop converting at dC = 0 at every corner of records/sigil_records.toml, without mismatch, into build/records/offset_loop, and prints each corner's figures (outside CI) |
 | `make flow` | Places and routes the controller with OpenROAD-flow-scripts into build/flow and prints its worst setup and hold slack and its routing violations |
 | `make model-runs` | Runs the model bench at every corner, which leaves the model's parameters in its run folders |
 | `make linearity` | The model's count against dC over +-0.8 pF at 128 and 4096 cycles, each corner, into build/records/linearity.csv |
@@ -148,6 +150,8 @@ which also lists every part of the specification that is not built yet.
 | benches/ | ngspice decks, one per row group, the stimulus they share, and the controller's testbenches (logic/) |
 | measure/ | Python that reads the benches' results and prints their figures |
 | sizing/ | gm/ID tables and the script that generates them |
+| layout/ | The OTA core's layout script, the finger merge of its extraction and the layout renderer |
+| crossings/, records/ | Configurations run outside CI: the crossed corners, and the loop offset at the sign-off corners |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest for the measurement code and the model, own inputs in tests/cases, planted faults in tests/faults |
 | doc/ | Datasheet, design review table, design notes, and the datasheet curves with their script (plots/, plots.py) |

@@ -119,25 +119,22 @@ counted from the fall of PD.
 DOUT and EOC change on the same CLK edge, so DOUT should be read on the falling edge of EOC or
 later. The count holds the decision that steered each integration cycle. The first cycle
 therefore counts the reset value D = 0, and the decision taken as the last cycle ends steers no
-charge and is not counted. Note that at tt, ss_cold and ss_hot the integrator leaves reset a few
-tenths of a microsecond before the bias is within 1 % (see the wake-up rows below).
+charge and is not counted. The bias is within 1 % before the integrator leaves reset at every
+corner (see the wake-up rows below).
 
 ## Electrical characteristics
 
-Unless noted, every figure comes from one whole `signoff run signoff/sigil.toml` made by the
-project's CI on a clean clone of commit be4ffeb ("Model: linear settling kept when no packet
-slews"). In that run the OTA core is the extracted layout in every bench and the other blocks
-are schematics with junction areas and estimated wire loads, which signoff reports as "on the
-schematic". Rows marked "core alone" come from signoff/sigil_ota.toml in the same CI run, on the
-extracted core with kit capacitors around it. Rows marked "bench" are figures that the benches
-print without a limit of their own. The model rows come from the behavioural model in the same
-run, with parameters from block runs at each corner, and are estimates from .noise where they are
-noise. The agreement row holds the model against transistor conversions at +-0.5 pF (in that run the
-agree bench's own, which gave 96 and 32 at every corner). The controller rows come from the logic and flow benches of
-the same run. The figures of the previous CI run (commit 8e7354c) are the same in every row that
-both have. Since that run the simulations use ngspice's default chgtol in place of 1e-16 C; single
-runs at the four corners moved the settling time by up to 20 ns and no count (design notes,
-Simulation time, fourth round).
+Unless noted, every figure comes from one whole `signoff run signoff/sigil.toml` made by .ci/run
+on a clean clone of commit c32be4d ("Conversion deck at reltol 2e-3, held at every corner"). In
+that run the OTA core is its extracted layout in every bench, simulated from Magic's netlist with
+each set of parallel fingers merged into one device, and the other blocks are schematics with
+junction areas and estimated wire loads, which signoff reports as "on the schematic". Rows marked
+"core alone" come from signoff/sigil_ota.toml in the same CI run, on Magic's extraction of the core
+with kit capacitors around it. Rows marked "bench" are figures that the benches print without a
+limit of their own. The model rows come from the behavioural model in the same run, with
+parameters from block runs at each corner, and are estimates from .noise where they are noise. The
+agreement row holds the model against the transistor conversions of the same run at +-0.5 pF,
+which gave 96 and 32 at every corner.
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C,
 passives high), ff_hot (1.98 V, 125 C, passives low).
@@ -150,33 +147,46 @@ passives high), ff_hot (1.98 V, 125 C, passives low).
 | Count, 128 cycles | dC = -0.8 pF (ideal 12.8) | 13 | | | | 10.8 to 14.8 | counts | CI, extracted core |
 | Count, 128 cycles | dC = +0.5 pF, Cbase = 1.0 pF (ideal 64) | 64 | | | | 62 to 66 | counts | CI, extracted core |
 | Count, 128 cycles | dC = +1.775 pF, Cbase = 2.55 pF (ideal 96) | 96 | | | | 95 to 97 | counts | CI, extracted core |
-| Model count minus transistor count | 128 cycles, dC = +0.5 and -0.5 pF | 0 | -1 (95 against 96) | 0 | 0 | -1 to 1 | counts | CI, model and extracted core |
+| Model count minus transistor count | 128 cycles, dC = +0.5 and -0.5 pF | 0 | 0 | 0 | 0 | -1 to 1 | counts | CI, model and extracted core |
 | Input-referred rms noise of C1 - C2 | 4096 cycles, quantization excluded, estimate from .noise | 6.6 | 6.7 | 9.1 | 6.9 | 25 (stretch 12) | aF | CI, model |
-| The same, from the count and residue alone | dC = +0.5 pF | 27.8 | 6.7 | 9.1 | 6.8 | | aF | CI, model (bench) |
-| Dead-zone half-width around simple ones densities | from the OTA gain | 41 | 38 | 60 | 50 | | aF | CI, model (bench) |
-| Residual input-referred offset, mean - 3 sigma to mean + 3 sigma | 24 mismatch samples, before trim | -101 to 101 | -570 to 1278 | -265 to -78 | -190 to 296 | -150 to 150 | uV | CI, extracted core |
-| Peak OUT excursion from 0.9 V | dC = +0.8 and -0.8 pF | 253 | | | | 300 | mV | CI, extracted core |
-| Peak OUT excursion from 0.9 V | dC = +0.5 and -0.5 pF | 224 | 185 | 181 | 287 | | mV | bench |
-| AVDD current, converting | dC = +0.5 pF | 167.7 | 126.6 | 176.9 | 240.9 | 190 at tt | uA | CI, extracted core (tt), bench |
-| AVDD current, power-down | CLK running | 0.0011 | 0.0006 | 0.017 | 0.28 | 5 | uA | CI, extracted core |
-| Wake-up, PD falling to bias within 1 % and RST released | | 8.01 | 8.29 | 8.35 | 7.77 | 10 | us | CI, extracted core |
+| The same, from the count and residue alone | dC = +0.5 pF | 5.6 | 6.6 | 9.0 | 6.8 | | aF | CI, model (bench) |
+| Dead-zone half-width around simple ones densities | from the OTA gain | 41 | 39 | 61 | 50 | | aF | CI, model (bench) |
+| Residual input-referred offset, mean - 3 sigma to mean + 3 sigma | 24 mismatch samples, before trim | -116 to 96 | -116 to 38 | -93 to 130 | -19 to 225 | -150 to 150 | uV | CI, extracted core |
+| Residual input-referred offset | no mismatch, no plate moving | -4.6 | -37.8 | 9.1 | 116.7 | | uV | CI, extracted core (bench) |
+| Residual input-referred offset with the loop converting | dC = 0, no mismatch, mean of both starts | -3.9 | -42.3 | 26.1 | 141.5 | | uV | `make offset-loop` on commit d5f5858, Magic's extraction, before the boost change (bench) |
+| Peak OUT excursion from 0.9 V | dC = +0.8 and -0.8 pF | 252 | | | | 300 | mV | CI, extracted core |
+| Peak OUT excursion from 0.9 V | dC = +0.5 and -0.5 pF | 223 | 177 | 179 | 286 | | mV | bench |
+| AVDD and VDRVH current, converting | dC = +0.5 pF | 172.9 | 136.7 | 183.5 | 233.3 | 190 at tt | uA | CI, extracted core (tt), bench |
+| AVDD current and the arrays' own drive, converting | dC = +0.5 pF, the sensor's share of VDRVH taken out | 152.6 | 118.4 | 165.3 | 211.0 | | uA | CI, extracted core (bench) |
+| Sensor's share of VDRVH | dC = +0.5 pF, 5.5 pF on each driven pin | 20.3 | 18.3 | 18.3 | 22.3 | | uA | CI, extracted core (bench) |
+| AVDD current, power-down | CLK running | 0.0010 | 0.0005 | 0.017 | 0.28 | 5 | uA | CI, extracted core |
+| Wake-up, PD falling to bias within 1 % and RST released | | 7.77 | 7.77 | 7.77 | 7.77 | 10 | us | CI, extracted core |
 | RST released after PD falls | | 7.77 | 7.77 | 7.77 | 7.77 | | us | bench |
-| Bias within 1 % after PD falls | | 8.01 | 8.29 | 8.35 | 7.41 | | us | bench |
+| Bias within 1 % after PD falls | | 7.51 | 7.72 | 7.67 | 7.32 | | us | bench |
 | Bias start-up from AVDD at 99 % | worst of 20 us and 1 ms ramps, PD low | 0 | 2.88 | 0 | 0 | 10 | us | CI, extracted core |
 | Unit bias current | started bias | 5.01 | 3.51 | 5.13 | 7.50 | 4.75 to 5.25 at tt | uA | CI, extracted core (tt), bench |
-| Integrator settling to 0.1 % | full-scale packet, worst of both signs and chopper states | 283 | 374 | 377 | 224 | 400 | ns | CI, extracted core |
-| Phase margin of the integrator loop | worst of P2 (boost off and on), P1 and reset, both chopper states | 69.8 | 67.6 | 73.4 | 71.1 | 60 | deg | CI, extracted core |
-| Loop crossover in P2 | boost off, CH = 0 | 4.50 | 3.70 | 3.33 | 5.42 | | MHz | bench |
+| Integrator settling to 0.1 % | full-scale packet, worst of both signs and chopper states | 281 | 356 | 355 | 234 | 400 | ns | CI, extracted core |
+| Slew boost pulse | from P2 rising | 126 | 181 | 165 | 90 | | ns | settle records of `signoff sim`, schematic clock generator (bench) |
+| Phase margin of the integrator loop | worst of P2 (boost off and on), P1 and reset, both chopper states | 69.8 | 67.5 | 73.4 | 71.2 | 60 | deg | CI, extracted core |
+| Loop crossover in P2 | boost off, CH = 0 | 4.50 | 3.72 | 3.34 | 5.40 | | MHz | bench |
 | Phase margin of the core alone | P2 feedback, both chopper states, boost off and on | 89.9 | 92.7 | 90.4 | 89.4 | 60 | deg | CI, core alone |
-| OTA DC gain | | 78.0 | 77.9 | 74.2 | 76.6 | 70 at ss_cold (stretch) | dB | CI, extracted core (ss_cold), bench |
-| Worst reference bit error | against 2^bit x 20 fF | -0.042 | | | | -5 to 5 | % | CI, extracted core |
-| Worst baseline bit error | against 2^bit x 10 fF | -0.040 | | | | -5 to 5 | % | CI, extracted core |
+| OTA DC gain | | 78.0 | 78.0 | 74.2 | 76.6 | 70 at ss_cold (stretch) | dB | CI, extracted core (ss_cold), bench |
+| Worst reference bit error | against 2^bit x 20 fF | -0.048 | | | | -5 to 5 | % | CI, extracted core |
+| Worst baseline bit error | against 2^bit x 10 fF | -0.056 | | | | -5 to 5 | % | CI, extracted core |
+
+The converting current of the row counts all of VDRVH with AVDD, so it also holds the sensor's own
+drive, which the application supplies through VDRVH. The second current row takes out the charge
+that VDRVH puts into CS1 and CS2 while each is pulled up, and the third row is that charge as a
+current. With another sensor the sensor's share scales with its plate and pad capacitance. The
+offset with the loop converting agrees with the quiet figure within 5 uV at tt, ss_cold and ss_hot
+and within 27 uV at ff_hot (10 uV at a tighter solver tolerance), so no zero-input error is added
+to the offset.
 
 The noise is the rms over 64 fixed seeds of C1 - C2 estimated from one 4096-cycle conversion,
 worst of dC = -0.5, 0 and +0.5 pF. The estimate weighs each decision by the integrator's leak, so
 that the quantization drops out exactly. The count and residue alone leave a part of the
-quantization error in, which at a dead-zone centre (tt, +0.5 pF, a ones density of 3/4) spreads
-by 27.8 aF. The dead zones are far inside one count at 4096 cycles (0.49 fF).
+quantization error in, which at a dead-zone centre spreads by up to 63.7 aF (tt, dC = 0, a ones
+density of 1/2). The dead zones are far inside one count at 4096 cycles (0.49 fF).
 
 A blank cell is a corner at which the row is not run. The start-up figure of 0 means that the
 bias was already within 1 % when AVDD reached 99 %.
@@ -212,14 +222,17 @@ is not drawn.
 
 settling.png shows OUT in the stretched P2 of the settle bench at ss_cold, for both packet signs
 and both chopper states, with the 0.1 % band shaded. It was drawn from the settle run folder of
-the CI run above (extracted core).
+the CI run above (extracted core). The boost ends near 180 ns, where the OTA kicks OUT by about
+2 % of the step, and the rest decays at about 53 ns.
 
 ![128-cycle count against dC](plots/count_vs_dc.png)
 
 count_vs_dc.png shows the 128-cycle count against dC from the model at each corner (`make
-linearity` on the parameters of `make model-runs` on commit 18093e3, which equal those of the CI
-run's model bench), with the transistor conversions of the CI run above as points, and the count
-minus the ideal count below.
+linearity` on the parameters of `make model-runs` on commit 18093e3, which equalled those of the
+CI run of be4ffeb), with the transistor conversions of that CI run as points, and the count minus
+the ideal count below. It has not been redrawn since: the transistor counts of the CI run above
+are the same, and the model's parameters have moved (the residual offset now comes from the bench
+at the working drive levels, and the slew from the settle runs with the longer boost).
 
 ![Noise against the number of cycles](plots/noise_vs_cycles.png)
 
@@ -240,19 +253,19 @@ Every curve is drawn by doc/plots.py (`make plots`) from simulation results.
 
 These rows stand in the pending list and are printed as unmet or not measured:
 
-- **Offset.** Mean plus or minus 3 sigma over 24 samples is -101 to 101 uV at tt (met there),
-  -190 to 296 uV at ff_hot, -265 to -78 uV at ss_hot and -570 to 1278 uV at ss_cold, against
-  150 uV. Without mismatch the figures are 11, 14, -168 and 259 uV. Seven attempts are recorded
-  in the design notes. At ss_hot the charge that remains shrinks with a longer clock period, so
-  it is a settling effect and not leakage. At ss_cold it moved with small changes of the clock
-  generator, which is not explained yet.
+- **Offset.** Mean plus or minus 3 sigma over 24 samples is -116 to 96 uV at tt, -116 to 38 uV at
+  ss_cold and -93 to 130 uV at ss_hot (met there), and -19 to 225 uV at ff_hot, against 150 uV.
+  Without mismatch the figures are -5, -38, +9 and +117 uV. At ff_hot the residue falls to
+  +35 uV at 27 C and by a quarter with a doubled clock period, so it is charge that a longer phase
+  lets settle, and it grows with temperature and with the fast process. Ten attempts are recorded
+  in the design notes.
 
 The project also lists these figures against its own budgets, with no specification row missed:
 
 - comparator offset sigma of 2.19 mV at tt from a 30-seed scratch run (3 sigma 6.6 mV against a
   5 mV budget)
 - input node of 18.7 pF in P2 at tt against a 15 pF budget, because parked groups load it
-- boost pulse of 91 to 97 ns and 11.6 uA in the clock generator at some crossed corners
-- the whole CI run at 96 minutes and 630.1 CPU minutes against the 30 minutes aimed at. A slower
-  machine (8 cores at 2.0 GHz) did not finish it in 120 minutes; the default chgtol and the shared
-  block runs have since cut the work (README, CPU time)
+- boost pulse of 96 to 181 ns over the corners and crossings against 100 to 140 ns, made longest
+  at the slow corners on purpose
+- the whole CI run at 1960 s and 218.0 CPU minutes on 8 AMD EPYC cores, against the 30 minutes
+  aimed at (README, CPU time)

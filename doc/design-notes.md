@@ -471,8 +471,10 @@ every peak.
 ## Offset, attempts
 
 The offset bench refers the drift of OUT to the OTA input through a known charge (see the
-bench). Its own error is about 1 fC per cycle, some 50 uV at the input, and the row needs mean
-plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the 18.1 pF input node.
+bench). The row needs mean plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the
+18.1 pF input node. Attempts 1 to 7 ran on the earlier bench, with both drive levels at VCM, whose
+own error was about 1 fC per cycle; from attempt 8 on, the bench runs at the working drive levels
+(section Offset at the working drive levels).
 
 | # | What was changed | What was run | Figure |
 |---|---|---|---|
@@ -483,6 +485,11 @@ plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the 18.1 pF input
 | 5 | bench of 6.45 cycles, calibrated on the step that sets D; no circuit change | CI run (clean clone of "Offset sample calibrated on the step that sets D"), 24 samples per corner, extracted OTA | mean +- 3 sigma: -109 to 92 uV at tt (met), -226 to 229 uV at ff_hot, -316 to -46 uV at ss_hot, -1170 to 2014 uV at ss_cold |
 | 6 | hold steps three times larger (OUT about 55 mV from VCM), because in samples 4, 18 and 22 of attempt 5 at ss_cold OUT stood 1 to 9 mV above VCM after the step meant to set D = 1 (D stayed 0 or wandered) | offset at ss_cold, 24 samples, in the working tree (not committed) | mean - 3 sigma -2404 uV (worse); without mismatch D = 1 now drifted -2170 uV a cycle at 42 mV below VCM against -446 uV at 14 mV, and the calibration read 34.7 pF against 32.5 pF, so the charge per cycle at ss_cold depends on where OUT stands; withdrawn |
 | 7 | no offset change intended: the comparator holds D on a capacitor and the clock generator's latches are held nodes (see Decisions that change after their strobe), which moved the CH edge by 2 to 5 ns at ss_cold | CI run (clean clone of "Strobe flop made of held nodes like the chopper divider"), 24 samples per corner | mean +- 3 sigma: -101 to 101 uV at tt (met), -190 to 296 uV at ff_hot, -265 to -78 uV at ss_hot, -570 to 1278 uV at ss_cold; without mismatch 11, 14, -168 and 259 uV |
+| 8 | bench at the working drive levels, far plates held, arrays parked; default tolerance | offset at tt, 8 samples, Magic's netlist | 3 sigma of 8: -262 to 205 uV, which is the solver's scatter (next section) |
+| 9 | the same bench at reltol = 2e-4 (deck-local) | offset, 8 samples: tt and ss_cold on Magic's netlist, ss_hot and ff_hot on the merged one | mean +- 3 sigma of 8: -124 to 135 uV at tt, -129 to 60 uV at ss_cold, -94 to 178 uV at ss_hot, -42 to 280 uV at ff_hot; without mismatch -4, -40, +31 and +130 uV |
+| 10 | core simulated from its merged-finger extraction | CI run (section Simulation time, fifth round), 24 samples per corner | mean +- 3 sigma of 24: -116 to 96 uV at tt, -116 to 38 uV at ss_cold, -93 to 130 uV at ss_hot (met), -19 to 225 uV at ff_hot (missed); without mismatch -5, -38, +9 and +117 uV (CI run of c32be4d, with the boost change of section Settling margin) |
+
+The notes below come from the earlier bench.
 
 - At ss_hot without mismatch (CI run), OUT drifts -212 uV a cycle with D held at 1 and +7 uV with
   D held at 0. With the clock period doubled in a scratch copy of the bench, the D = 1 drift fell
@@ -515,6 +522,337 @@ plus 3 sigma within 150 uV, which is about 2.7 fC per cycle on the 18.1 pF input
   306 uV at tt) cancels it at tt and ff_hot. At ss_hot, with D held at 1, OUT still drifted
   -208 uV per cycle against +2 uV with D held at 0, which is not understood yet.
 
+## Offset at the working drive levels
+
+Until this round the offset bench held both drive levels at VCM, so that no plate moved. That is
+outside the operating conditions, and it read charge that no conversion has. Every plate
+driver's n side then had its source at 0.9 V, its body at AVSS and its gate at AVDD, so at
+ss_cold it was off, a plate driven low floated on its resistor, and a charge that followed D
+(+784 uV a cycle on OUT with D held at 0, -430 uV with D at 1, some 14 to 25 fC) read as offset.
+The same deck gave 293.6 uV at ss_cold without mismatch, and attempts 1 to 7 below were all
+made on it.
+
+The bench now runs the integrator with VDRVH at AVDD and VDRVL at AVSS, through the bench's
+5 Ohm, as in a conversion. No plate moves all the same: the sensor's far plates sit on a quiet
+level of the bench at VCM (C1 and C2 still load CSC, and the pads stay on CS1 and CS2), and both
+arrays are parked (REF = BASE = 0). D then steers no charge, but it still sets the side of VCM on
+which OUT sits, so OUT drifts over one chopper period on each side (two cycles each), and the
+step of the calibration charge that takes it from one side to the other gives the charge per volt.
+The gain-trim calibration still runs and is printed for the model (benches/calibration.inc), but
+its code is not applied. The run is 6.45 cycles long: the first cycle sets the side, two cycles
+drift, one takes the step, two drift again. A run that calibrated on its first step and took the
+second inside a drift span would be one cycle shorter, but then any error in the first step's
+reading enters the second span twice over, and the drift is some 1e-3 of the step.
+
+### Solver tolerance
+
+The drift is a few fC a cycle on an input node near 0.9 V, and at the default reltol of 1e-3 the
+solver's own error is of that size. Eight mismatch samples at tt and at ss_cold were run with
+`signoff sim` on the new bench (OTA core extracted by Magic, other blocks schematic), at the
+default, at reltol = 5e-4, 3e-4 and 2e-4, at chgtol = 1e-16 C alone, and at reltol = 1e-4 with
+chgtol = 1e-16 C, which we take as the reference. Figures in uV. CPU is the median per run on
+the machine of this round (8 AMD EPYC cores), with other runs sharing it, and about 50 s and 330 s
+are the elapsed times of single runs.
+
+| Sample | tt default | tt 2e-4 | tt 1e-4, 1e-16 C | ss_cold default | ss_cold 2e-4 | ss_cold 1e-4, 1e-16 C |
+|---|---|---|---|---|---|---|
+| 1 | -21.5 | -13.2 | -14.3 | -37.8 | -48.8 | -49.4 |
+| 2 | -11.4 | -32.5 | -29.5 | -22.7 | -52.0 | -52.1 |
+| 3 | -97.3 | -26.0 | -28.2 | -38.2 | -51.7 | -52.1 |
+| 4 | -166.7 | 31.1 | 29.4 | -33.0 | -10.4 | -9.8 |
+| 5 | 73.3 | 60.0 | 57.5 | 1.2 | -1.5 | -1.9 |
+| 6 | 38.5 | 55.0 | 53.0 | 25.2 | -9.2 | -9.5 |
+| 7 | -63.2 | -55.1 | -67.5 | -70.1 | -91.2 | -92.3 |
+| 8 | 18.6 | 26.7 | 25.0 | 30.1 | -11.3 | -11.5 |
+| No mismatch | -22.7 | -3.7 | | -16.5 | -40.4 | |
+| CPU a run (s) | about 50 | 126 | about 330 | 78 | 127 | |
+
+At the default, 9 of the 16 samples moved by more than 15 uV (up to 196 uV), and the drifts on
+the two sides of VCM disagreed by up to 65 uV a cycle, where the reference puts them within
+2 uV. At reltol = 2e-4, 15 samples lie within 3 uV of the reference and one (tt, sample 7) within
+12.4 uV. On samples 1 to 4 at tt, chgtol = 1e-16 C alone moved them by 6 to 20 uV, reltol = 5e-4
+by 13 to 25 uV and reltol = 3e-4 by up to 24 uV, while reltol = 1e-4 alone came within 1.2 uV. So
+the error is the Newton tolerance on the input node's charge, not the charge tolerance, and the
+bench keeps reltol = 2e-4 as a deck-local option.
+
+This also answers why the samples' mean at ss_cold sat about 25 uV below the figure without
+mismatch: that figure was the solver's. Converged, the figure without mismatch at ss_cold is
+-40.4 uV and the mean of the eight samples -34.5 uV. In the CI run below (merged core, boost
+change) the two are -37.8 and -39.2 uV (24 samples).
+
+### The row after the CI run
+
+In the CI run of c32be4d the row is met at tt (-116 to 96 uV), ss_cold (-116 to 38 uV) and ss_hot
+(-93 to 130 uV), and missed at ff_hot (-19 to 225 uV, mean 103 uV, sigma 41 uV). The figures
+without mismatch are -5, -38, +9 and +117 uV. The boost change of section Settling margin moved
+ss_hot from +31 to +9 uV without mismatch (scratch run before it, merged core). At ff_hot three
+scratch runs of the nominal deck (merged core, after the boost change) read:
+
+| Change at ff_hot | Drift with D = 0 / D = 1 (uV a cycle) | Offset (uV) |
+|---|---|---|
+| none | 76.2 / 83.1 | 116.7 |
+| 27 C in place of 125 C (`--at temp=27`) | 21.5 / 26.2 | 34.9 |
+| clock period doubled (`--at tperiod=1953.2n --at thigh=976.6n`) | 50.0 / 71.3 | 88.7 |
+
+A leakage into the input node or SUM would have doubled the charge a cycle with the period, and it
+fell by a quarter, so most of it is charge that a longer phase lets settle, as the earlier bench
+found at ss_hot. It grows with temperature and with the fast process, is about the same on both
+sides of VCM, and the loop bench below reads the same. Where it is set has not been found, and the
+row stays open at ff_hot.
+
+## Offset with the loop converting
+
+The offset bench holds every plate still, so it can't see a charge that needs plate activity. At
+dC = 0 the loop settles to D = 1, 0, 1, 0 in step with CH, and any part of the packets' settling
+residue that keeps its sign when the packet reverses, or a charge that depends on OUT and differs
+between the chopper states, would then read as a steady offset of the converter. The deck
+benches/offset_loop.sp measures that. It runs the integrator with its comparator at the working
+drive levels (VDRVH at AVDD, VDRVL at AVSS, each through 5 Ohm), the sensor driven (C1 = C2 =
+5 pF from CS1 and CS2 to CSC, with the pad estimates), REF at the trimmed code and BASE = 0. D
+comes from the comparator and steers the reference as in a conversion; the bench sequences RUN
+and RST as the other integrator decks do, with no controller.
+
+RST holds D at 0, so the first P2 after reset lowers OUT by a whole packet (Cref x VDD). In the
+same P2 a known charge of 1 pF x VDD, half a packet, is stepped onto CSC, downwards in one run
+("up", which lifts OUT) and upwards in the other ("down"). The loop then swings OUT by about half
+a packet either side of VCM (51 mV at the slow corners, 64 mV at tt, 80 mV at ff_hot), as far
+from the comparator's threshold as it can be. The two runs are one and the same until that
+charge, so their difference of OUT after the first P2 is twice the known charge and gives the
+volts per coulomb. The post, measure/offset_loop.py, reads OUT, D and CH 30 ns before each P2
+rises, takes the drift of OUT over the 16 packets of cycles 4 to 19, and refers its charge per
+cycle to the OTA input through the input node's capacitance, as the offset bench does. The span
+starts above VCM in the "up" run and below it in the "down" run, so D = 1 meets CH = 1 in one and
+CH = 0 in the other. The post fails unless every cycle of the span has exactly one strobe and
+one CH edge, no D edge comes outside a strobe's 25 ns window, the ones and zeros are equal, and
+the two starts lie on opposite sides of VCM.
+
+The configuration records/sigil_records.toml (kind models, the four sign-off corners copied, the
+OTA core extracted and every other block schematic, as in the sign-off) is outside signoff/, so
+CI does not run it. `make offset-loop` runs it at every corner without mismatch, two runs at a
+time, into build/records/offset_loop, and prints each corner's figures.
+
+Results, `make offset-loop` on commit d5f5858 (merge of the rebuilt offset bench), no mismatch,
+extracted OTA, every other block schematic, options xtrtol = 7 and the offset bench's deck-local
+reltol = 2e-4:
+
+| Corner | Start | OUT at the span's start (mV) | Ones / zeros | Ones with CH = 1 | Drift (uV a cycle) | Charge (fC a cycle) | Offset (uV) |
+|---|---|---|---|---|---|---|---|
+| tt | up | +64.0 | 8 / 8 | 8 | -3.00 | 0.084 | -4.6 |
+| tt | down | -64.4 | 8 / 8 | 0 | -2.07 | 0.058 | -3.2 |
+| ss_cold | up | +51.3 | 8 / 8 | 8 | -26.60 | 0.836 | -42.8 |
+| ss_cold | down | -51.7 | 8 / 8 | 0 | -26.05 | 0.819 | -41.9 |
+| ss_hot | up | +51.3 | 8 / 8 | 8 | +16.70 | -0.525 | +26.9 |
+| ss_hot | down | -51.7 | 8 / 8 | 0 | +15.73 | -0.495 | +25.3 |
+| ff_hot | up | +79.9 | 8 / 8 | 8 | +101.54 | -2.514 | +148.7 |
+| ff_hot | down | -79.9 | 8 / 8 | 0 | +91.71 | -2.271 | +134.3 |
+
+| Corner | Loop, mean of both starts (uV) | Offset bench, no mismatch (uV) | Offset bench drift with D = 0 / D = 1 (uV a cycle) | Cf read by the loop (pF) | Input node (pF) | CPU, loop / offset bench (s) |
+|---|---|---|---|---|---|---|
+| tt | -3.9 | -3.7 | -4.2 / -0.7 | 28.02 | 18.15 | 474 / 118 |
+| ss_cold | -42.3 | -40.4 | -25.1 / -25.2 | 31.45 | 19.55 | 576 / 125 |
+| ss_hot | +26.1 | +21.9 | +19.6 / +7.6 | 31.44 | 19.55 | 530 / 94 |
+| ff_hot | +141.5 | +114.1 | +55.0 / +100.8 | 24.76 | 16.90 | 543 / 132 |
+
+The offset bench's figures come from `signoff sim signoff/sigil.toml offset --corner C --samples 0`
+on the same commit (extracted OTA, no mismatch).
+
+- At tt, ss_cold and ss_hot the loop reads within 4.2 uV of the quiet bench, and its two starts
+  agree within 1.6 uV. Plate activity and the pairing of D with CH add no offset that this bench
+  resolves there.
+- At ff_hot the loop reads 27 uV more than the quiet bench, and its two starts differ by 14 uV
+  (D = 1 with CH = 1 the higher). The ff_hot figure depends on the solver's tolerance far more
+  than the others (see the attempts below): at reltol = 1e-4 and chgtol = 1e-16 C it read
+  +124.5 uV with the starts 1.8 uV apart, 10 uV above the quiet bench at its own tolerance. The
+  quiet bench there differs by 46 uV a cycle between D = 0 and D = 1, which the loop, switching D
+  every cycle, does not show.
+- The two halves of each span (cycles 4 to 11 and 12 to 19) agree within 5.5 uV at every corner,
+  so a span of 8 cycles would give the same figures to about that, at about a third less time.
+- OUT still moves by up to 150 uV in the last 100 ns before each sample, after the chopper's
+  edge in P1. The waveform repeats every two cycles and the span is even, so this cancels.
+- Every corner showed 21 strobes, 21 CH edges and 21 P2 rises in each run of 21 cycles, and 21 D
+  edges in the "up" run and 20 in the "down" run, which takes two ones before it locks.
+
+### Attempts, loop offset
+
+| # | What was changed | What was run | Figure (mean of both starts; up, down) |
+|---|---|---|---|
+| 1 | first deck, sign-off options only (xtrtol = 7, default reltol and chgtol) | `signoff sim records/sigil_records.toml offset_loop --samples 0` at each corner, commit 75f138a | tt -0.9 (+2.6, -4.3), ss_cold -48.3 (-50.9, -45.7), ss_hot -3.3 (-0.1, -6.6), ff_hot +75.7 (+77.2, +74.2) uV; 4.2 min CPU at tt |
+| 2 | chgtol = 1e-16 C in a scratch copy of the deck (not committed) | ss_cold and ff_hot, otherwise as 1 | ss_cold -45.2 (-45.8, -44.6), ff_hot +21.3 (-0.7, +43.4) uV |
+| 3 | the offset bench's reltol = 2e-4 in the deck (committed) | `make offset-loop`, commit d5f5858 | the tables above; 7.9 to 9.6 min CPU a corner |
+| 4 | reltol = 1e-4 and chgtol = 1e-16 C in a scratch copy of the deck (not committed) | ff_hot | ff_hot +124.5 (+123.6, +125.4) uV, Cf 24.77 pF; 1413 s CPU, 2.6 times attempt 3 |
+
+At the default tolerances, 2-cycle pieces of the tt span scattered by about 40 uV (0.7 fC a
+cycle), and the figure at ff_hot moved from +76 to +21 uV with chgtol alone. At reltol = 2e-4 the
+starts and the halves of the span agree within a few uV at every corner, but ff_hot moved again,
+to +142 uV, and at reltol = 1e-4 with chgtol = 1e-16 C it came back to +124.5 uV. The deck keeps
+the offset bench's reltol = 2e-4, so the two benches stand side by side at one tolerance; the
+ff_hot figures of both carry an error of the order of 20 uV from it.
+
+## Settling margin
+
+The settling row (settle.settle_ns, at most 400 ns) was met at 384 ns at ss_cold. It also moved by
+10 to 20 ns with the solver's time step. We changed the measure and the boost pulse of the clock
+generator, and left the OTA alone. Every figure below is from `signoff sim` on the schematic blocks
+with the extracted OTA core. Unless a row says otherwise, the sign-off corners ran under
+signoff/sigil.toml (xtrtol = 7, default chgtol) and the crossings under crossings/sigil_crossings.toml
+(xtrtol = 7, chgtol = 1e-16 C).
+
+### What sets the settling time
+
+The settle records now keep BOOST, P1 and STB. At ss_cold, with the first boost pulse (125 ns in the
+clkgen bench), the error of the worst packet (dC = -0.8 pF, CH = 0, OUT rising) decays with a
+time constant of about 30 ns while the boost is on. It then decays at 52 to 55 ns once the boost is
+off. As the boost ends, the OTA kicks OUT downwards by about 2 % of the full-scale step (4 mV at
+ss_cold). This happens for both packet signs, and is somewhat larger with CH = 0. The kick adds to the
+remaining error of the rising packet and partly cancels that of the falling one, so the negative
+packet is the worst at every corner. The kick is set inside the OTA. Slowing BOOST's falling edge made
+it larger, and a stronger driver did not change it. So a longer pulse helps only until the kick
+dominates:
+
+- the boosted error at the end of the pulse falls by e for each 20 to 30 ns more of boost
+- after the kick, the error decays at about 52 ns, and the kick alone needs about 170 ns to get
+  within 0.1 %
+
+At ss_cold the best pulse is about 160 to 185 ns (below).
+
+### Measure
+
+measure/settle.py took the band crossing as the last raw time point outside the band. In the tail
+the solver's steps reach 5 ns, so the figure could be up to a step early. The crossing is now
+interpolated linearly between that point and the next one. tests/test_settle.py holds it to an
+exponential sampled every 5 ns, within 0.15 ns of the exact crossing. The old code fails those tests
+by up to 4.5 ns. The crossed corners have no started bias current to compare with, so the measure no
+longer prints ibias_ratio there (the deck's own ibias_ua is still printed). Before this change the
+settle post exited with an error at every crossing. At the sign-off corners it is unchanged.
+
+### Boost pulse
+
+The first pulse came from an RC ramp that was not cleared between pulses, sensed by a balanced
+inverter. That gave 125 ns at ss_cold, 97 to 110 ns with low passives at ss, and 130 ns at ff with
+high passives. It was shortest where the OTA is slowest. The new pulse has the following:
+
+- The ramp is cleared by an nfet on n2 outside P2, so the width no longer depends on the clock and
+  the first pulse after reset is as wide as the rest.
+- The sense inverter is a strong nfet (2/0.5) against a weak pfet (0.42/2), so it trips near the
+  nfet threshold. That is a larger part of VDD at the slow corners, so the pulse is longest there.
+- res_high_po is 600 um long (was 520).
+
+| Corner | Boost width (ns), first pulse | Boost width (ns), kept pulse |
+|---|---|---|
+| tt | not run | 126 |
+| ss_cold | 125 | 180 to 182 |
+| ss_hot | not run | 164 to 167 |
+| ff_hot | not run | 88 to 91 |
+| ff, 1.62 V, 125 C, rc low | 102 | 101 |
+| tt, rc high | 116 | 161 |
+| tt, rc low | 91 | 96 |
+| ss, 1.62 V, -40 C, rc low | 97 | 110 |
+| ff, 1.98 V, 125 C, rc high | 130 | 151 |
+
+The kept pulse at the sign-off corners is read from the settle records, and at the crossings from the
+clkgen bench. The first pulse at ss_cold is from the clkgen bench in a scratch configuration that
+holds the sign-off corners (chgtol = 1e-16 C), and at the crossings from the earlier crossings table.
+
+The settle records at tt, ss_cold and ff_hot, and at ss with low passives, show one BOOST pulse for
+every P2. It starts 0.1 to 0.5 ns after P2 rises. BOOST is below 10 % of the supply whenever P1 or STB
+is above 10 %.
+
+### Attempts
+
+All settle runs used the default 5 ns print step and the interpolating measure, except the 384.1 ns
+of attempt 0, which is from the old measure (384.2 ns when the same records are read with the new
+one). The widths come from the settle records, except in attempts 0 and 1, which are from the clkgen
+bench.
+
+| # | Change | Boost at ss_cold / ss_hot (ns) | Settle at ss_cold / ss_hot (ns) |
+|---|---|---|---|
+| 0 | first pulse | 125 / not read | 384.1 / 361.5 |
+| 1 | ramp cleared, threshold sense, 665 um | 200 / 184 | 367.9 / 358.9 |
+| 2 | as 1, BOOST falling edge slowed (driver nfet 0.42/4) | 205 / - | 376.2 / - |
+| 3 | as 1, 540 um | 164 / 149 | 353.9 / 358.4 |
+| 4 | as 3, stronger BOOST driver (nfet 3, pre-driver pfet 2) | 163 / - | 359.4 / - |
+| 5 | as 1, 600 um (kept) | 181 / 165 | 353.2 / 352.2 |
+| 6 | as 5, sense inverter with less skew (nfet 1/0.5, pfet 0.42/1), not kept | 187 / - | 360.2 / - |
+
+Attempt 6 also ran at ff, 1.98 V, 125 C with high passives. There the pulse grew from 151 to 178 ns
+(clkgen bench) and the worst settling stayed at 368.7 ns, against 368.0 ns with the kept pulse.
+
+A first cut at 770 um gave 162 ns at tt in the clkgen bench (about 17 uA more converting current). It
+was not run in the settle bench. Attempts 3 and 4 differ by 5.5 ns, but their waveforms agree to
+0.01 % of the step up to 300 ns. This shows how finely the 0.1 % crossing depends on the last tens of
+microvolts.
+
+### Solver settings
+
+These ran at the kept circuit, on uncommitted copies of benches/settle.sp with `rusage` after each
+run. Each copy was in its own scratch copy of signoff/sigil.toml, so the common [spice] options
+(xtrtol = 7) were unchanged. Iterations are per packet run (pos 1, pos 2, neg 1, neg 2).
+
+| Corner | Setting | pos CH0 | pos CH1 | neg CH0 | neg CH1 | Worst (ns) | Iterations | Rejected points |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | .tran 5n (committed) | 317.8 | 269.0 | 353.2 | 338.4 | 353.2 | 8552, 9067, 8356, 8994 | 252 to 280 |
+| ss_cold | .tran 1n | 316.3 | 268.9 | 364.4 | 336.5 | 364.4 | 20545, 21436, 19551, 21319 | 220 to 248 |
+| ss_cold | reltol = 1e-4, chgtol = 1e-16 | 315.2 | 271.1 | 355.9 | 336.6 | 355.9 | 49303, 53487, 49857, 52921 | 4412 to 4778 |
+| ss_hot | .tran 5n (committed) | 315.6 | 294.4 | 352.2 | 339.9 | 352.2 | 8205, 8437, 8261, 8419 | 243 to 256 |
+| ss_hot | .tran 1n | 325.4 | 302.6 | 351.8 | 340.0 | 351.8 | 20564, 20915, 20598, 20904 | 182 to 207 |
+| ss_hot | reltol = 1e-4, chgtol = 1e-16 | 324.3 | 300.9 | 351.7 | 339.7 | 351.7 | about 6 times the committed setting | |
+
+At ss_hot the three settings agree within 0.5 ns. At ss_cold the committed setting and the tight
+tolerance agree within 2.7 ns, but the 1 ns step reads 11 ns more on the negative packet with CH = 0.
+That packet's error has a slow part of about 0.05 % of the step past 350 ns, and the 1 ns run gives it
+about 0.015 % more. The full-scale step itself differs by 1 % between the 5 ns run and the other two
+(188.6 mV against 186.6 and 186.1 mV). The deck keeps its 5 ns step. A 1 ns step costs 2.4 times the
+iterations and the tight tolerance 6 times, and neither gave a figure that the other confirms at
+ss_cold. We read the bench as good to about 10 ns at ss_cold and 1 ns at ss_hot. A run with both the
+1 ns step and the tight tolerance would settle which figure is right. It has not been run.
+
+### Kept circuit
+
+| Bench, corner | Figures |
+|---|---|
+| settle, tt | 210.4 / 194.9 / 276.0 / 266.7 ns (pos CH0, pos CH1, neg CH0, neg CH1), worst 276.0, bias ratio 1.008 |
+| settle, ss_cold | 317.8 / 269.0 / 353.2 / 338.4 ns, worst 353.2, bias ratio 1.007 |
+| settle, ss_hot | 315.6 / 294.4 / 352.2 / 339.9 ns, worst 352.2, bias ratio 1.008 |
+| settle, ff_hot | 208.3 / 227.3 / 230.8 / 236.3 ns, worst 236.3, bias ratio 1.008 |
+| loop, tt | 12 ones, 223.5 mV, 16 CH edges, no stuck cycle, 1 to 1 strobes a P2, no stray D |
+| loop, ss_cold | 11 ones, 200.0 mV, 16 CH edges, no stuck cycle, 1 to 1 strobes a P2, no stray D |
+| ota_ac, ss_cold | 67.61 deg, 77.95 dB (unchanged) |
+| conv, tt, dC = +0.5 pF | count 96, 223.8 mV, iavdd_ua 173.2 uA (168 before, at most 190), no stray D, no CH or strobe fault |
+
+The ss_hot settle figure is from a scratch copy of signoff/sigil.toml identical to it. Every other
+figure is from signoff/sigil.toml.
+
+### Crossed corners
+
+Schematic blocks with the extracted OTA, under crossings/sigil_crossings.toml (chgtol = 1e-16 C),
+kept circuit. The Makefile's crossings target now runs settle too.
+
+| Corner | settle: pos CH0 / CH1, neg CH0 / CH1, worst (ns) | ota_ac: margin (deg), gain (dB) | clkgen: gaps (ns), boost (ns), current (uA) |
+|---|---|---|---|
+| ff, 1.62 V, 125 C, rc low | 171.8 / 150.5, 230.4 / 228.8, 230.4 | 71.1, 73.0 | 6.7 to 7.2, 101, 5.7 |
+| tt, rc high | 297.0 / 256.6, 338.8 / 321.8, 338.8 | 72.1, 78.2 | 10.0 to 10.4, 161, 7.7 |
+| tt, rc low | 143.2 / 108.0, 218.4 / 214.8, 218.4 | 67.0, 77.8 | 6.0 to 6.4, 96, 6.2 |
+| ss, 1.62 V, -40 C, rc low | 130.3 / 192.0, 239.9 / 236.7, 239.9 | 61.6, 77.3 | 7.7 to 7.9, 110, 5.4 |
+| ff, 1.98 V, 125 C, rc high | 254.9 / 189.8, 368.0 / 359.1, 368.0 | 75.8, 77.1 | 10.4 to 10.6, 151, 9.9 |
+
+With the first pulse, settle at ss with low passives read 246.5 ns. That is the only crossing we ran
+before the change. Low passives raise the bias current there (5.2 uA against 3.5 uA at ss_cold), so
+this is not the slow crossing. The slow one is ff with high passives at 125 C, where the bias is
+5.1 uA and the threshold sense gives only 151 ns. There the negative packet with CH = 0 reads 368 ns,
+inside the 400 ns limit but over the 360 ns aimed at. The margins and gains are those of the earlier
+table, as expected for a static bench. The clock generator's current at ff with high passives fell
+from 11.6 to 9.9 uA. Every clkgen bench check (strobe order, CH alternation, CH and strobe edges, reset,
+freeze with EN low) reads 1 at every crossing. The clkgen bench has no width window, so it was not
+changed.
+
+### Open
+
+- The 360 ns aim is missed at ff, 1.98 V, 125 C with high passives (368 ns) and, with a 1 ns step,
+  at ss_cold (364 ns). Both are inside the 400 ns limit. The pulse width cannot recover them.
+  At the crossing, 151 and 178 ns gave the same figure (attempt 6), and at ss_cold every width from
+  160 to 185 ns gave 353 to 359 ns. The floor is the OTA's kick at the end of the boost, which is
+  outside the clock generator.
+
 ## Crossed corners
 
 Each block's shortest bench ran once at the crossings of the specification's ranges that the
@@ -538,7 +876,9 @@ Every block works at every crossing and no row is missed. Two of the plan's budg
 boost pulse is 91 and 97 ns wide with low passives (the plan asks about 120 ns, the block bench
 100 to 140 ns), because its RC follows the passives, and the clock generator draws 11.6 uA at
 ff with high passives against 10 uA (11.1 uA before the held nodes). The P1 margin is thinnest
-at ss with low passives (61.5 degrees against 60). These stand in the pending list.
+at ss with low passives (61.5 degrees against 60). This table is from before the boost change of
+section Settling margin. Since then the pulse is 96 to 161 ns at the crossings, the clock
+generator draws 9.9 uA at ff with high passives, and the table there adds the settle bench.
 
 
 ## Controller flow
@@ -725,6 +1065,18 @@ schematic blocks with the extracted OTA core:
 | dead-zone half-width (aF) | 41 | 38 | 60 | 50 |
 | noise at 4096 cycles (aF) | 6.6 | 6.7 | 9.1 | 6.9 |
 
+In the CI run of c32be4d (merged core, offset bench at the working drive levels, longer boost)
+the model bench read these parameters, and the noise and agreement rows ran on them:
+
+| | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| A (dB), P2 crossover (MHz) | 78.0, 4.50 | 78.0, 3.72 | 74.2, 3.34 | 76.6, 5.40 |
+| Cref, Cf, Cin (pF) | 2.000, 28.01, 18.15 | 2.011, 31.44, 19.55 | 2.011, 31.45, 19.55 | 1.992, 24.77, 16.90 |
+| residual offset (uV) | -4.6 | -37.8 | 9.1 | 116.7 |
+| effective slew into 10.4 pF (uA) | 21.4 | 12.1 | 16.6 | 31.6 |
+| noise at 4096 cycles (aF) | 6.6 | 6.7 | 9.1 | 6.9 |
+| model minus transistor count at +-0.5 pF | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
 The effective slew is far below the boost's 70 uA, because the settle bench's time also holds the
 50 ns plate edges, which the model does not draw. It only sets how much of a packet is left at
 the end of P2: for the full-scale packet 5e-6 of it at tt and 1.1e-4 and 1.5e-4 at ss_cold and ss_hot.
@@ -806,6 +1158,119 @@ and ff_hot, so the noise row fails at each.
   from its own Q, which leaves CH at 0: the model read a chopper rate of 0 from the offset bench's
   record and gave 31.6 aF at tt (scratch signoff sim of a patched copy).
 
+## Simulation time, fifth round
+
+The CI run of de4897b took 6032 s and 615.1 CPU minutes on the slower machine (8 cores reporting
+"Intel Xeon Processor @ 2.00GHz"), 100 of CI's 120 minutes. The offset samples and the twelve
+conversions took most of it, and the offset bench now needs a tighter tolerance (section Offset at
+the working drive levels), which doubles its time. Every run now prints its own CPU seconds
+(cpu_s, read from /proc by benches/cpu.sh in each deck, and from the process and its children in
+the command benches), and `make test` ends with a table of them by bench (measure/cpu.py).
+
+**Merged fingers.** Magic extracts the drawn core as 197 transistors, because every finger and every
+dummy is its own device, where the schematic has 40. `make layout` now runs `signoff extract` on the
+core and layout/merge_fingers.py, which writes build/extracted/sigil_ota_merged.spice with each set
+of parallel fingers as one device: same model, L, gate and bulk, the same pair of drain and source
+in either order, W, ad, as, pd and ps summed and nf the number of fingers, as the schematic writes
+it. Every capacitor and every other line stays as Magic wrote it, and any line it can't read stops
+it. The result is 44 devices, the schematic's 40 and four groups of shorted dummies. The
+converter's configuration names it with `extracted` on the sigil_ota cell, and signoff checks it
+against the schematic on every run (a copy with one W changed, and one with its capacitors taken
+out, were refused). The core's own configuration and the crossed corners keep Magic's netlist.
+The kit scales the corner shift of the threshold by device width, which is the finger's width on
+Magic's netlist and the total on a merged device (as in the schematic), so at ss the merged core's
+threshold shifts are about 2 % smaller (0.3 mV on 15 mV). Mismatch samples of the two netlists are
+not paired, since each draws its numbers in its own order.
+
+| Run (`signoff sim`, other blocks schematic) | Magic's netlist | Merged |
+|---|---|---|
+| ota_ac, tt: margin, gain, CPU | 69.83 deg, 78.02 dB, 62 s | 69.83 deg, 78.03 dB, 39 s |
+| ota_ac, ss_cold | 67.61 deg, 77.95 dB, 125 s | 67.49 deg, 77.99 dB, 94 s |
+| conv, tt, +0.5 / -0.5 pF: count, swing, CPU | 96, 223.5 mV, 684 s / 32, 161.3 mV, 638 s | 96, 223.5 mV, 530 s / 32, 160.1 mV, 506 s |
+| conv, ss_cold, +0.5 / -0.5 pF | 96, 176.3 mV, 645 s / 32, 177.4 mV, 587 s | 96, 176.5 mV, 500 s / 32, 177.5 mV, 433 s |
+| offset, tt, 8 samples: mean, sigma, 3 sigma | 5.8, 43.1, -123.5 to 135.0 uV | 7.1, 51.1, -146.3 to 160.5 uV |
+| offset, tt, 24 samples | not run | sigma 37.6 uV, -111.6 to 114.0 uV |
+| offset, tt, no mismatch | -3.7 uV | -4.8 uV |
+
+No stray D, CH or strobe fault in any of the eight conversions, and the current agreed within
+0.2 uA. The conversions took 23 % less CPU and the offset runs 43 % less. The two sets of eight offset
+samples are two draws, and their spreads are consistent with each other (F test, p = 0.66).
+
+**Conversion tolerance.** With the latches that hold D, CH and the strobe as held nodes, the
+conversion deck was run at reltol = 2e-3 (deck-local) on the merged core at every conversion point
+of the rows, and compared with the default:
+
+| Point | Count | Swing (mV) | iavdd (uA) | Stray D, CH and strobe faults | CPU (s) |
+|---|---|---|---|---|---|
+| tt, +0.5 pF | 96 (96) | 223.5 (223.5) | 167.6 (168.0) | 0 | 378 (530) |
+| tt, -0.5 pF | 32 (32) | 168.1 (160.1) | 166.9 (168.2) | 0 | 315 (506) |
+| tt, +0.8 pF | 115 (115) | 252.3 (252.6) | 168.4 | 0 | 331 |
+| tt, -0.8 pF | 13 (13) | 236.7 (227) | 167.9 | 0 | 301 |
+| tt, +0.5 pF, baseline code 100 | 64 (64) | 173.7 | 168.8 | 0 | 368 |
+| tt, +1.775 pF, baseline code 255 | 96 (96) | 229.3 | 172.4 | 0 | 306 |
+| ss_cold, +0.5 pF | 96 (96) | 175.6 (176.5) | 127.0 (126.7) | 0 | 381 (500) |
+| ss_cold, -0.5 pF | 32 (32) | 178.1 (177.5) | 126.9 (126.6) | 0 | 315 (433) |
+| ss_hot, +0.5 pF | 96 (96) | 179.9 (179) | 176.9 | 0 | |
+| ss_hot, -0.5 pF | 32 (32) | 173.3 (178) | 177.3 | 0 | |
+| ff_hot, +0.5 pF | 96 (96) | 286.5 (288) | 240.0 | 0 | |
+| ff_hot, -0.5 pF | 32 (32) | 255.0 (259) | 238.2 | 0 | |
+
+In brackets: the default tolerance on the merged core where it was run, else the CI run of
+de4897b (Magic's netlist). Every count and clock-integrity figure held, the peak excursion moved by
+at most 9.7 mV (a quarter of its margin is 11.8 mV) and the current by under 1.3 uA (5.5 uA), so
+the conversion deck keeps reltol = 2e-3. These ran before the boost change of section Settling
+margin. The CI run of c32be4d, with it, gave the same counts and no fault at any corner, 252.3 and
+234.9 mV at +-0.8 pF and 172.9 uA at tt.
+
+**CPU table.** The CI run of c32be4d (.ci/run on a clean clone, this machine: 8 cores reporting
+"AMD EPYC"; three scratch runs shared it for a few minutes) took 1960 s and 218.0 CPU minutes. The table is
+the one that `make test` printed at its end, from the cpu_s of every run of the converter's
+sign-off, and /usr/bin/time for the make steps (the sign-off of the converter includes its runs and
+faults; the core's own sign-off took 0.6 CPU minutes, its DRC, LVS and extraction included).
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| offset samples (24 a corner, reltol 2e-4) | 96 | 104.9 |
+| offset without mismatch | 4 | 4.2 |
+| conv (twelve conversions, reltol 2e-3) | 12 | 61.4 |
+| bits | 4 | 11.1 |
+| settle | 4 | 6.8 |
+| model (its noise runs, its own offset runs and the model itself) | 4 | 6.5 |
+| loop | 4 | 5.3 |
+| ota_ac | 4 | 3.4 |
+| flow | 1 | 3.4 |
+| wakeup | 4 | 2.2 |
+| pd | 4 | 1.1 |
+| startup | 4 | 0.3 |
+| agree (the model only; it read the conv runs) | 4 | 0.1 |
+| logic | 1 | 0.1 |
+| fault clkgen_divider_feedback (four offset runs) | 4 | 3.8 |
+| fault bias_resistor_length, fault ctrl_ones_rising_edge | 2 | 0.2 |
+| pytest | | 0.8 |
+| sign-off of the core (DRC, LVS, extraction, stability_core) | | 0.6 |
+| whole .ci/run | | 218.0 |
+
+In that run the model bench took the loop-gain and settle runs of the sign-off at every corner,
+and the agree bench the conversions and the model's parameters. The sign-off's offset runs without
+mismatch had not started when the model bench looked for them, so it ran its own. The conversions
+took 245 to 362 s each here, against 10 to 11 minutes with Magic's netlist at the default
+tolerance. On the slower machine, where single runs took 2.0 to 2.9 times as long in earlier rounds,
+the run would take about 440 to 630 CPU minutes and 65 to 95 minutes, which is an estimate and was
+not run. That misses the target of 400 CPU minutes and 55 minutes there, because the offset
+samples, half of the work, run at reltol = 2e-4. An offset run that calibrates on its first step
+would be a cycle shorter, but not correct (section Offset at the working drive levels).
+
+## Converting current
+
+The row's figure, conv.iavdd_ua, is AVDD plus all of VDRVH, and VDRVH also charges the sensor's
+plates and pads, which the specification leaves to the bench. The figure is kept as the stricter
+one. The conversion deck now reads the current into CS1 and CS2 through two 0 V sources at the
+bench's pins, and measure/conv.py prints the sensor's share of VDRVH (isensor_ua: CS1 is pulled up
+in P2 and CS2 in P1, so the pin current over those windows, with its sign, is what VDRVH gives the
+sensor) and AVDD plus the arrays' own drive (iavdd_arrays_ua, the total less that share). A first
+cut took the positive part of the pin current alone, which read 27 uA against 23.4 uA of the whole
+VDRVH at tt, because charge that comes and goes while a pin is held high was counted one way only.
+
 ## Budgets of the plan that are not met
 
 No row of the specification is missed by these. They are figures that the plan set for a block
@@ -814,7 +1279,6 @@ or for the run, and they stay here until they are met.
 | Budget | Plan | Best figure | Where it comes from |
 |---|---|---|---|
 | Comparator offset, 3 sigma | 5 mV | 6.6 mV at tt (sigma 2.19 mV) | 30-seed scratch run of the first cut, not rerun since. A wider input pair would meet it at about twice the input capacitance. |
-| Input node in P2 | 15 pF | 18.7 pF at tt | Parked groups of both arrays load it. Settling holds (377 ns at ss_hot in the CI run of 8e7354c), and the model's noise, which carries it (18.1 pF at tt, 19.5 pF at the slow corners, read from the netlist), is 6.6 to 9.1 aF against 25 aF. |
-| Boost pulse at crossed corners | 100 to 140 ns | 91 ns (tt, rc low), 97 ns (ss_cold, rc low) | `make crossings`, section Crossed corners. Its RC follows the passives. |
-| Clock generator current at crossed corners | 10 uA | 11.6 uA (ff, rc high) | `make crossings`, section Crossed corners. |
-| Whole CI run | 30 minutes on 8 cores (150 CPU minutes) | 5767 s and 630.1 CPU minutes on the clean clone of be4ffeb (a faster machine). On the slower machine (2.0 GHz Xeon cores) the clean clone of de4897b took 6032 s and 615.1 CPU minutes | The README gives the time of each CI run. The default chgtol and the shared block runs cut the work (section Simulation time, fourth round); the offset row widened at tt with the default chgtol. |
+| Input node in P2 | 15 pF | 18.7 pF at tt | Parked groups of both arrays load it. Settling holds (353 ns at ss_cold and 352 ns at ss_hot, section Settling margin), and the model's noise, which carries it (18.1 pF at tt, 19.5 pF at the slow corners, read from the netlist), is 6.6 to 9.1 aF against 25 aF. |
+| Boost pulse | 100 to 140 ns | 96 ns (tt, rc low) to 181 ns (ss_cold) | `make crossings` and the settle records, section Settling margin. The pulse is now made longest at the slow corners on purpose, where settling needs it; the window of the plan is no longer the aim. |
+| Whole CI run | 30 minutes on 8 cores (150 CPU minutes); 400 CPU minutes and 55 minutes on the slower machine | 1960 s and 218.0 CPU minutes on the clean clone of c32be4d (8 AMD EPYC cores); about 440 to 630 CPU minutes and 65 to 95 minutes on the slower machine by estimate | The README gives the time of each CI run; the CPU table is in section Simulation time, fifth round. The offset samples at reltol = 2e-4 are half of the work. |
