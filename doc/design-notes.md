@@ -597,8 +597,13 @@ scratch runs of the nominal deck (merged core, after the boost change) read:
 A leakage into the input node or SUM would have doubled the charge a cycle with the period, and it
 fell by a quarter, so most of it is charge that a longer phase lets settle, as the earlier bench
 found at ss_hot. It grows with temperature and with the fast process, is about the same on both
-sides of VCM, and the loop bench below reads the same. Where it is set has not been found, and the
-row stays open at ff_hot.
+sides of VCM, and the loop bench below reads the same. Read within the cycles of the first run,
+OUT rises by about 3.2 mV from late P2 across the strobe into P1 and falls back by 3.0 mV in the
+first 150 ns of P1, and the rest of the cycle moves it by under 0.4 mV. The drift of about 80 uV a
+cycle is the small difference of those two steps, which are about half as large at 27 C. The
+strobe rises 4 ns before P2 falls (978 and 982 ns into the cycle). The comparator's kick at the
+strobe and its recovery are the next suspects. Where the charge is set has not been found, and
+the row stays open at ff_hot.
 
 ## Offset with the loop converting
 
