@@ -601,9 +601,11 @@ sides of VCM, and the loop bench below reads the same. Read within the cycles of
 OUT rises by about 3.2 mV from late P2 across the strobe into P1 and falls back by 3.0 mV in the
 first 150 ns of P1, and the rest of the cycle moves it by under 0.4 mV. The drift of about 80 uV a
 cycle is the small difference of those two steps, which are about half as large at 27 C. The
-strobe rises 4 ns before P2 falls (978 and 982 ns into the cycle). The comparator's kick at the
-strobe and its recovery are the next suspects. Where the charge is set has not been found, and
-the row stays open at ff_hot.
+strobe rises 4 ns before P2 falls (978 and 982 ns into the cycle). With the comparator's input
+taken off OUT and held 10 mV from VCM (a scratch copy of the deck's integrator, run outside CI)
+the figure at ff_hot was +100.8 uV against +116.7 uV, so the comparator's kick is a small part of
+it, and the step belongs to the integrator's own change from P2 to P1. Where the charge is set
+has not been found, and the row stays open at ff_hot.
 
 ## Offset with the loop converting
 
