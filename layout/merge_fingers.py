@@ -93,12 +93,13 @@ def main(argv):
         return 2
     source, target = pathlib.Path(argv[1]), pathlib.Path(argv[2])
     try:
-        merged = merge(source.read_text())
+        extracted = source.read_text()
+        merged = merge(extracted)
     except (OSError, NetlistError) as error:
         print(f"{source}: {error}", file=sys.stderr)
         return 1
     target.write_text(merged)
-    before = sum(1 for line in source.read_text().splitlines() if line.startswith(("X", "x")))
+    before = sum(1 for line in extracted.splitlines() if line.startswith(("X", "x")))
     after = sum(1 for line in merged.splitlines() if line.startswith(("X", "x")))
     print(f"{target}: {before} fingers in {after} devices")
     return 0

@@ -1,6 +1,5 @@
 """Bias current of a bench that starts from an operating point, against the started bias."""
 
-import re
 import sys
 
 from measure import wrdata
@@ -9,18 +8,11 @@ from measure.wrdata import MeasureError
 # Reference current of the started bias at each corner (startup.ibias_ua: the kicked bias,
 # one N unit with its cascode), from the startup bench on the schematic.
 STARTED_UA = {"tt": 5.01, "ss_cold": 3.51, "ss_hot": 5.13, "ff_hot": 7.50}
-LINE = re.compile(r"^ibias_ua\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def printed_current(text):
     """The one ibias_ua that a deck printed, in uA."""
-    values = LINE.findall(text)
-    if len(values) != 1:
-        raise MeasureError(f"the deck printed ibias_ua {len(values)} times, not once")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise MeasureError(f"unparsed ibias_ua: {values[0]}") from None
+    return wrdata.printed_once(text, "ibias_ua")
 
 
 def ratio(text, corner):

@@ -1,11 +1,11 @@
 """Residual offset of the integrator with the loop converting at dC = 0, from the drift of OUT over equal ones and zeros."""
 
-import re
 import sys
 
 import numpy as np
 
 from measure import wrdata
+from measure.loop import DECISION_WINDOW
 from measure.signal import counts_between, crossings, logic_level, rising_edges, stray_edges
 from measure.wrdata import MeasureError
 
@@ -14,7 +14,6 @@ CALIBRATION_CYCLE = 1           # first sample after the P2 that took the known 
 SPAN_START = 4                  # cycles after the first P2 out of reset
 SPAN_CYCLES = 16
 SAMPLE_LEAD = 30e-9             # OUT, D and CH read this long before each P2 rises
-DECISION_WINDOW = 25e-9         # as the loop bench allows a strobe
 
 VECTORS = ["v(out)", "v(d)", "v(stb)", "v(ch)", "v(p2)", "v(rst)", "v(clk)"]
 LOGGED = ("cinput_pf", "qkick_pc")
@@ -120,16 +119,7 @@ def figures(records, supply, dvdd, vcm, cinput_pf, qkick_pc):
 
 def logged(text):
     """The values that the deck echoed, each exactly once."""
-    values = {}
-    for name in LOGGED:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise MeasureError(f"the deck printed {name} {len(found)} times, not once")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MeasureError(f"unparsed {name}: {found[0]}") from None
-    return values
+    return {name: wrdata.printed_once(text, name) for name in LOGGED}
 
 
 def main():

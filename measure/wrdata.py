@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import resource
 from pathlib import Path
 
@@ -71,6 +72,17 @@ def figure(name, value, digits=6):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name}: no value")
     return f"{name} = {value:.{digits}g}"
+
+
+def printed_once(text, name):
+    """The one value that a deck printed as `name = value`."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"the deck printed {name} {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"unparsed {name}: {found[0]}") from None
 
 
 def cpu_seconds():
