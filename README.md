@@ -96,7 +96,10 @@ doc/datasheet.md gives the figures per corner.
 ## CPU time
 
 That run of .ci/run took 1960 s on 8 cores and 218.0 CPU minutes, on a machine whose 8 cores
-report "AMD EPYC". The CI aims at 30 minutes; this run is 2.7 minutes over it here. The run before,
+report "AMD EPYC". The CI aims at 30 minutes; this run is 2.7 minutes over it here. A second run,
+on a clean clone of 2c09906 (the measurement helpers shared, no bench or circuit changed), gave the
+same value for every row in 2105 s and 240.7 CPU minutes on the same machine, so the CPU time of a
+run moves by about 10 % between runs here. The run before,
 on the commit de4897b, took 6032 s and 615.1 CPU minutes on a slower machine (8 cores reporting
 "Intel Xeon Processor @ 2.00GHz"), where single runs took 2.0 to 2.9 times as long as here (a
 128-cycle conversion 23 to 28 minutes of CPU there, 10 to 11 here at the same settings). By that
