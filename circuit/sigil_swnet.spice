@@ -166,8 +166,23 @@ XCS1 SUM AVSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 * 0.9 V on it, pfet_01v8_lvt W/L = 60/0.35 measured 410 Ohm (2/0.35 measured 13 kOhm), so
 * W = 84 scales to about 293 Ohm. With the parked arrays the input node is about 18.5 pF.
 * nfet_01v8 is useless at 0.9 V and ss_cold, so there is no n half.
-XSV CSC P1EB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=24.4 as=24.4 pd=168.6 ps=168.6
+XSV CSC P1EB vcmsw AVDD sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=24.4 as=24.4 pd=168.6 ps=168.6
 XSS CSC P2EB SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=24.4 as=24.4 pd=168.6 ps=168.6
+
+* Far side of the VCM switch, a copy of SUM's minimum load
+* As a switch opens, its channel charge leaves on both sides, in shares set by what each side
+* looks like during the edge. The SUM switch's share on the input node is lost with the next
+* reset and the VCM switch's share is carried into the next P2, so the two cancel only if both
+* switches face the same far side. SUM is about 3 pF at that speed, and with VCM straight on its
+* switch the SUM switch left about 54 % of its charge on the input node and the VCM switch about
+* 49 %. The channel charge grows from 21 fC at ss_cold to 120 fC at ff_hot, so the difference
+* read +117 uV of offset at ff_hot and -38 uV at ss_cold. With the VCM switch also facing 3 pF
+* the figures without mismatch lie within 25 uV at every corner. 740 Ohm keeps the 3 pF apart
+* from VCM during the edge, and resets the input node in about 0.8 kOhm x 22.5 pF = 18 ns plus
+* the switch's 6 ns at ss_cold, some 19 time constants of P1.
+XRV vcmsw VCM AVSS sky130_fd_pr__res_high_po w=1.41 l=2
+XCV0 vcmsw AVSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCV1 vcmsw AVSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * Half-size dummies on both sides of each switch, clocked in antiphase
 * Each dummy's gate is the local inverse of its switch's gate, so the dummy turns on only after
@@ -176,11 +191,10 @@ XSS CSC P2EB SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=24.4 as=24.4 pd
 * still-closed switch, which left about 30 fC per cycle on Cf at tt.
 XDGV P1EB p1dummy AVDD AVSS sigil_swnet_inv wn=1.4 wp=2.8
 XDGS P2EB p2dummy AVDD AVSS sigil_swnet_inv wn=1.4 wp=2.8
-* The input-node side of the VCM dummy is trimmed below half size. At half size the island of
-* SUM and the input node kept about 2.3 fC per cycle of the switches' charge (130 uV at the input,
-* offset bench at tt), falling by about 0.75 fC per um of this dummy's width.
-XDV1 CSC p1dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=39 l=0.35 ad=11.3 as=11.3 pd=78.6 ps=78.6
-XDV2 VCM p1dummy VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
+* The input-node side of the VCM dummy is 1 um over half size. Each um of it moved the offset
+* bench's figure without mismatch by +36 uV at tt and +89 uV at ff_hot.
+XDV1 CSC p1dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=43 l=0.35 ad=12.47 as=12.47 pd=86.6 ps=86.6
+XDV2 vcmsw p1dummy vcmsw AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
 XDS1 CSC p2dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
 XDS2 SUM p2dummy SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
 
