@@ -62,9 +62,10 @@ CHOLD hold_src csc {chold}
 .csparam qstep={chold*vstep}
 .csparam vcmlevel={vcm}
 * The drift is a few fC a cycle on an input node near 0.9 V, and at the default reltol of 1e-3 the
-* solver's error moved mismatch samples by up to 200 uV. At 2e-4, 15 of 16 samples lay within 3 uV
-* of reltol = 1e-4 with chgtol = 1e-16 C and one within 12 uV, at about twice the default's time.
-.options reltol=2e-4
+* solver's error moved mismatch samples by up to 200 uV. At 1e-4, 8 samples at ff_hot lay within
+* 1.3 uV of reltol = 1e-4 with chgtol = 1e-16 C, where 2e-4 moved three of them by 14 to 40 uV; it
+* takes about a tenth longer than 2e-4.
+.options reltol=1e-4
 .tran 20n {tlast+20n}
 
 .control

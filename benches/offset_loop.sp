@@ -41,7 +41,7 @@ CKICK kick_src csc {chold}
 .csparam qkick={chold*vkick}
 * The offset bench's tolerance. At the default tolerances, chgtol = 1e-16 C moved the figure at
 * ff_hot by about 1 fC a cycle (55 uV at the input), as much as the charge it measures there.
-.options reltol=2e-4
+.options reltol=1e-4
 .tran 20n {tstop}
 
 .control

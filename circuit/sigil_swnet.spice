@@ -177,7 +177,7 @@ XSS CSC P2EB SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=24.4 as=24.4 pd
 * switch the SUM switch left about 54 % of its charge on the input node and the VCM switch about
 * 49 %. The channel charge grows from 21 fC at ss_cold to 120 fC at ff_hot, so the difference
 * read +117 uV of offset at ff_hot and -38 uV at ss_cold. With the VCM switch also facing 3 pF
-* the figures without mismatch lie within 25 uV at every corner. 740 Ohm keeps the 3 pF apart
+* the figures without mismatch lie within 31 uV at every corner. 740 Ohm keeps the 3 pF apart
 * from VCM during the edge, and resets the input node in about 0.8 kOhm x 22.5 pF = 18 ns plus
 * the switch's 6 ns at ss_cold, some 19 time constants of P1.
 XRV vcmsw VCM AVSS sky130_fd_pr__res_high_po w=1.41 l=2
@@ -191,9 +191,9 @@ XCV1 vcmsw AVSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 * still-closed switch, which left about 30 fC per cycle on Cf at tt.
 XDGV P1EB p1dummy AVDD AVSS sigil_swnet_inv wn=1.4 wp=2.8
 XDGS P2EB p2dummy AVDD AVSS sigil_swnet_inv wn=1.4 wp=2.8
-* The input-node side of the VCM dummy is 1 um over half size. Each um of it moved the offset
-* bench's figure without mismatch by +36 uV at tt and +89 uV at ff_hot.
-XDV1 CSC p1dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=43 l=0.35 ad=12.47 as=12.47 pd=86.6 ps=86.6
+* The input-node side of the VCM dummy is 0.5 um over half size, which centres the figures without
+* mismatch over the corners. Each um of it moved them by +36 uV at tt and +89 uV at ff_hot.
+XDV1 CSC p1dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=42.5 l=0.35 ad=12.33 as=12.33 pd=85.6 ps=85.6
 XDV2 vcmsw p1dummy vcmsw AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
 XDS1 CSC p2dummy CSC AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6
 XDS2 SUM p2dummy SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 ad=12.2 as=12.2 pd=84.6 ps=84.6

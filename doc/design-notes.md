@@ -573,7 +573,8 @@ the two sides of VCM disagreed by up to 65 uV a cycle, where the reference puts 
 12.4 uV. On samples 1 to 4 at tt, chgtol = 1e-16 C alone moved them by 6 to 20 uV, reltol = 5e-4
 by 13 to 25 uV and reltol = 3e-4 by up to 24 uV, while reltol = 1e-4 alone came within 1.2 uV. So
 the error is the Newton tolerance on the input node's charge, not the charge tolerance, and the
-bench keeps reltol = 2e-4 as a deck-local option.
+bench kept reltol = 2e-4 as a deck-local option. At ff_hot that was later found short of
+converged, and the bench now runs at 1e-4 (section Switch charge on the input node).
 
 This also answers why the samples' mean at ss_cold sat about 25 uV below the figure without
 mismatch: that figure was the solver's. Converged, the figure without mismatch at ss_cold is
@@ -605,7 +606,100 @@ strobe rises 4 ns before P2 falls (978 and 982 ns into the cycle). With the comp
 taken off OUT and held 10 mV from VCM (a scratch copy of the deck's integrator, run outside CI)
 the figure at ff_hot was +100.8 uV against +116.7 uV, so the comparator's kick is a small part of
 it, and the step belongs to the integrator's own change from P2 to P1. Where the charge is set
-has not been found, and the row stays open at ff_hot.
+was not found in that round; the next section finds it.
+
+### Switch charge on the input node
+
+The charge a cycle was traced in a scratch copy of the offset deck that also saved SUM, the input
+node, the gates of the two input-node switches and of their dummies, at the four corners and at
+ff_hot at 27 C, without mismatch (commit 5e579c2, merged core, outside CI). The charge on SUM's side
+of Cf, (Cf + Cs) x V(SUM) - Cf x V(OUT) with Cf as the deck reads it, was taken just before and
+30 ns after the SUM switch opens, and the input node's charge just before and just after the VCM
+switch opens:
+
+| Corner | SUM switch opens: charge on SUM (fC) | VCM switch opens: charge on the input node (fC) | Sum (fC) | Whole cycle, bench (fC) |
+|---|---|---|---|---|
+| tt | -1.57 | +1.51 | -0.06 | +0.08 |
+| ss_cold | -0.20 | +0.68 | +0.48 | +0.74 |
+| ss_hot | -2.59 | +1.55 | -1.04 | -0.18 |
+| ff_hot | -4.59 | +2.39 | -2.20 | -1.97 |
+| ff_hot at 27 C | -2.51 | +1.89 | -0.62 | -0.59 |
+
+A cycle's offset charge is the input-node share that the VCM switch leaves as it opens, which the
+next P2 carries into SUM, less the input-node share of the SUM switch, which the next reset throws
+away after the SUM switch took its whole channel from SUM and the input node as it closed. The
+input-node dummies add their difference, and the SUM dummy gives back in P2 what it took in P1.
+With equal dummies on SUM and on the input node, the charge on SUM as the SUM switch opens is the
+SUM switch's whole part. The two events account for the whole cycle within 0.3 fC at tt, ss_cold
+and ff_hot and within 0.9 fC at ss_hot.
+
+A scratch deck of the SUM switch alone (84/0.35 lvt with its dummies, between 17 pF and 3 pF,
+its gate driven as the clock generator drives it) gave the cause. Without dummies the switch let
+go of 62, 21, 83, 120 and 82 fC (tt, ss_cold, ss_hot, ff_hot, ff_hot at 27 C), and SUM took 46.6,
+48.5, 45.0, 45.4 and 46.4 % of it. With the dummies, the charge on SUM came to -1.75, -0.19, -3.5,
+-4.70 and -2.49 fC, as in the converter. The shares move by a few per cent, but the channel charge
+moves sixfold: at 0.9 V, with the body at AVDD, the switch's overdrive is small, and it grows as the
+threshold falls with temperature and with the fast process. The VCM switch, with VCM's source on
+its far side, left about 49 % on the input node. A 5 % difference of shares on a charge that goes
+from 21 to 120 fC is the -38 to +117 uV that the row had. No dummy trim serves every corner: the
+VCM dummy, which the earlier bench trimmed to 39 um, moves the offset in proportion to the
+channel charge, so each um moved ff_hot 2.1 times as far as tt.
+
+A gate driver 8 times as strong brought SUM's share to 49.1 to 50.1 % in the scratch deck, but left
+about 1 fC at ff_hot and larger edges on both nodes, so it was not taken. Instead the VCM switch
+now faces a copy of SUM's minimum load, 3 pF of MIM behind a resistor to VCM, so both switches see
+the same far side during their edges and their input-node shares cancel at every corner. In the
+scratch deck of both switches, with 3 pF behind R, the residue at ff_hot was -11.2 fC with VCM
+straight on the switch, -3.5, -1.45, -0.47 and -0.16 fC with R = 100, 300, 1000 and 3000 Ohm. In
+the offset bench, without mismatch (`signoff sim` at each corner, scratch copies of the switch
+network, outside CI), in uV:
+
+| Far side of the VCM switch | VCM dummy (um) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| VCM (before) | 39 | -4.6 | -37.8 | +9.1 | +116.7 |
+| 2.45 kOhm (res_high_po 0.35 x 1.5), 3 pF | 42 | -21.1 | -11.9 | -64.8 | -73.6 |
+| 2.45 kOhm, 3 pF | 39 | -152.4 | -51.8 | -219.5 | -324.6 |
+| 2.45 kOhm, 4.5 pF | 42 | +17.2 | -7.3 | +8.9 | +43.6 |
+| 2.45 kOhm, 3 pF | 43 | +14.6 | +1.5 | -12.9 | +15.3 |
+| 740 Ohm (res_high_po 1.41 x 2), 2.75 pF | 43 | +6.8 | +0.6 | -40.9 | -22.0 |
+| 740 Ohm, 3 pF | 43 | +23.1 | +1.8 | -13.4 | -5.3 |
+
+The 2.45 kOhm, 3 pF, 43 um variant ran 24 mismatch samples at each corner: -56 to 110 uV at tt,
+-55 to 72 uV at ss_cold, -89 to 75 uV at ss_hot and -102 to 133 uV at ff_hot. Its resistor resets
+the input node through about 2.65 kOhm x 22.5 pF, some 60 ns at ss_cold and 8 time constants of
+P1, so the kept circuit has 740 Ohm (24 ns at ss_cold, 19 time constants).
+
+The figures above are at the bench's reltol of 2e-4, which was chosen at tt and ss_cold. At
+ff_hot the 740 Ohm, 43 um circuit read -5.3 uV at 2e-4 and +27.9 uV at reltol = 1e-4 with
+chgtol = 1e-16 C: the span below VCM moved from -23.0 to +22.2 uV a cycle. Eight mismatch samples
+at ff_hot (`signoff sim` of scratch copies of the offset deck, uV):
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | CPU a run (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| reltol 2e-4 (the bench before) | 71.5 | 47.7 | 76.3 | 12.6 | -28.7 | 30.3 | 32.1 | 22.3 | 68.7 to 76.3 |
+| reltol 1e-4 | 71.9 | 86.3 | 76.6 | -2.2 | -9.1 | 31.8 | 51.6 | 11.8 | 66.1 to 85.9 |
+| reltol 1e-4, chgtol 1e-16 C | 72.7 | 87.3 | 77.3 | -1.0 | -8.1 | 32.2 | 52.2 | 12.9 | 150.7 to 164.5 |
+
+At 2e-4 three of the eight moved by 14 to 40 uV, more than the 15 uV by which the bench's tolerance
+is chosen; at 1e-4 every one lies within 1.3 uV of the reference, for about a tenth more CPU.
+Without mismatch, reltol = 1e-4 alone read +26.9 uV, 2e-4 with gear integration +25.9 uV,
+2e-4 with chgtol = 1e-16 C +27.3 uV and 1.5e-4 +20.6 uV. The offset deck and the loop deck now
+run at reltol = 1e-4. At that tolerance, without mismatch:
+
+| VCM dummy (um), 740 Ohm and 3 pF | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 43 | +22.9 | +1.7 | -5.3 | +26.9 |
+| 42.5 (kept) | +1.9 | -4.9 | -30.8 | -16.2 |
+
+The means of the eight samples sat 13 uV above the figure without mismatch at ff_hot, and those
+of the 24-sample runs of the 2.45 kOhm variant 6 to 12 uV above it, so 42.5 um centres the rows.
+
+The resistor also keeps the VCM pin's source off the switch's edge, so the split no longer
+depends on the impedance of the user's VCM. The noise sampled on the input node stays kT/C of the
+input node, since every capacitor of a passive network settles to its own kT/C. The doubled clock
+period of the table above lowered the ff_hot figure by a quarter; the switch charge does not
+depend on the period, and SUM still sits 20 to 40 uV below VCM at the end of each phase, which at
+17 to 20 pF is a charge of the same size, but that part was not run apart.
 
 ## Offset with the loop converting
 
