@@ -1,6 +1,7 @@
 import collections
 import importlib.util
 import pathlib
+import sys
 
 import gdstk
 import pytest
@@ -10,6 +11,7 @@ SCHEMATIC = ROOT / "circuit" / "sigil_ota.spice"
 
 
 def load_script():
+    sys.path.insert(0, str(ROOT / "layout"))
     spec = importlib.util.spec_from_file_location("sigil_ota_layout", ROOT / "layout" / "sigil_ota.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

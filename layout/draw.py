@@ -1,0 +1,270 @@
+"""Drawing primitives of the SIGIL analog blocks on sky130: layers, rectangles, MOS segments, rows, rings and pins."""
+import pathlib
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+
+# RULES AND PITCHES (um)
+CONTACT_REGION = 0.36  # source or drain between two gates
+DEVICE_GAP = 0.8
+BAR_GAP = 0.26
+BAR_HEIGHT = 0.35
+CUT = 0.17
+MET1_WIDTH = 0.26
+TRACK_WIDTH = 0.32
+TRACK_PITCH = 0.6
+SPINE_WIDTH = 0.4
+SPINE_PITCH = 0.8
+RING_WIDTH = 0.5
+RING_MARGIN = 1.0
+REGION_GAP = 3.0
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    corners = (snap(x0), snap(y0)), (snap(x1), snap(y1))
+    cell.add(gdstk.rectangle(*corners, layer=layer[0], datatype=layer[1]))
+
+
+def cut_row(start, stop, size, space):
+    """Centres of as many cuts as fit between start and stop."""
+    count = max(1, int((stop - start - size) // (size + space)) + 1)
+    span = count * size + (count - 1) * space
+    first = snap(start + (stop - start - span) / 2 + size / 2)
+    return [first + index * (size + space) for index in range(count)]
+
+
+class Segment:
+    """Fingers of one device on one diffusion; drain, gate, source as in the schematic."""
+
+    def __init__(self, kind, width, length, fingers, drain, gate, source, lvt=False):
+        self.kind = kind
+        self.width = width
+        self.length = length
+        self.fingers = fingers
+        self.nets = {"d": drain, "g": gate, "s": source}
+        self.lvt = lvt
+
+    def span(self):
+        return self.fingers * (self.length + CONTACT_REGION) + CONTACT_REGION
+
+    def top(self):
+        return self.width + BAR_GAP + BAR_HEIGHT
+
+
+def device(kind, width, length, fingers, drain, gate, source, split=1, lvt=False):
+    per = fingers // split
+    return [Segment(kind, width / fingers, length, per, drain, gate, source, lvt) for _ in range(split)]
+
+
+def dummy(kind, width, length, fingers):
+    rail = "AVSS" if kind == "n" else "AVDD"
+    return Segment(kind, width, length, fingers, rail, rail, rail)
+
+
+def interleave(pattern, first, second):
+    pieces = {"A": iter(first), "B": iter(second)}
+    return [next(pieces[letter]) for letter in pattern]
+
+
+# DEVICE
+def draw_segment(cell, segment, x0, y0):
+    """Draws one segment and returns its terminals as (net, x, low end, high end, role)."""
+    width, length = segment.width, segment.length
+    right = x0 + segment.span()
+    rect(cell, DIFF, x0, y0, right, y0 + width)
+    implant = NSDM if segment.kind == "n" else PSDM
+    rect(cell, implant, x0 - 0.13, y0 - 0.13, right + 0.13, y0 + width + 0.13)
+    if segment.lvt:
+        rect(cell, LVTN, x0 - 0.18, y0 - 0.33, right + 0.18, y0 + width + 0.33)
+
+    # gates and their bar
+    bar_y = y0 + width + BAR_GAP
+    for finger in range(segment.fingers):
+        gate_x = x0 + CONTACT_REGION + finger * (length + CONTACT_REGION)
+        rect(cell, POLY, gate_x, y0 - 0.15, gate_x + length, bar_y + BAR_HEIGHT)
+    rect(cell, POLY, x0 + CONTACT_REGION, bar_y, right + 0.5, bar_y + BAR_HEIGHT)
+
+    # gate contact beyond the diffusion
+    terminals = []
+    gate_x = right + 0.335
+    gate_y = bar_y + BAR_HEIGHT / 2
+    half = CUT / 2
+    rect(cell, LICON, gate_x - half, gate_y - half, gate_x + half, gate_y + half)
+    rect(cell, NPC, gate_x - half - 0.1, gate_y - half - 0.1, gate_x + half + 0.1, gate_y + half + 0.1)
+    rect(cell, LI, gate_x - half - 0.08, gate_y - half - 0.08, gate_x + half + 0.08, gate_y + half + 0.08)
+    rect(cell, MCON, gate_x - half, gate_y - half, gate_x + half, gate_y + half)
+    pad_y = gate_y - half - 0.06
+    terminals.append((segment.nets["g"], gate_x, pad_y, pad_y, "g"))
+
+    # source and drain strips
+    licon_y = cut_row(y0 + 0.1, y0 + width - 0.1, CUT, CUT)
+    li_low, li_high = licon_y[0] - half - 0.08, licon_y[-1] + half + 0.08
+    if li_high - li_low < 0.5:
+        middle = (li_low + li_high) / 2
+        li_low, li_high = middle - 0.25, middle + 0.25
+    mcon_y = cut_row(li_low + 0.03, li_high - 0.03, CUT, 0.19)
+    for region in range(segment.fingers + 1):
+        center = x0 + CONTACT_REGION / 2 + region * (length + CONTACT_REGION)
+        for y in licon_y:
+            rect(cell, LICON, center - half, y - half, center + half, y + half)
+        rect(cell, LI, center - half, li_low, center + half, li_high)
+        for y in mcon_y:
+            rect(cell, MCON, center - half, y - half, center + half, y + half)
+        low, high = mcon_y[0] - half - 0.06, mcon_y[-1] + half + 0.06
+        rect(cell, MET1, center - MET1_WIDTH / 2, low, center + MET1_WIDTH / 2, high)
+        role = "s" if region % 2 == 0 else "d"
+        terminals.append((segment.nets[role], center, low, high, role))
+    return terminals, right + DEVICE_GAP
+
+
+# TAPS
+# A strip between every two rows keeps each diffusion within the latch-up distance of a tap.
+def draw_strip(cell, x0, x1, y0, kind):
+    implant = PSDM if kind == "p" else NSDM
+    y1 = y0 + RING_WIDTH
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, LI, x0, y0, x1, y1)
+    rect(cell, implant, x0 - 0.13, y0 - 0.13, x1 + 0.13, y1 + 0.13)
+    half = CUT / 2
+    for x in cut_row(x0 + 0.6, x1 - 0.6, CUT, CUT):
+        y = y0 + RING_WIDTH / 2
+        rect(cell, LICON, x - half, y - half, x + half, y + half)
+
+
+def draw_ring(cell, x0, y0, x1, y1, kind):
+    implant = PSDM if kind == "p" else NSDM
+    sides = [
+        (x0, y0, x1, y0 + RING_WIDTH),
+        (x0, y1 - RING_WIDTH, x1, y1),
+        (x0, y0, x0 + RING_WIDTH, y1),
+        (x1 - RING_WIDTH, y0, x1, y1),
+    ]
+    for side in sides:
+        rect(cell, TAP, *side)
+        rect(cell, LI, *side)
+        rect(cell, MET1, *side)
+    rect(cell, implant, x0 - 0.13, y0 - 0.13, x1 + 0.13, y0 + RING_WIDTH + 0.13)
+    rect(cell, implant, x0 - 0.13, y1 - RING_WIDTH - 0.13, x1 + 0.13, y1 + 0.13)
+    rect(cell, implant, x0 - 0.13, y0 - 0.13, x0 + RING_WIDTH + 0.13, y1 + 0.13)
+    rect(cell, implant, x1 - RING_WIDTH - 0.13, y0 - 0.13, x1 + 0.13, y1 + 0.13)
+    half = CUT / 2
+    middle = RING_WIDTH / 2
+    for x in cut_row(x0 + 0.6, x1 - 0.6, CUT, CUT):
+        for y in (y0 + middle, y1 - middle):
+            rect(cell, LICON, x - half, y - half, x + half, y + half)
+    for y in cut_row(y0 + 0.6, y1 - 0.6, CUT, CUT):
+        for x in (x0 + middle, x1 - middle):
+            rect(cell, LICON, x - half, y - half, x + half, y + half)
+    for x in cut_row(x0 + 0.6, x1 - 0.6, CUT, 0.19):
+        for y in (y0 + middle, y1 - middle):
+            rect(cell, MCON, x - half, y - half, x + half, y + half)
+    for y in cut_row(y0 + 0.6, y1 - 0.6, CUT, 0.19):
+        for x in (x0 + middle, x1 - middle):
+            rect(cell, MCON, x - half, y - half, x + half, y + half)
+
+
+# ROWS AND TRACKS
+# The wide segments of a row carry their source and drain tracks on met2 across the fingers. Narrow
+# ones take them in channels, sources above the row and drains below. Gates always go up.
+def place_rows(cell, rows, y_start):
+    """Draws rows upwards from y_start; returns the tracks (net, y, x list), tap strips and the top."""
+    tracks = []
+    strips = []
+    cursor = y_start
+    x_right = 0.0
+    for row in rows:
+        # the widest segments whose nets fit across the narrowest of them, all of one width or none
+        over = []
+        for width in sorted({segment.width for segment in row}, reverse=True):
+            trial = over + [segment for segment in row if segment.width == width]
+            nets = {part.nets[role] for part in trial for role in "sd"}
+            if width < len(nets) * TRACK_PITCH + 1.0:
+                break
+            over = trial
+        across = list(dict.fromkeys(part.nets[role] for part in row if part in over for role in "sd"))
+        up_nets = list(dict.fromkeys(
+            part.nets[role] for part in row for role in "sg" if role == "g" or part not in over))
+        down_nets = list(dict.fromkeys(part.nets["d"] for part in row if part not in over))
+
+        row_y = cursor + len(down_nets) * TRACK_PITCH + 0.8
+        track_y = {}
+        if over:
+            narrowest = min(part.width for part in over)
+            pitch = (narrowest - 1.0) / max(1, len(across) - 1)
+            for index, net in enumerate(across):
+                track_y[("across", net)] = row_y + 0.5 + index * pitch
+        for index, net in enumerate(down_nets):
+            track_y[("down", net)] = row_y - 0.9 - index * TRACK_PITCH
+        up_base = row_y + max(segment.top() for segment in row) + 0.4
+        for index, net in enumerate(up_nets):
+            track_y[("up", net)] = up_base + 0.3 + index * TRACK_PITCH
+
+        x = 0.0
+        reach = {}
+        for segment in row:
+            terminals, x = draw_segment(cell, segment, x, row_y)
+            for net, tx, low, high, role in terminals:
+                if role == "g" or (role == "s" and segment not in over):
+                    y = track_y[("up", net)]
+                elif segment in over:
+                    y = track_y[("across", net)]
+                else:
+                    y = track_y[("down", net)]
+                if y > high:
+                    rect(cell, MET1, tx - MET1_WIDTH / 2, low, tx + MET1_WIDTH / 2, y + 0.16)
+                elif y < low:
+                    rect(cell, MET1, tx - MET1_WIDTH / 2, y - 0.16, tx + MET1_WIDTH / 2, high)
+                rect(cell, VIA1, tx - 0.075, y - 0.075, tx + 0.075, y + 0.075)
+                reach.setdefault((net, y), []).append(tx)
+        x_right = max(x_right, x - DEVICE_GAP + 0.5)
+        for (net, y), xs in reach.items():
+            tracks.append((net, y, xs))
+        cursor = up_base + len(up_nets) * TRACK_PITCH + 0.6
+        if row is not rows[-1]:
+            strips.append(cursor)
+            cursor += RING_WIDTH + 0.6
+    return tracks, strips, cursor, x_right
+
+
+# PINS AND LABELS
+def pin(cell, net, layer, x0, y0, x1, y1):
+    """A port: its shape on the pin purpose of a metal, labelled at the middle."""
+    rect(cell, layer, x0, y0, x1, y1)
+    cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=layer[1]))
+
+
+def label(cell, net, layer, x, y):
+    cell.add(gdstk.Label(net, (x, y), layer=layer[0], texttype=layer[1]))
+
+
+# OUTPUT
+def write(library, cell, out_path):
+    out = pathlib.Path(out_path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    box = cell.bounding_box()
+    print(f"{out}: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")

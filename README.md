@@ -153,7 +153,7 @@ which also lists every part of the specification that is not built yet.
 | benches/ | ngspice decks, one per row group, the stimulus they share, and the controller's testbenches (logic/) |
 | measure/ | Python that reads the benches' results and prints their figures |
 | sizing/ | gm/ID tables and the script that generates them |
-| layout/ | The OTA core's layout script, the finger merge of its extraction and the layout renderer |
+| layout/ | The drawing primitives the block layouts share (draw.py), the OTA core's layout script, the finger merge of its extraction and the layout renderer |
 | crossings/, records/ | Configurations run outside CI: the crossed corners, and the loop offset at the sign-off corners |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest for the measurement code and the model, own inputs in tests/cases, planted faults in tests/faults |
