@@ -74,9 +74,11 @@ specification.
        cycle and is not chopped: 400 to 600 uV referred to the 15 pF input node.
      - major
      - Identical VCM and SUM switches with matched edges and half-size dummies, each dummy
-       clocked by the local inverse of its own switch's gate.
-     - Bench ``offset`` (row ``offset``, 24 mismatch samples at every corner, still missed and
-       on the pending list); the same bench without mismatch, chopper running and frozen, in
+       clocked by the local inverse of its own switch's gate. The VCM switch faces a copy of
+       SUM's minimum load (3 pF behind 740 Ohm), so both switches leave the same share of their
+       channel charge on the input node at every corner.
+     - Bench ``offset`` (row ``offset``, 24 mismatch samples at every corner); the same bench
+       without mismatch, chopper running and frozen, and the charge of each switch event, in
        the design notes.
    * - R8
      - Stability outside P2. In P1 and reset the OTA drives about 0.6 pF and crosses over
@@ -164,8 +166,10 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
      - blocker
      - With the divider mended the OTA's own mismatch is chopped away (frozen offsets of -841 to
        1059 uV at tt, chopped 93 to 158 uV). What was left, about 2.3 fC per cycle, is the
-       input-node switches' charge, which the VCM switch's input-node dummy, trimmed to 39 um,
-       now cancels at tt. The offset bench holds D in each state, so charge that follows D
+       input-node switches' charge. The VCM switch's input-node dummy, trimmed to 39 um,
+       cancelled it at tt only, since the channel charge grows sixfold from ss_cold to ff_hot;
+       with the VCM switch facing a copy of SUM's load the two switches' shares cancel at every
+       corner (dummy 42.5 um). The offset bench holds D in each state, so charge that follows D
        cannot read as offset. The attempts are in the design notes.
      - Row ``offset`` (24 samples at every corner, on the extracted core).
    * - F3
@@ -294,11 +298,14 @@ conditions changed one at a time. Rows ``F14`` to ``F17`` are its findings.
      - The bench runs at VDRVH = AVDD and VDRVL = AVSS with the sensor's far plates on a bench
        level at VCM and both arrays parked, so no plate moves and D steers no charge. OUT drifts
        over one chopper period on each side of VCM. The deck runs at reltol = 2e-4, chosen on 8
-       mismatch samples at tt and ss_cold against reltol = 1e-4 with chgtol = 1e-16 C.
+       mismatch samples at tt and ss_cold against reltol = 1e-4 with chgtol = 1e-16 C, and
+       moved to 1e-4 when 2e-4 was found short at ff_hot. The ff_hot residue was the two
+       input-node switches leaving unequal shares of their channel charge on the input node;
+       the VCM switch now faces a copy of SUM's load.
      - Row ``offset`` (24 samples, every corner) and project rows ``bias_op_offset`` and
-       ``model_chopper_rate``; the tolerance runs in the design notes (Offset at the working
-       drive levels). In the CI run of c32be4d the row is met at tt, ss_cold and ss_hot and
-       missed at ff_hot (mean + 3 sigma 225 uV), which stands in the pending list.
+       ``model_chopper_rate``; the tolerance and switch-charge runs in the design notes (Offset
+       at the working drive levels). In the CI run of f340ab0 the row is met at every corner
+       (-73 to 93, -62 to 66, -102 to 58 and -101 to 88 uV).
    * - F15
      - The CI run took 6032 s of CI's 7200 s and 615.1 CPU minutes on the slower machine, and
        the chopper fault reran the whole model bench at four corners.
@@ -354,9 +361,9 @@ Rows ``G1`` to ``G5`` are its findings; G5 concerns the step after this one.
        side of VCM, at each corner without mismatch. Where it differs from the quiet bench by
        more than 30 uV the model carries the difference.
      - ``make offset-loop`` (records/sigil_records.toml), outside CI; its figures beside the
-       quiet bench's in the design notes (Offset with the loop converting). The two agree
-       within 5 uV at tt, ss_cold and ss_hot and within 27 uV at ff_hot, so the model carries
-       no zero-input error.
+       quiet bench's in the design notes (Offset with the loop converting). With the kept
+       circuit and both decks at reltol = 1e-4 the two agree within 10.2 uV at every corner,
+       so the model carries no zero-input error.
    * - G2
      - The bench's own error would enter the offset row: a tolerance chosen on nominal runs,
        and a single drift span whose side of VCM sets the drift.

@@ -34,21 +34,20 @@ sensor imbalance.
 ## Results
 
 The table below is the one that `signoff run signoff/sigil.toml` wrote (build/signoff/sigil/spec/table.md)
-in one run of .ci/run on a clean clone of the commit "Conversion deck at reltol 2e-3, held at every
-corner" (c32be4d), on the machine described under CPU time. The OTA core (sigil_ota) is its
-extracted layout in every converter row, simulated from Magic's netlist with each set of parallel
-fingers merged into one device (`make layout`). Every other block is schematic, with junction areas
+in one run of .ci/run on a clean clone of the commit "Pending: the offset row leaves the list"
+(f340ab0), on the machine described under CPU time. The OTA core (sigil_ota) is its extracted
+layout in every converter row, simulated from Magic's netlist with each set of parallel fingers
+merged into one device (`make layout`). Every other block is schematic, with junction areas
 and estimated wire loads (signoff's status column says "on the schematic" for that mix). The noise
 rows come from the behavioural model with parameters from block runs at each corner, and are
 estimates from .noise. The agreement row holds the model against transistor conversions at each
 corner. The controller rows come from the RTL in Icarus and from the routed controller (status
-"met", as no netlist of the converter bears on them). The run ended in SIGNOFF OPEN. The one row
-that failed, the offset, is met at tt, ss_cold and ss_hot and missed at ff_hot (mean + 3 sigma
-225 uV), and stands in the pending list, signoff/pending, with its figures. All three planted
-faults of this configuration were caught. The drawn core's own configuration,
-signoff/sigil_ota.toml, ended in SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched,
+"met", as no netlist of the converter bears on them). The run ended in SIGNOFF PASS, every row met
+and all three planted faults of this configuration caught. The drawn core's own configuration,
+signoff/sigil_ota.toml, also ended in SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched,
 stability_core met at every corner, its layout fault caught). Only SIGNOFF PASS is a sign-off.
-doc/datasheet.md gives the figures per corner.
+The pending list, signoff/pending, holds the comparator and the bias, whose own limits are locked
+but which are not drawn yet. doc/datasheet.md gives the figures per corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,17 +55,17 @@ doc/datasheet.md gives the figures per corner.
 | 128-cycle conversion from wake-up, dC = -0.5 pF | at least 30, at most 34 | 32 | counts | tt dc=-0.5p | 32 | 32 | met on the schematic |
 | 128-cycle conversion at the top of the range, dC = +0.8 pF (ideal 115.2) | at least 113.2, at most 117.2 | 115 | counts | tt dc=0.8p | 115 | 115 | met on the schematic |
 | 128-cycle conversion at the bottom of the range, dC = -0.8 pF (ideal 12.8) | at least 10.8, at most 14.8 | 13 | counts | tt dc=-0.8p | 13 | 13 | met on the schematic |
-| peak integrator output excursion from 0.9 V over a full-range conversion | at most 300 | 252.34 | mV | tt dc=0.8p | 234.94 | 252.34 | met on the schematic |
-| analog supply current while converting, 1.8 V, 27 C, typical | at most 190 | 172.92 | uA | tt dc=0.5p | 172.92 | 172.92 | met on the schematic |
+| peak integrator output excursion from 0.9 V over a full-range conversion | at most 300 | 254.58 | mV | tt dc=-0.8p | 252.01 | 254.58 | met on the schematic |
+| analog supply current while converting, 1.8 V, 27 C, typical | at most 190 | 172.65 | uA | tt dc=0.5p | 172.65 | 172.65 | met on the schematic |
 | PD release to bias current within 1% and integrator out of reset | at most 10 | 7.7656 | us | tt | 7.7653 | 7.7656 | met on the schematic |
-| analog supply current in power-down | at most 5 | 0.27637 | uA | ff_hot | 0.00051572 | 0.27637 | met on the schematic |
+| analog supply current in power-down | at most 5 | 0.27638 | uA | ff_hot | 0.00051572 | 0.27638 | met on the schematic |
 | bias current within 1% of its settled value, from AVDD at 99% after a 20 us and a 1 ms ramp | at most 10 | 2.8835 | us | ss_cold | 0 | 2.8835 | met on the schematic |
-| integrator step settling to 0.1% within the integration phase | at most 400 | 355.76 | ns | ss_cold | 234.32 | 355.76 | met on the schematic |
-| residual input-referred offset of the chopped integrator, before any trim | at least -150, at most 150 | 225.18 | uV | ff_hot, 3sigma of 24 samples | -116 | 225.18 | missed on the schematic |
-| phase margin of the integrator loop, worst of integration, hold and reset phases and both chopper states | at least 60 | 67.485 | deg | ss_cold | 67.485 | 73.385 | met on the schematic |
-| OTA DC gain at the slow, cold corner | at least 70 | 77.986 | dB | ss_cold | 77.986 | 77.986 | met on the schematic (stretch) |
-| input-referred rms noise of C1 - C2 at 4096 cycles, quantization excluded (model; estimate from .noise) | at most 25 | 9.1012 | aF | ss_hot | 6.6238 | 9.1012 | met on the schematic |
-| input-referred rms noise of C1 - C2 at 4096 cycles (model; estimate from .noise) | at most 12 | 9.1012 | aF | ss_hot | 6.6238 | 9.1012 | met on the schematic (stretch) |
+| integrator step settling to 0.1% within the integration phase | at most 400 | 355.48 | ns | ss_cold | 236.98 | 355.48 | met on the schematic |
+| residual input-referred offset of the chopped integrator, before any trim | at least -150, at most 150 | -101.75 | uV | ss_hot, 3sigma of 24 samples | -101.75 | 92.984 | met on the schematic |
+| phase margin of the integrator loop, worst of integration, hold and reset phases and both chopper states | at least 60 | 67.481 | deg | ss_cold | 67.481 | 73.385 | met on the schematic |
+| OTA DC gain at the slow, cold corner | at least 70 | 77.984 | dB | ss_cold | 77.984 | 77.984 | met on the schematic (stretch) |
+| input-referred rms noise of C1 - C2 at 4096 cycles, quantization excluded (model; estimate from .noise) | at most 25 | 9.1077 | aF | ss_hot | 6.6222 | 9.1077 | met on the schematic |
+| input-referred rms noise of C1 - C2 at 4096 cycles (model; estimate from .noise) | at most 12 | 9.1077 | aF | ss_hot | 6.6222 | 9.1077 | met on the schematic (stretch) |
 | model count minus transistor count, 128 cycles at dC = +0.5 and -0.5 pF | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | failures of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -76,9 +75,9 @@ doc/datasheet.md gives the figures per corner.
 | 128-cycle conversion at dC = +0.5 pF with the baseline at 1.0 pF (ideal 64) | at least 62, at most 66 | 64 | counts | tt basecode=100 dc=0.5p | 64 | 64 | met on the schematic |
 | 128-cycle conversion at dC = +1.775 pF with the baseline at 2.55 pF (ideal 96) | at least 95, at most 97 | 96 | counts | tt basecode=255 dc=1.775p | 96 | 96 | met on the schematic |
 | ones among the first 16 decisions at dC = +0.5 pF (3/4 expected) | at least 11, at most 13 | 12 | counts | tt dc=0.5p | 12 | 12 | met on the schematic |
-| peak \|OUT - VCM\| over the first 16 cycles at dC = +0.5 pF | at most 300 | 223.19 | mV | tt dc=0.5p | 223.19 | 223.19 | met on the schematic |
-| worst charge error of a reference bit against 2^bit x 20 fF | at least -5, at most 5 | -0.047778 | % | tt pair=0 | -0.047778 | -0.040972 | met on the schematic |
-| worst charge error of a baseline bit against 2^bit x 10 fF | at least -5, at most 5 | -0.055556 | % | tt pair=0 | -0.055556 | -0.030035 | met on the schematic |
+| peak \|OUT - VCM\| over the first 16 cycles at dC = +0.5 pF | at most 300 | 223.47 | mV | tt dc=0.5p | 223.47 | 223.47 | met on the schematic |
+| worst charge error of a reference bit against 2^bit x 20 fF | at least -5, at most 5 | -0.055556 | % | tt pair=0 | -0.055556 | -0.040972 | met on the schematic |
+| worst charge error of a baseline bit against 2^bit x 10 fF | at least -5, at most 5 | -0.028576 | % | tt pair=3 | -0.028576 | -0.016667 | met on the schematic |
 | CH edges over the first 16 cycles after RST is released | at least 16, at most 16 | 16 | edges | tt dc=0.5p | 16 | 16 | met on the schematic |
 | cycles among the first 16 in which CH kept its level | at most 0 | 0 | cycles | tt dc=0.5p | 0 | 0 | met on the schematic |
 | fewest strobes after any one P2 of the first 16 cycles | at least 1 | 1 | strobes | tt dc=0.5p | 1 | 1 | met on the schematic |
@@ -88,33 +87,33 @@ doc/datasheet.md gives the figures per corner.
 | CH toggles missed, doubled or runt over a 128-cycle conversion, against one a cycle | at most 0 | 0 | cycles | tt dc=0.5p | 0 | 0 | met on the schematic |
 | strobes missed or added over a 128-cycle conversion, against one a cycle | at most 0 | 0 | cycles | tt dc=0.5p | 0 | 0 | met on the schematic |
 | unit bias current of the started bias at 1.8 V, 27 C, typical | at least 4.75, at most 5.25 | 5.0116 | uA | tt | 5.0116 | 5.0116 | met on the schematic |
-| bias current in the settle bench over that of the started bias | at least 0.97, at most 1.03 | 1.0083 |  | tt | 1.0072 | 1.0083 | met on the schematic |
-| bias current in the offset bench over that of the started bias, without mismatch | at least 0.97, at most 1.03 | 0.99409 |  | ss_cold | 0.99409 | 0.99765 | met on the schematic |
-| bias current in the loop-gain bench over that of the started bias | at least 0.97, at most 1.03 | 1.004 |  | ss_cold | 0.99967 | 1.004 | met on the schematic |
+| bias current in the settle bench over that of the started bias | at least 0.97, at most 1.03 | 1.0088 |  | ff_hot | 1.0065 | 1.0088 | met on the schematic |
+| bias current in the offset bench over that of the started bias, without mismatch | at least 0.97, at most 1.03 | 0.99402 |  | ss_cold | 0.99402 | 0.99761 | met on the schematic |
+| bias current in the loop-gain bench over that of the started bias | at least 0.97, at most 1.03 | 1.003 |  | ss_cold | 0.99967 | 1.003 | met on the schematic |
 | CH toggles a cycle in the offset bench's record, as the model reads them | at least 1, at most 1 | 1 | toggles a cycle | tt | 1 | 1 | met on the schematic |
 
 ## CPU time
 
-That run of .ci/run took 1960 s on 8 cores and 218.0 CPU minutes, on a machine whose 8 cores
-report "AMD EPYC". The CI aims at 30 minutes; this run is 2.7 minutes over it here. A second run,
-on a clean clone of 2c09906 (the measurement helpers shared, no bench or circuit changed), gave the
-same value for every row in 2105 s and 240.7 CPU minutes on the same machine, so the CPU time of a
-run moves by about 10 % between runs here. The run before,
-on the commit de4897b, took 6032 s and 615.1 CPU minutes on a slower machine (8 cores reporting
-"Intel Xeon Processor @ 2.00GHz"), where single runs took 2.0 to 2.9 times as long as here (a
-128-cycle conversion 23 to 28 minutes of CPU there, 10 to 11 here at the same settings). By that
-factor this run would take about 440 to 630 CPU minutes and 65 to 95 minutes there. That is not
-measured, and it would miss the target on that machine, 400 CPU minutes and 55 minutes, by 10 to
-70 %.
+That run of .ci/run took 2219 s on 8 cores and 256.1 CPU minutes, on a machine whose 8 cores
+report "AMD EPYC". The CI aims at 30 minutes; this run is 7 minutes over it here. Two runs of the
+commits before (c32be4d and 2c09906) took 1960 s and 218.0 CPU minutes and 2105 s and
+240.7 CPU minutes on the same machine with equal figures, so the CPU time of a run moves by about
+10 % between runs here. The run on the commit de4897b took 6032 s and 615.1 CPU minutes on a slower
+machine (8 cores reporting "Intel Xeon Processor @ 2.00GHz"), where single runs took 2.0 to 2.9
+times as long as here (a 128-cycle conversion 23 to 28 minutes of CPU there, 10 to 11 here at the
+same settings). By that factor this run would take about 510 to 740 CPU minutes and 75 to 105
+minutes there. That is not measured, and it would miss the target on that machine, 400 CPU minutes
+and 55 minutes, by 30 to 90 %.
 
-The cause is the offset bench. Its 100 runs now need reltol = 2e-4, because at the default the
-solver's own error moved the samples by up to 200 uV, and they take 109 of the 218 CPU minutes.
-The rest was cut: the OTA core is simulated from its merged-finger extraction (23 % less CPU a
-conversion, 43 % an offset run), the conversion deck runs at reltol = 2e-3 (about 0.7 of the time,
-every figure held at the four corners), and the chopper fault is now caught on four offset runs in
-place of the model bench at four corners. The twelve conversions take 61 CPU minutes, the three
-planted faults 4. Each run prints its CPU seconds, `make test` prints the table by bench at its end,
-and the design notes keep that table (Simulation time, fifth round).
+The cause is the offset bench. Its 100 runs now need reltol = 1e-4, because at the default the
+solver's own error moved the samples by up to 200 uV and at 2e-4 still by up to 40 uV at ff_hot,
+and they take 140 of the 256 CPU minutes. The rest was cut: the OTA core is simulated from its
+merged-finger extraction (23 % less CPU a conversion, 43 % an offset run), the conversion deck runs
+at reltol = 2e-3 (about 0.7 of the time, every figure held at the four corners), and the chopper
+fault is now caught on four offset runs in place of the model bench at four corners. The twelve
+conversions take 64 CPU minutes, the three planted faults 5. Each run prints its CPU seconds,
+`make test` prints the table by bench at its end, and the design notes keep that table (Simulation
+time, sixth round).
 
 ## Using it
 

@@ -42,7 +42,9 @@ the plates are set up. In P2 (CLK low) CSC is switched to the integrator's summi
 plate moves to its other level, so the charge (C1 - C2 - Cbase) VDRV - (2D - 1) Cref VDRV is
 integrated on Cf. The comparator decides as P2 ends, and D = 1 adds reference charge that raises
 OUT in the next cycle. The OTA's chopper changes state in every P1, and N is even, so the OTA
-offset enters the count with both signs equally often.
+offset enters the count with both signs equally often. CSC reaches VCM through a switch that
+faces 3 pF behind 740 Ohm, as the switch to the summing node faces that node's 3 pF, so the
+channel charge that the two switches leave on CSC cancels at every corner.
 
 ## Pins
 
@@ -125,7 +127,7 @@ corner (see the wake-up rows below).
 ## Electrical characteristics
 
 Unless noted, every figure comes from one whole `signoff run signoff/sigil.toml` made by .ci/run
-on a clean clone of commit c32be4d ("Conversion deck at reltol 2e-3, held at every corner"). In
+on a clean clone of commit f340ab0 ("Pending: the offset row leaves the list"). In
 that run the OTA core is its extracted layout in every bench, simulated from Magic's netlist with
 each set of parallel fingers merged into one device, and the other blocks are schematics with
 junction areas and estimated wire loads, which signoff reports as "on the schematic". Rows marked
@@ -151,13 +153,13 @@ passives high), ff_hot (1.98 V, 125 C, passives low).
 | Input-referred rms noise of C1 - C2 | 4096 cycles, quantization excluded, estimate from .noise | 6.6 | 6.7 | 9.1 | 6.9 | 25 (stretch 12) | aF | CI, model |
 | The same, from the count and residue alone | dC = +0.5 pF | 5.6 | 6.6 | 9.0 | 6.8 | | aF | CI, model (bench) |
 | Dead-zone half-width around simple ones densities | from the OTA gain | 41 | 39 | 61 | 50 | | aF | CI, model (bench) |
-| Residual input-referred offset, mean - 3 sigma to mean + 3 sigma | 24 mismatch samples, before trim | -116 to 96 | -116 to 38 | -93 to 130 | -19 to 225 | -150 to 150 | uV | CI, extracted core |
-| Residual input-referred offset | no mismatch, no plate moving | -4.6 | -37.8 | 9.1 | 116.7 | | uV | CI, extracted core (bench) |
-| Residual input-referred offset with the loop converting | dC = 0, no mismatch, mean of both starts | -3.9 | -42.3 | 26.1 | 141.5 | | uV | `make offset-loop` on commit d5f5858, Magic's extraction, before the boost change (bench) |
-| Peak OUT excursion from 0.9 V | dC = +0.8 and -0.8 pF | 252 | | | | 300 | mV | CI, extracted core |
-| Peak OUT excursion from 0.9 V | dC = +0.5 and -0.5 pF | 223 | 177 | 179 | 286 | | mV | bench |
-| AVDD and VDRVH current, converting | dC = +0.5 pF | 172.9 | 136.7 | 183.5 | 233.3 | 190 at tt | uA | CI, extracted core (tt), bench |
-| AVDD current and the arrays' own drive, converting | dC = +0.5 pF, the sensor's share of VDRVH taken out | 152.6 | 118.4 | 165.3 | 211.0 | | uA | CI, extracted core (bench) |
+| Residual input-referred offset, mean - 3 sigma to mean + 3 sigma | 24 mismatch samples, before trim | -73 to 93 | -62 to 66 | -102 to 58 | -101 to 88 | -150 to 150 | uV | CI, extracted core |
+| Residual input-referred offset | no mismatch, no plate moving | 1.9 | -4.9 | -30.8 | -16.2 | | uV | CI, extracted core (bench) |
+| Residual input-referred offset with the loop converting | dC = 0, no mismatch, mean of both starts | 7.1 | -5.0 | -25.7 | -6.0 | | uV | the runs of `make offset-loop` on the circuits and decks of commit c0ed8fc, extracted core (bench) |
+| Peak OUT excursion from 0.9 V | dC = +0.8 and -0.8 pF | 255 | | | | 300 | mV | CI, extracted core |
+| Peak OUT excursion from 0.9 V | dC = +0.5 and -0.5 pF | 227 | 178 | 180 | 285 | | mV | bench |
+| AVDD and VDRVH current, converting | dC = +0.5 pF | 172.7 | 136.5 | 183.4 | 233.3 | 190 at tt | uA | CI, extracted core (tt), bench |
+| AVDD current and the arrays' own drive, converting | dC = +0.5 pF, the sensor's share of VDRVH taken out | 152.4 | 118.3 | 165.2 | 210.9 | | uA | CI, extracted core (bench) |
 | Sensor's share of VDRVH | dC = +0.5 pF, 5.5 pF on each driven pin | 20.3 | 18.3 | 18.3 | 22.3 | | uA | CI, extracted core (bench) |
 | AVDD current, power-down | CLK running | 0.0010 | 0.0005 | 0.017 | 0.28 | 5 | uA | CI, extracted core |
 | Wake-up, PD falling to bias within 1 % and RST released | | 7.77 | 7.77 | 7.77 | 7.77 | 10 | us | CI, extracted core |
@@ -165,22 +167,21 @@ passives high), ff_hot (1.98 V, 125 C, passives low).
 | Bias within 1 % after PD falls | | 7.51 | 7.72 | 7.67 | 7.32 | | us | bench |
 | Bias start-up from AVDD at 99 % | worst of 20 us and 1 ms ramps, PD low | 0 | 2.88 | 0 | 0 | 10 | us | CI, extracted core |
 | Unit bias current | started bias | 5.01 | 3.51 | 5.13 | 7.50 | 4.75 to 5.25 at tt | uA | CI, extracted core (tt), bench |
-| Integrator settling to 0.1 % | full-scale packet, worst of both signs and chopper states | 281 | 356 | 355 | 234 | 400 | ns | CI, extracted core |
+| Integrator settling to 0.1 % | full-scale packet, worst of both signs and chopper states | 277 | 355 | 355 | 237 | 400 | ns | CI, extracted core |
 | Slew boost pulse | from P2 rising | 126 | 181 | 165 | 90 | | ns | settle records of `signoff sim`, schematic clock generator (bench) |
 | Phase margin of the integrator loop | worst of P2 (boost off and on), P1 and reset, both chopper states | 69.8 | 67.5 | 73.4 | 71.2 | 60 | deg | CI, extracted core |
 | Loop crossover in P2 | boost off, CH = 0 | 4.50 | 3.72 | 3.34 | 5.40 | | MHz | bench |
 | Phase margin of the core alone | P2 feedback, both chopper states, boost off and on | 89.9 | 92.7 | 90.4 | 89.4 | 60 | deg | CI, core alone |
 | OTA DC gain | | 78.0 | 78.0 | 74.2 | 76.6 | 70 at ss_cold (stretch) | dB | CI, extracted core (ss_cold), bench |
-| Worst reference bit error | against 2^bit x 20 fF | -0.048 | | | | -5 to 5 | % | CI, extracted core |
-| Worst baseline bit error | against 2^bit x 10 fF | -0.056 | | | | -5 to 5 | % | CI, extracted core |
+| Worst reference bit error | against 2^bit x 20 fF | -0.056 | | | | -5 to 5 | % | CI, extracted core |
+| Worst baseline bit error | against 2^bit x 10 fF | -0.029 | | | | -5 to 5 | % | CI, extracted core |
 
 The converting current of the row counts all of VDRVH with AVDD, so it also holds the sensor's own
 drive, which the application supplies through VDRVH. The second current row takes out the charge
 that VDRVH puts into CS1 and CS2 while each is pulled up, and the third row is that charge as a
 current. With another sensor the sensor's share scales with its plate and pad capacitance. The
-offset with the loop converting agrees with the quiet figure within 5 uV at tt, ss_cold and ss_hot
-and within 27 uV at ff_hot (10 uV at a tighter solver tolerance), so no zero-input error is added
-to the offset.
+offset with the loop converting agrees with the quiet figure within 10.2 uV at every corner, so no
+zero-input error is added to the offset.
 
 The noise is the rms over 64 fixed seeds of C1 - C2 estimated from one 4096-cycle conversion,
 worst of dC = -0.5, 0 and +0.5 pF. The estimate weighs each decision by the integrator's leak, so
@@ -249,16 +250,11 @@ KLayout from the GDS that layout/sigil_ota.py writes.
 
 Every curve is drawn by doc/plots.py (`make plots`) from simulation results.
 
-## Open rows
+## Open items
 
-These rows stand in the pending list and are printed as unmet or not measured:
-
-- **Offset.** Mean plus or minus 3 sigma over 24 samples is -116 to 96 uV at tt, -116 to 38 uV at
-  ss_cold and -93 to 130 uV at ss_hot (met there), and -19 to 225 uV at ff_hot, against 150 uV.
-  Without mismatch the figures are -5, -38, +9 and +117 uV. At ff_hot the residue falls to
-  +35 uV at 27 C and by a quarter with a doubled clock period, so it is charge that a longer phase
-  lets settle, and it grows with temperature and with the fast process. Ten attempts are recorded
-  in the design notes.
+Every row of the specification is met. The comparator and the bias have locked limits of their
+own but are not drawn yet; the converter simulates their schematics, and both stand in the pending
+list.
 
 The project also lists these figures against its own budgets, with no specification row missed:
 
@@ -267,5 +263,5 @@ The project also lists these figures against its own budgets, with no specificat
 - input node of 18.7 pF in P2 at tt against a 15 pF budget, because parked groups load it
 - boost pulse of 96 to 181 ns over the corners and crossings against 100 to 140 ns, made longest
   at the slow corners on purpose
-- the whole CI run at 1960 s and 218.0 CPU minutes on 8 AMD EPYC cores, against the 30 minutes
+- the whole CI run at 2219 s and 256.1 CPU minutes on 8 AMD EPYC cores, against the 30 minutes
   aimed at (README, CPU time)

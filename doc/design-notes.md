@@ -488,6 +488,7 @@ own error was about 1 fC per cycle; from attempt 8 on, the bench runs at the wor
 | 8 | bench at the working drive levels, far plates held, arrays parked; default tolerance | offset at tt, 8 samples, Magic's netlist | 3 sigma of 8: -262 to 205 uV, which is the solver's scatter (next section) |
 | 9 | the same bench at reltol = 2e-4 (deck-local) | offset, 8 samples: tt and ss_cold on Magic's netlist, ss_hot and ff_hot on the merged one | mean +- 3 sigma of 8: -124 to 135 uV at tt, -129 to 60 uV at ss_cold, -94 to 178 uV at ss_hot, -42 to 280 uV at ff_hot; without mismatch -4, -40, +31 and +130 uV |
 | 10 | core simulated from its merged-finger extraction | CI run (section Simulation time, fifth round), 24 samples per corner | mean +- 3 sigma of 24: -116 to 96 uV at tt, -116 to 38 uV at ss_cold, -93 to 130 uV at ss_hot (met), -19 to 225 uV at ff_hot (missed); without mismatch -5, -38, +9 and +117 uV (CI run of c32be4d, with the boost change of section Settling margin) |
+| 11 | the VCM switch faces a copy of SUM's minimum load (3 pF behind 740 Ohm), VCM dummy 42.5 um, deck at reltol = 1e-4 (section Switch charge on the input node) | CI run of f340ab0, 24 samples per corner | mean +- 3 sigma of 24: -73 to 93 uV at tt, -62 to 66 uV at ss_cold, -102 to 58 uV at ss_hot, -101 to 88 uV at ff_hot, all met; without mismatch +1.9, -4.9, -30.8 and -16.2 uV |
 
 The notes below come from the earlier bench.
 
@@ -694,6 +695,14 @@ run at reltol = 1e-4. At that tolerance, without mismatch:
 The means of the eight samples sat 13 uV above the figure without mismatch at ff_hot, and those
 of the 24-sample runs of the 2.45 kOhm variant 6 to 12 uV above it, so 42.5 um centres the rows.
 
+In the CI run of f340ab0 the row is met at every corner (24 samples, mean +- 3 sigma): -73 to
+93 uV at tt, -62 to 66 uV at ss_cold, -102 to 58 uV at ss_hot and -101 to 88 uV at ff_hot. The
+margin to 150 uV is at least 48 uV on each side, so the aim of 50 uV is met at tt and ss_cold and
+missed by 2 uV at ss_hot and ff_hot. Every count of that run equals the run before; the peak
+excursion at -0.8 pF rose from 234.9 to 254.6 mV (at most 300 mV) and settling moved by under
+4 ns. `make offset-loop` at the new tolerance reads within 10 uV of the quiet bench at every corner
+(section Offset with the loop converting).
+
 The resistor also keeps the VCM pin's source off the switch's edge, so the split no longer
 depends on the impedance of the user's VCM. The noise sampled on the input node stays kT/C of the
 input node, since every capacitor of a passive network settles to its own kT/C. The doubled clock
@@ -772,6 +781,24 @@ on the same commit (extracted OTA, no mismatch).
   edge in P1. The waveform repeats every two cycles and the span is even, so this cancels.
 - Every corner showed 21 strobes, 21 CH edges and 21 P2 rises in each run of 21 cycles, and 21 D
   edges in the "up" run and 20 in the "down" run, which takes two ones before it locks.
+
+After the VCM switch was given its copy of SUM's load and both decks moved to reltol = 1e-4,
+`signoff sim records/sigil_records.toml offset_loop --samples 0`, as `make offset-loop` runs it, on
+the circuits and decks of commit c0ed8fc (extracted core, every other block schematic, no
+mismatch) read, in uV:
+
+| Corner | Loop, up / down start | Loop, mean | Offset bench, no mismatch | Difference | CPU, loop (s) |
+|---|---|---|---|---|---|
+| tt | +6.5 / +7.8 | +7.1 | +1.9 | 5.2 | 510 |
+| ss_cold | -5.5 / -4.5 | -5.0 | -4.9 | 0.1 | 496 |
+| ss_hot | -26.1 / -25.3 | -25.7 | -30.8 | 5.1 | 455 |
+| ff_hot | -7.0 / -5.1 | -6.0 | -16.2 | 10.2 | 473 |
+
+Every run again had 8 ones and 8 zeros in its span, D = 1 with CH = 1 in the up start and with
+CH = 0 in the down start, and its span on the intended side of VCM. The two benches agree within
+30 uV at every corner, so the model still carries no zero-input error. At reltol = 2e-4 the loop
+had read +39.2 uV at ff_hot against -5.3 uV for the quiet bench; at 1e-4 with chgtol = 1e-16 C the
+two read +37.9 and +27.9 uV (the circuit with the 43 um dummy), so that gap was the solver's.
 
 ### Attempts, loop offset
 
@@ -1361,6 +1388,40 @@ not run. That misses the target of 400 CPU minutes and 55 minutes there, because
 samples, half of the work, run at reltol = 2e-4. An offset run that calibrates on its first step
 would be a cycle shorter, but not correct (section Offset at the working drive levels).
 
+## Simulation time, sixth round
+
+The offset bench moved to reltol = 1e-4 (section Switch charge on the input node), which takes about
+a tenth more CPU a run than 2e-4 at ff_hot. The CI run of f340ab0 (.ci/run on a clean clone, this
+machine, nothing else running) took 2219 s and 256.1 CPU minutes:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| offset samples (24 a corner, reltol 1e-4) | 96 | 133.0 |
+| offset without mismatch | 4 | 6.5 |
+| conv (twelve conversions, reltol 2e-3) | 12 | 64.0 |
+| bits | 4 | 11.5 |
+| settle | 4 | 7.6 |
+| model (its noise runs, its own offset runs and the model itself) | 4 | 7.5 |
+| loop | 4 | 6.8 |
+| ota_ac | 4 | 3.0 |
+| flow | 1 | 3.5 |
+| wakeup | 4 | 2.2 |
+| pd | 4 | 1.5 |
+| startup | 4 | 0.4 |
+| agree (the model only; it read the conv runs) | 4 | 0.1 |
+| logic | 1 | 0.1 |
+| fault clkgen_divider_feedback (four offset runs) | 4 | 5.1 |
+| fault bias_resistor_length, fault ctrl_ones_rising_edge | 2 | 0.2 |
+| pytest | | 0.8 |
+| sign-off of the core (DRC, LVS, extraction, stability_core) | | 0.6 |
+| whole .ci/run | | 256.1 |
+
+The offset samples went from 104.9 to 133.0 CPU minutes against the fifth round, more than the
+tenth that single runs showed; the runs of the two rounds are of different circuits and tolerances
+and were not paired. On the slower machine, at 2.0 to 2.9 times these figures, the run would take
+about 510 to 740 CPU minutes and 75 to 105 minutes, an estimate that was not run, against the target
+of 400 CPU minutes and 55 minutes there.
+
 ## Converting current
 
 The row's figure, conv.iavdd_ua, is AVDD plus all of VDRVH, and VDRVH also charges the sensor's
@@ -1382,4 +1443,4 @@ or for the run, and they stay here until they are met.
 | Comparator offset, 3 sigma | 5 mV | 6.6 mV at tt (sigma 2.19 mV) | 30-seed scratch run of the first cut, not rerun since. A wider input pair would meet it at about twice the input capacitance. |
 | Input node in P2 | 15 pF | 18.7 pF at tt | Parked groups of both arrays load it. Settling holds (353 ns at ss_cold and 352 ns at ss_hot, section Settling margin), and the model's noise, which carries it (18.1 pF at tt, 19.5 pF at the slow corners, read from the netlist), is 6.6 to 9.1 aF against 25 aF. |
 | Boost pulse | 100 to 140 ns | 96 ns (tt, rc low) to 181 ns (ss_cold) | `make crossings` and the settle records, section Settling margin. The pulse is now made longest at the slow corners on purpose, where settling needs it; the window of the plan is no longer the aim. |
-| Whole CI run | 30 minutes on 8 cores (150 CPU minutes); 400 CPU minutes and 55 minutes on the slower machine | 1960 s and 218.0 CPU minutes on the clean clone of c32be4d (8 AMD EPYC cores); about 440 to 630 CPU minutes and 65 to 95 minutes on the slower machine by estimate | The README gives the time of each CI run; the CPU table is in section Simulation time, fifth round. The offset samples at reltol = 2e-4 are half of the work. |
+| Whole CI run | 30 minutes on 8 cores (150 CPU minutes); 400 CPU minutes and 55 minutes on the slower machine | 2219 s and 256.1 CPU minutes on the clean clone of f340ab0 (8 AMD EPYC cores); about 510 to 740 CPU minutes and 75 to 105 minutes on the slower machine by estimate | The README gives the time of each CI run; the CPU table is in section Simulation time, sixth round. The offset samples at reltol = 1e-4 are half of the work. |
