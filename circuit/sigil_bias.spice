@@ -12,7 +12,7 @@ XMN2A VBP VBN nr AVSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 XMN2B VBP VBN nr AVSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2C VBP VBN nr AVSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2D VBP VBN nr AVSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB nr AVSS AVSS sky130_fd_pr__res_high_po w=1 l=42.5 $ 14 kOhm, I_U = 5.0 uA at tt
+XRB nr AVSS AVSS sky130_fd_pr__res_high_po w=1.41 l=60.4 $ 14 kOhm, I_U = 5.0 uA at tt; the kit draws only its standard widths, so 1.41 um at the length that keeps w = 1, l = 42.5
 
 * CASCODE GATES
 * A res_high_po drop under each cascode copy sets the unit drains near 0.25 V from the rails. The drop is I R like the core's own, so it rises with temperature as the units' saturation voltage does.
