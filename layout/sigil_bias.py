@@ -1,0 +1,167 @@
+import sys
+
+import gdstk
+
+from draw import (MET1, MET1_WIDTH, MET2, MET3, MET3_LABEL, MET3_PIN, NWELL, REGION_GAP, RING_MARGIN, RING_WIDTH,
+                  SPINE_PITCH, SPINE_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA1, VIA2, Resistor, device, draw_resistor,
+                  draw_ring, draw_strip, dummy, interleave, label, pin, place_rows, rect, snap, write)
+
+PORTS = "AVDD AVSS PD VBN VBNC VBP VBPC".split()
+RESISTOR_GAP = 2.0
+
+
+# FLOORPLAN
+# Rows from the bottom, segments from the left. The matched units fill the first row of each region,
+# and the start-up and power-down switches the last.
+def floorplan():
+    beta = interleave(
+        "BBABB",
+        device("n", 4, 2, 1, "na", "VBN", "AVSS"),
+        device("n", 16, 2, 4, "VBP", "VBN", "nr", split=4),
+    )
+    mirror = interleave(
+        "ABBA",
+        device("p", 8, 2, 2, "VBN", "VBP", "AVDD", split=2),
+        device("p", 8, 2, 2, "VBP", "VBP", "AVDD", split=2),
+    )
+    n_stack = [("VBPC", "n3"), ("n3", "n2"), ("n2", "n1"), ("n1", "AVSS")]
+    p_stack = [("p1", "AVDD"), ("p2", "p1"), ("p3", "p2"), ("VBNC", "p3")]
+
+    nmos = [
+        # beta multiplier, K = 4 around the unit
+        [dummy("n", 4, 2, 1)] + beta + [dummy("n", 4, 2, 1)],
+        # cascode copies and the quarter-current stack
+        [dummy("n", 4, 2, 1)]
+        + [segment for drain, source in n_stack for segment in device("n", 4, 2, 1, drain, "VBN", source)]
+        + [dummy("n", 4, 2, 1)]
+        + device("n", 4, 0.5, 1, "VBN", "VBNC", "na")
+        + device("n", 1, 0.5, 1, "VBNC", "VBNC", "nc"),
+        # start-up and power-down
+        device("n", 1, 1, 1, "VBP", "VBPC", "ns", lvt=True)
+        + device("n", 1, 0.15, 1, "ns", "pdb", "VBN")
+        + device("n", 0.42, 0.15, 1, "pdb", "PD", "AVSS")
+        + device("n", 1, 0.15, 1, "VBN", "PD", "AVSS")
+        + device("n", 1, 0.15, 1, "VBNC", "PD", "AVSS"),
+    ]
+    pmos = [
+        # beta multiplier mirror
+        [dummy("p", 4, 2, 1)] + mirror + [dummy("p", 4, 2, 1)],
+        # quarter-current stack and the P cascode copy
+        [dummy("p", 8, 2, 1)]
+        + [segment for drain, source in p_stack for segment in device("p", 8, 2, 1, drain, "VBP", source)]
+        + [dummy("p", 8, 2, 1)]
+        + device("p", 2, 0.5, 1, "VBPC", "VBPC", "pc"),
+        # power-down
+        device("p", 0.42, 0.5, 1, "pdb", "PD", "AVDD")
+        + device("p", 1, 0.15, 1, "VBP", "pdb", "AVDD")
+        + device("p", 1, 0.15, 1, "VBPC", "pdb", "AVDD"),
+    ]
+    resistors = [
+        Resistor(1.41, 60.4, "nr", "AVSS", legs=4),
+        Resistor(0.35, 205, "nc", "AVSS", legs=12),
+        Resistor(0.35, 265, "AVDD", "pc", legs=16),
+    ]
+    return nmos, pmos, resistors
+
+
+# RESISTOR ROW
+# Every resistor has both ends at the bottom, where a channel of met2 tracks runs below the row.
+def place_resistors(cell, resistors, y_start):
+    nets = list(dict.fromkeys(net for resistor in resistors for net in resistor.nets))
+    track_y = {net: y_start + 0.3 + index * TRACK_PITCH for index, net in enumerate(nets)}
+    row_y = y_start + len(nets) * TRACK_PITCH + 0.8
+    reach = {}
+    x = 0.0
+    for resistor in resistors:
+        terminals, right = draw_resistor(cell, resistor, x, row_y)
+        for net, tx, low, high in terminals:
+            y = track_y[net]
+            rect(cell, MET1, tx - MET1_WIDTH / 2, y - 0.16, tx + MET1_WIDTH / 2, high)
+            rect(cell, VIA1, tx - 0.075, y - 0.075, tx + 0.075, y + 0.075)
+            reach.setdefault(net, []).append(tx)
+        x = right + RESISTOR_GAP
+    tracks = [(net, track_y[net], xs) for net, xs in reach.items()]
+    top = snap(row_y + max(resistor.height() for resistor in resistors) + 0.6)
+    return tracks, top, x - RESISTOR_GAP
+
+
+def main(out_path):
+    library = gdstk.Library("sigil_bias", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("sigil_bias")
+    nmos, pmos, resistors = floorplan()
+
+    # NMOS AND RESISTORS ON AVSS
+    n_bottom = RING_MARGIN + RING_WIDTH
+    n_tracks, n_strips, n_top, n_right = place_rows(cell, nmos, n_bottom)
+    n_strips.append(n_top)
+    r_tracks, r_top, r_right = place_resistors(cell, resistors, n_top + RING_WIDTH + 0.6)
+
+    # PMOS REGION IN ITS WELL ON AVDD
+    p_bottom = r_top + RING_MARGIN + RING_WIDTH + REGION_GAP + RING_WIDTH + RING_MARGIN
+    p_tracks, p_strips, p_top, p_right = place_rows(cell, pmos, p_bottom)
+
+    right = max(n_right, r_right, p_right)
+    left = -RING_MARGIN - RING_WIDTH
+    ring_right = right + RING_MARGIN + RING_WIDTH
+    n_ring_top = r_top + RING_MARGIN + RING_WIDTH
+    draw_ring(cell, left, 0, ring_right, n_ring_top, "p")
+    p_ring_bottom = p_bottom - RING_MARGIN - RING_WIDTH
+    p_ring_top = p_top + RING_MARGIN + RING_WIDTH
+    draw_ring(cell, left, p_ring_bottom, ring_right, p_ring_top, "n")
+    for y in n_strips:
+        draw_strip(cell, left, ring_right, y, "p")
+    for y in p_strips:
+        draw_strip(cell, left, ring_right, y, "n")
+    rect(cell, NWELL, left - 0.4, p_ring_bottom - 0.4, ring_right + 0.4, p_ring_top + 0.4)
+
+    # SPINES
+    # One met3 spine a net, near the middle of its terminals, as in the OTA core.
+    tracks = n_tracks + r_tracks + p_tracks
+    nets = {}
+    for net, track_y, xs in tracks:
+        nets.setdefault(net, []).extend(xs)
+    order = sorted(nets, key=lambda net: sum(nets[net]) / len(nets[net]))
+    spine_x = {}
+    slot = 0.5
+    free = right - 0.5 - SPINE_PITCH * (len(order) - 1)
+    for index, net in enumerate(order):
+        wanted = sum(nets[net]) / len(nets[net])
+        latest = free + index * SPINE_PITCH
+        slot = min(max(slot, wanted), latest)
+        spine_x[net] = snap(slot)
+        slot += SPINE_PITCH
+
+    top = p_ring_top + 1.0
+    for net, x in spine_x.items():
+        ys = [track_y for name, track_y, _ in tracks if name == net]
+        low, high = min(ys) - 0.3, max(ys) + 0.3
+        if net in PORTS:
+            high = top
+        if high - low < 1.0:
+            high = low + 1.0
+        rect(cell, MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
+        if net in PORTS:
+            pin(cell, net, MET3_PIN, x - SPINE_WIDTH / 2, high - 1.0, x + SPINE_WIDTH / 2, high)
+        else:
+            label(cell, net, MET3_LABEL, x, low + 0.5)
+
+    # TRACKS
+    # A rail track reaches the left side of its own ring only. The AVDD end of the cascode resistor
+    # lies inside the AVSS ring and is fed from the spine alone.
+    rings = {"AVSS": (0, n_ring_top), "AVDD": (p_ring_bottom, p_ring_top)}
+    for net, track_y, xs in tracks:
+        x = spine_x[net]
+        low = min(xs + [x]) - 0.3
+        high = max(xs + [x]) + 0.3
+        if net in rings and rings[net][0] < track_y < rings[net][1]:
+            low = left - 0.3
+            rect(cell, VIA1, left + RING_WIDTH / 2 - 0.075, track_y - 0.075,
+                 left + RING_WIDTH / 2 + 0.075, track_y + 0.075)
+        rect(cell, MET2, low, track_y - TRACK_WIDTH / 2, high, track_y + TRACK_WIDTH / 2)
+        rect(cell, VIA2, x - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
+
+    write(library, cell, out_path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sigil_bias.gds")
