@@ -64,14 +64,15 @@ pytest: venv rtl
 	$(TIMED) build/cpu/pytest.txt $(VPY) -m pytest -q tests
 
 # The benches' measurement scripts run as python3, so the environment goes first on PATH.
-# The drawn core is checked on its own first, then the converter runs on its extraction.
+# The drawn blocks are checked on their own first, then the converter runs on the core's extraction.
 signoff: venv rtl layout
 	mkdir -p build/cpu
 	PATH=$(abspath $(VENV))/bin:$$PATH $(TIMED) build/cpu/signoff_sigil_ota.txt signoff run signoff/sigil_ota.toml; core=$$?; \
+	PATH=$(abspath $(VENV))/bin:$$PATH $(TIMED) build/cpu/signoff_sigil_bias.txt signoff run signoff/sigil_bias.toml; bias=$$?; \
 	PATH=$(abspath $(VENV))/bin:$$PATH $(TIMED) build/cpu/signoff_sigil.txt signoff run signoff/sigil.toml; converter=$$?; \
 	echo "unmet and pending (signoff/pending):"; cat signoff/pending; \
 	echo "CPU time of the converter's sign-off:"; $(VPY) -m measure.cpu build/signoff/sigil build/cpu; \
-	test $$core -eq 0 && test $$converter -eq 0
+	test $$core -eq 0 && test $$bias -eq 0 && test $$converter -eq 0
 
 test: pytest signoff
 
