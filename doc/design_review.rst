@@ -397,4 +397,9 @@ Rows ``G1`` to ``G5`` are its findings; G5 concerns the step after this one.
      - major
      - The slip moves into the bias's layout script when the bias is drawn, and a second
        circuit fault goes into a block that stays schematic, on a short bench.
-     - Still to come, with the drawn bias.
+     - ``[[fault]] swnet_ref_group_bit`` (reference group 5 gated by REF4, row ``ref_bits``,
+       -100 % at tt pair 2) in the converter's configuration. The bias is drawn and its slip is
+       ``[[fault]] bias_layout_resistor_length`` in signoff/sigil_bias.toml, caught by LVS (XRB
+       at L = 40.59 against 60.4 um). The converter still simulates the bias's schematic, so its
+       ``bias_resistor_length`` fault still patches the schematic until the drawn bias goes back
+       into it.

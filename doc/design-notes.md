@@ -1422,6 +1422,120 @@ and were not paired. On the slower machine, at 2.0 to 2.9 times these figures, t
 about 510 to 740 CPU minutes and 75 to 105 minutes, an estimate that was not run, against the target
 of 400 CPU minutes and 55 minutes there.
 
+## Drawn bias
+
+The bias generator is drawn as its own block by layout/sigil_bias.py, with the primitives of
+layout/draw.py, and is checked by signoff/sigil_bias.toml (DRC in Magic and KLayout, LVS in netgen,
+extraction with capacitance only, and the bias_start row at the four corners on the extracted
+netlist). The block is 37.16 x 99.84 um (3710 um²).
+
+The NMOS rows and the three resistors share one p ring on AVSS, and the PMOS rows sit in their own
+n-well ring on AVDD above them. Every net has one met3 spine, reached by met2 tracks, as in the OTA
+core, and the seven ports are pinned at the top of their spines on met3.
+
+| Region | Row, from the bottom | Contents |
+|---|---|---|
+| NMOS | 1 | beta multiplier, K = 4 units around the unit (BBABB), a dummy at each end |
+| NMOS | 2 | quarter-current stack XMN6A to D between dummies, N cascode XMN1C, quarter cascode XMN5 |
+| NMOS | 3 | start-up (XMS1, lvt, and XMS2) and the power-down switches |
+| Resistors | 4 | XRB (1.41 um, 4 legs), XRNC (0.35 um, 12 legs), XRPC (0.35 um, 16 legs), both ends at the bottom over a channel of tracks |
+| PMOS | 1 | P diode XMP4 and P unit XMP3 interleaved ABBA, a dummy at each end |
+| PMOS | 2 | quarter-current stack XMP5A to D between dummies, quarter P cascode XMP6 |
+| PMOS | 3 | power-down switches |
+
+The AVDD end of XRPC lies inside the AVSS ring, so its track is fed from the AVDD spine only and
+never reaches a ring.
+
+### Resistors
+
+res_high_po is drawn as the kit's generator draws it: the p+ poly body under the poly-resistor
+marker (66/13), 2.08 um of poly at each end with 0.19 um licon slots, li, an mcon array and met1,
+and one rectangle each of RPM, PSDM and NPC over the device. Meander legs are 0.48 um apart and
+joined by bars at alternate ends. Magic counts each corner square of a bar as half a square, so a
+meander of n legs of straight length h extracts as l = n h + (n - 1) (0.48 + w). This was read from
+the generator's own snake (0.35 um, 3 legs: l = 26.1 um) and then checked on a scratch cell drawn
+with the primitive, through Magic's DRC (no error) and extraction:
+
+| Drawn (w, l, legs) | Extracted l (um) |
+|---|---|
+| 0.35, 20, 1 | 20 |
+| 0.35, 205, 9 | 205 |
+| 1.41, 60.4, 1 / 2 / 4 | 60.4 / 60.4 / 60.39 |
+| 0.69, 29, 3 | 28.995 |
+
+The last digit is the 5 nm grid on a leg length that is not a multiple of it.
+
+The kit draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. XRB was 1 um wide in the
+schematic, so it moved to 1.41 um, the standard width nearest it, at the length that keeps the
+resistance of the kit's scalable model: w = 1.41 um, l = 60.4 um for w = 1 um, l = 42.5 um (about
+14 kOhm at tt).
+
+| Run (`signoff sim signoff/sigil.toml startup`, schematic) | XRB 1 x 42.5 um | XRB 1.41 x 60.4 um |
+|---|---|---|
+| tt: ibias_ua, start_us | 5.0116 uA, 0 us | 5.0100 uA, 0 us |
+| ss_cold: ibias_ua, start_us | 3.5107 uA, 0 to 2.8835 us | 3.4962 uA, 0 to 2.8885 us |
+
+Magic writes the resistors as the fixed-width devices (sky130_fd_pr__res_high_po_1p41 and _0p35).
+In the model set that signoff simulates, these are the scalable res_high_po at that width, so the
+extracted resistances equal the schematic's to within the ratio of the lengths.
+
+| Resistor | Schematic (w, l) | Extracted device, l |
+|---|---|---|
+| XRB | 1.41, 60.4 um | res_high_po_1p41, 60.39 um |
+| XRNC | 0.35, 205 um | res_high_po_0p35, 204.97 um |
+| XRPC | 0.35, 265 um | res_high_po_0p35, 265.01 um |
+
+### Start-up of the drawn bias
+
+The bias_start bench runs the bias alone. Copies of the core's devices on VBN, VBNC, VBP and VBPC,
+with its widths, finger counts and junctions, load the four lines, and the core's unit probes carry
+the measured current. The drains of the copies sit at half of AVDD, so no junction feeds the
+ramping supply, and the boost sources have their drains on AVDD, as the open boost switches leave
+them. As in the converter's start-up bench, a first run kicks VBN with 20 uA for 2 us to find the
+started operating point, and the two ramps must reach it without help. start_us is the worse of the
+20 us and the 1 ms ramp, and a bias that settles more than 3 % away from the started current gives
+no value (measure/bias_start.py, on the functions of measure/startup.py).
+
+| Corner | 20 us ramp (us) | 1 ms ramp (us) | start_us | ibias, extracted | ibias, schematic |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 5.0732 uA | 5.0100 uA |
+| ss_cold | 1.394 | 0 | 1.394 | 3.5480 uA | 3.4962 uA |
+| ss_hot | 0 | 0 | 0 | 5.1469 uA | 5.1065 uA |
+| ff_hot | 0 | 0 | 0 | 7.6121 uA | 7.5263 uA |
+
+Every figure is from `signoff run signoff/sigil_bias.toml` (extracted, capacitance only, SIGNOFF
+PASS) or, in the last column, `signoff sim ... bias_start --schematic`. The schematic bias alone
+starts in 1.156 us at ss_cold. The converter's start-up bench, with the whole core on the lines,
+gives 2.8885 us there, so the copies load the lines less than the core itself does. We have not
+found which of the core's nodes makes the difference. The bias_start limit (10 us) is met by a wide margin either way. A run
+takes 2 to 4 s of CPU.
+
+### Planted fault
+
+The resistor fault now lives in the layout script. tests/faults/bias_layout_resistor_length.patch
+draws XRB at 40.6 um in place of 60.4 um. With it applied, signoff's LVS reports "XRB is
+res_high_po W=1.41 L=60.4 in the schematic and W=1.41 L=40.59 in the layout", so `signoff extract`
+writes no netlist, and bias_start on the extraction of the patched layout reads 8.6338 uA at tt
+(5.0732 uA without it). tests/test_layout_bias.py fails on it too. The drawn bias's own
+configuration lists it as a fault caught by LVS, and `signoff run signoff/sigil_bias.toml` counted
+it caught.
+
+The converter's configuration still simulates the bias's schematic, so its own resistor fault
+(bias_resistor_length, row bias_current) still patches circuit/sigil_bias.spice, now at XRB's new
+length (40.6 um in place of 60.4 um). `signoff sim signoff/sigil.toml startup --corner tt` on a
+patched copy read 8.5749 uA. With the bias's layout key in a scratch copy of the converter's
+configuration, the same bench read 5.0732 uA clean and 8.6338 uA with the layout patch, so the row
+carries the layout slip once the converter simulates the drawn bias; that step, and the fault's
+move with it, are still to come.
+
+### Attempts
+
+| Attempt | Change | Run | Result |
+|---|---|---|---|
+| 1 | first floorplan | `signoff run signoff/sigil_bias.toml --only drc,lvs` | LVS matched, DRC failed in 10 rule groups (licon, mcon, via and via2 widths, met1 enclosure of via) at every cut above the resistor row |
+| 2 | the top of the resistor row snapped to the 5 nm grid, because a leg length off the grid moved every cut above it by half a grid step | same | DRC clean in Magic and KLayout, LVS matched |
+| 3 | bias_start bench and post-processing | `signoff run signoff/sigil_bias.toml -j 3` | SIGNOFF PASS, worst 1.394 us at ss_cold |
+
 ## Converting current
 
 The row's figure, conv.iavdd_ua, is AVDD plus all of VDRVH, and VDRVH also charges the sensor's
