@@ -250,6 +250,41 @@ def place_rows(cell, rows, y_start):
     return tracks, strips, cursor, x_right
 
 
+# SPINES
+# One met3 spine a net, placed near the middle of its terminals and kept in order left to right.
+def spine_slots(tracks, right):
+    nets = {}
+    for net, track_y, xs in tracks:
+        nets.setdefault(net, []).extend(xs)
+    order = sorted(nets, key=lambda net: sum(nets[net]) / len(nets[net]))
+    spine_x = {}
+    slot = 0.5
+    free = right - 0.5 - SPINE_PITCH * (len(order) - 1)
+    for index, net in enumerate(order):
+        wanted = sum(nets[net]) / len(nets[net])
+        latest = free + index * SPINE_PITCH
+        slot = min(max(slot, wanted), latest)
+        spine_x[net] = snap(slot)
+        slot += SPINE_PITCH
+    return spine_x
+
+
+def draw_spines(cell, tracks, spine_x, ports, top):
+    """Each spine spans its tracks; a port's runs up to top and is pinned there."""
+    for net, x in spine_x.items():
+        ys = [track_y for name, track_y, _ in tracks if name == net]
+        low, high = min(ys) - 0.3, max(ys) + 0.3
+        if net in ports:
+            high = top
+        if high - low < 1.0:
+            high = low + 1.0
+        rect(cell, MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
+        if net in ports:
+            pin(cell, net, MET3_PIN, x - SPINE_WIDTH / 2, high - 1.0, x + SPINE_WIDTH / 2, high)
+        else:
+            label(cell, net, MET3_LABEL, x, low + 0.5)
+
+
 # PINS AND LABELS
 def pin(cell, net, layer, x0, y0, x1, y1):
     """A port: its shape on the pin purpose of a metal, labelled at the middle."""

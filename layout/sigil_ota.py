@@ -2,9 +2,8 @@ import sys
 
 import gdstk
 
-from draw import (MET2, MET3, MET3_LABEL, MET3_PIN, NWELL, REGION_GAP, RING_MARGIN, RING_WIDTH, SPINE_PITCH,
-                  SPINE_WIDTH, TRACK_WIDTH, VIA1, VIA2, device, draw_ring, draw_strip, dummy, interleave, label,
-                  pin, place_rows, rect, snap, write)
+from draw import (MET2, NWELL, REGION_GAP, RING_MARGIN, RING_WIDTH, TRACK_WIDTH, VIA1, VIA2, device, draw_ring,
+                  draw_spines, draw_strip, dummy, interleave, place_rows, rect, spine_slots, write)
 
 PORTS = "AVDD AVSS INP INN OUT CH CHB BOOST VBN VBNC VBP VBPC PD".split()
 
@@ -117,35 +116,9 @@ def main(out_path):
     rect(cell, NWELL, left - 0.4, p_ring_bottom - 0.4, ring_right + 0.4, p_ring_top + 0.4)
 
     # SPINES
-    # One met3 spine a net, placed near the middle of its terminals. The met2 tracks reach it.
     tracks = n_tracks + p_tracks
-    nets = {}
-    for net, track_y, xs in tracks:
-        nets.setdefault(net, []).extend(xs)
-    order = sorted(nets, key=lambda net: sum(nets[net]) / len(nets[net]))
-    spine_x = {}
-    slot = 0.5
-    free = right - 0.5 - SPINE_PITCH * (len(order) - 1)
-    for index, net in enumerate(order):
-        wanted = sum(nets[net]) / len(nets[net])
-        latest = free + index * SPINE_PITCH
-        slot = min(max(slot, wanted), latest)
-        spine_x[net] = snap(slot)
-        slot += SPINE_PITCH
-
-    top = p_ring_top + 1.0
-    for net, x in spine_x.items():
-        ys = [track_y for name, track_y, _ in tracks if name == net]
-        low, high = min(ys) - 0.3, max(ys) + 0.3
-        if net in PORTS:
-            high = top
-        if high - low < 1.0:
-            high = low + 1.0
-        rect(cell, MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
-        if net in PORTS:
-            pin(cell, net, MET3_PIN, x - SPINE_WIDTH / 2, high - 1.0, x + SPINE_WIDTH / 2, high)
-        else:
-            label(cell, net, MET3_LABEL, x, low + 0.5)
+    spine_x = spine_slots(tracks, right)
+    draw_spines(cell, tracks, spine_x, PORTS, p_ring_top + 1.0)
 
     # TRACKS
     for net, track_y, xs in tracks:

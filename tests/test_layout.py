@@ -19,6 +19,7 @@ def load_script():
 
 
 layout = load_script()
+import draw  # noqa: E402  (layout/ is on the path once the script is loaded)
 
 
 def schematic_devices():
@@ -74,8 +75,8 @@ def test_every_port_is_pinned_on_met3(tmp_path):
     out = tmp_path / "sigil_ota.gds"
     layout.main(str(out))
     cell = gdstk.read_gds(str(out)).top_level()[0]
-    pins = [label for label in cell.labels if (label.layer, label.texttype) == layout.MET3_PIN]
+    pins = [label for label in cell.labels if (label.layer, label.texttype) == draw.MET3_PIN]
     assert sorted(label.text for label in pins) == sorted(layout.PORTS)
-    metal = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layout.MET3]
+    metal = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == draw.MET3]
     for label in pins:
         assert any(polygon.contain(label.origin) for polygon in metal), label.text
