@@ -250,6 +250,35 @@ def place_rows(cell, rows, y_start):
     return tracks, strips, cursor, x_right
 
 
+# CAPACITORS
+# A cap_mim_m3_1 as the kit's generator draws it: the top plate (capm) is reached on met4 through via3, and
+# the bottom plate on met3 through a via3 column at its right, so both plates are taken up on met4.
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+
+
+def draw_mim(cell, x0, y0, width, length):
+    """Draws a MIM of capm width x length from (x0, y0); returns the met4 of the top plate and of the bottom."""
+    x1, y1 = x0 + width, y0 + length
+    rect(cell, CAPM, x0, y0, x1, y1)
+    rect(cell, MET3, x0 - 0.2, y0 - 0.2, x1 + 1.66, y1 + 0.2)
+
+    # top plate
+    top = (x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
+    rect(cell, MET4, *top)
+    for x in cut_row(x0 + 0.4, x1 - 0.4, 0.2, 0.2):
+        for y in cut_row(y0 + 0.4, y1 - 0.4, 0.2, 0.2):
+            rect(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    # bottom plate column
+    bottom = (x1 + 1.16, y0 - 0.14, x1 + 1.64, y1 + 0.14)
+    rect(cell, MET4, *bottom)
+    for y in cut_row(y0, y1, 0.2, 0.2):
+        rect(cell, VIA3, x1 + 1.3, y - 0.1, x1 + 1.5, y + 0.1)
+    return top, bottom
+
+
 # PINS AND LABELS
 def pin(cell, net, layer, x0, y0, x1, y1):
     """A port: its shape on the pin purpose of a metal, labelled at the middle."""
