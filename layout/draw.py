@@ -297,3 +297,113 @@ def write(library, cell, out_path):
     library.write_gds(str(out))
     box = cell.bounding_box()
     print(f"{out}: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")
+
+
+# RESISTORS
+# res_high_po as the kit's generator draws it: a p+ poly body under the resistor marker, and at each
+# end 2.08 um of poly with a licon slot, li and met1. Legs of a meander are joined by bars at
+# alternate ends. Magic counts each corner square of a bar as half a square, so a meander of n legs
+# of straight length h extracts as l = n h + (n - 1) (gap + w).
+POLYRES = (66, 13)
+RPM = (86, 20)
+RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+RES_GAP = 0.48
+RES_END = 2.08
+RES_SLOT = 0.19
+RES_SLOT_LENGTH = 2.0
+RPM_WIDTH = 1.27
+
+
+class Resistor:
+    """A res_high_po between its first and second net, in legs side by side."""
+
+    def __init__(self, width, length, first, second, legs=1):
+        if width not in RES_WIDTHS:
+            raise ValueError(f"res_high_po is drawn only at {RES_WIDTHS} um, not {width}")
+        self.width = width
+        self.length = length
+        self.legs = legs
+        self.nets = (first, second)
+
+    def leg(self):
+        straight = (self.length - (self.legs - 1) * (RES_GAP + self.width)) / self.legs
+        if straight < 2 * self.width:
+            raise ValueError(f"{self.legs} legs are too many for l = {self.length}")
+        return straight
+
+    def span(self):
+        return self.legs * self.width + (self.legs - 1) * RES_GAP
+
+    def below(self):
+        return max(RES_END, self.width if self.legs > 2 else 0.0)
+
+    def above(self):
+        return max(RES_END if self.legs % 2 else 0.0, self.width if self.legs > 1 else 0.0)
+
+    def height(self):
+        return self.below() + self.leg() + self.above()
+
+
+def draw_resistor_end(cell, x0, width, edge, direction):
+    """Poly, slots, li and met1 of one end; returns the met1 pad's y range."""
+    outer = edge + direction * RES_END
+    low, high = sorted((edge, outer))
+    rect(cell, POLY, x0, low, x0 + width, high)
+    slot_low, slot_high = sorted((edge, edge + direction * RES_SLOT_LENGTH))
+    for x in cut_row(x0 + 0.25, x0 + width - 0.25, RES_SLOT, 0.52):
+        rect(cell, LICON, x - RES_SLOT / 2, slot_low, x + RES_SLOT / 2, slot_high)
+    li_low, li_high = sorted((edge - direction * 0.08, outer))
+    rect(cell, LI, x0, li_low, x0 + width, li_high)
+
+    # mcon array, a small margin so that a full column is not lost to rounding
+    half = CUT / 2
+    columns = cut_row(x0 + 0.075, x0 + width - 0.075, CUT, 0.19)
+    rows = cut_row(slot_low, slot_high, CUT, 0.19)
+    for x in columns:
+        for y in rows:
+            rect(cell, MCON, x - half, y - half, x + half, y + half)
+    pad_low, pad_high = rows[0] - half - 0.03, rows[-1] + half + 0.03
+    rect(cell, MET1, columns[0] - half - 0.06, pad_low, columns[-1] + half + 0.06, pad_high)
+    return pad_low, pad_high
+
+
+def draw_resistor(cell, resistor, x0, y0):
+    """Draws a resistor from its lower left corner; returns its ends as (net, x, low end, high end) and its right edge."""
+    width, legs = resistor.width, resistor.legs
+    straight = resistor.leg()
+    body_low = y0 + resistor.below()
+    body_high = body_low + straight
+    pitch = width + RES_GAP
+
+    # body legs and the bars that join them
+    for index in range(legs):
+        x = x0 + index * pitch
+        for layer in (POLY, POLYRES):
+            rect(cell, layer, x, body_low, x + width, body_high)
+    for index in range(legs - 1):
+        x = x0 + index * pitch
+        bar = (body_high, body_high + width) if index % 2 == 0 else (body_low - width, body_low)
+        for layer in (POLY, POLYRES):
+            rect(cell, layer, x, bar[0], x + 2 * width + RES_GAP, bar[1])
+
+    # ends, the second at the top when the legs are odd
+    last = x0 + (legs - 1) * pitch
+    ends = [(resistor.nets[0], x0, body_low, -1)]
+    if legs % 2 == 1:
+        ends.append((resistor.nets[1], last, body_high, 1))
+    else:
+        ends.append((resistor.nets[1], last, body_low, -1))
+    terminals = []
+    for net, x, edge, direction in ends:
+        low, high = draw_resistor_end(cell, x, width, edge, direction)
+        terminals.append((net, x + width / 2, low, high))
+
+    # implant, p+ poly mask and the poly cut of the whole device
+    top = body_high + resistor.above()
+    bottom = y0
+    right = x0 + resistor.span()
+    rpm_margin = max(0.2, (RPM_WIDTH - resistor.span()) / 2)
+    rect(cell, RPM, x0 - rpm_margin, bottom - 0.2, right + rpm_margin, top + 0.2)
+    rect(cell, PSDM, x0 - 0.11, bottom - 0.11, right + 0.11, top + 0.11)
+    rect(cell, NPC, x0 - 0.095, bottom - 0.095, right + 0.095, top + 0.095)
+    return terminals, right
