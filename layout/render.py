@@ -14,6 +14,8 @@ STYLE = [
     ((68, 20), 0x3070e0, 5),   # met1
     ((69, 20), 0xd060b0, 5),   # met2
     ((70, 20), 0x20a0a0, 5),   # met3
+    ((89, 44), 0xe08020, 1),   # capm
+    ((71, 20), 0x8050c0, 5),   # met4
 ]
 
 view = pya.LayoutView()
@@ -38,7 +40,7 @@ view.save_image(png, 400, int(400 * box.height() / box.width()))
 # A tEXt chunk after the header names the script that drew the picture.
 with open(png, "rb") as handle:
     data = handle.read()
-payload = b"Comment\0Drawn by layout/render.py from build/gds/sigil_ota.gds"
+payload = b"Comment\0Drawn by layout/render.py from " + gds.encode()
 chunk = struct.pack(">I", len(payload)) + b"tEXt" + payload
 chunk += struct.pack(">I", zlib.crc32(b"tEXt" + payload) & 0xFFFFFFFF)
 header_end = 8 + 25

@@ -1,0 +1,370 @@
+import sys
+
+import gdstk
+
+from draw import (MET2, MET3, MET3_LABEL, MET3_PIN, MET4, NWELL, REGION_GAP, RING_MARGIN, RING_WIDTH, SPINE_PITCH,
+                  SPINE_WIDTH, TRACK_WIDTH, VIA1, VIA2, VIA3, Resistor, Segment, device, draw_mim, draw_resistor,
+                  draw_ring, draw_strip, dummy, label, pin, place_rows, rect, snap, write)
+
+PORTS = "AVDD AVSS INP INN STB RST D DB".split()
+RAILS = ("AVSS", "AVDD")
+LINK_WIDTH = 0.4
+
+# STAGE NETS
+PAIRS = [("xp", "xn"), ("setb", "resetb"), ("set", "reset"), ("INP", "INN")]
+PARTNER = {first: second for first, second in PAIRS} | {second: first for first, second in PAIRS}
+AXIS_NET = "clk"
+LEFT_SPINES = ["xp", "xn", "setb", "resetb", "tail", "set", "INP", "INN"]  # from the axis outwards
+HALF_GAP = 0.4
+
+
+# FLOORPLAN
+# Each region lists its rows from the bottom, and each row its segments from the left. The StrongARM stage
+# and its first buffers take the rows on either side of the well edge. Each of those rows is given by its
+# left half, and its right half is the mirror image with the nets of every pair exchanged. The input pair is
+# a cross quad over two rows, so it is a common centroid and mirrored at once. The set-reset latch, pass
+# gate and keeper sit at the right of the next rows out, next to the hold capacitor beyond the ring.
+class Mirrored:
+    def __init__(self, left):
+        self.left = left
+
+    def right(self):
+        return [renamed(segment) for segment in self.left]
+
+    def segments(self):
+        return self.left + self.right()
+
+
+def renamed(segment):
+    nets = {role: PARTNER.get(net, net) for role, net in segment.nets.items()}
+    return Segment(segment.kind, segment.width, segment.length, segment.fingers, nets["d"], nets["g"], nets["s"],
+                   segment.lvt)
+
+
+def floorplan():
+    nmos = [
+        # pulse, enable and output drivers
+        device("n", 0.84, 0.15, 1, "decided", "setd", "decn")
+        + device("n", 0.84, 0.15, 1, "decn", "resetd", "AVSS")
+        + device("n", 0.42, 0.15, 1, "dec1", "decided", "AVSS")
+        + device("n", 0.42, 0.15, 1, "dec2", "dec1", "AVSS")
+        + device("n", 0.42, 0.5, 1, "dlate", "dramp", "AVSS")
+        + device("n", 0.42, 0.15, 1, "open", "dlate", "AVSS")
+        + device("n", 1.26, 0.15, 1, "leb", "STB", "len")
+        + device("n", 1.26, 0.15, 1, "len", "dec2", "len2")
+        + device("n", 1.26, 0.15, 1, "len2", "open", "AVSS")
+        + device("n", 0.42, 0.15, 1, "le", "leb", "AVSS")
+        + device("n", 1, 0.15, 1, "D", "dlb", "AVSS")
+        + device("n", 1, 0.15, 1, "DB", "D", "AVSS"),
+        # strobe gating and second buffers, then the set-reset latch, pass gate and keeper
+        device("n", 0.5, 0.15, 1, "stbb", "STB", "AVSS")
+        + device("n", 1, 0.15, 1, "clk", "stbb", "AVSS")
+        + device("n", 1, 0.15, 1, "clk", "RST", "AVSS")
+        + device("n", 0.5, 0.15, 1, "rstb", "RST", "AVSS")
+        + device("n", 1, 0.15, 1, "setd", "set", "AVSS")
+        + device("n", 1, 0.15, 1, "resetd", "reset", "AVSS")
+        + device("n", 3, 0.15, 1, "q", "setd", "dn1")
+        + device("n", 3, 0.15, 1, "dn1", "qb", "dn2")
+        + device("n", 3, 0.15, 1, "dn2", "AVDD", "AVSS")
+        + device("n", 3, 0.15, 1, "qb", "resetd", "qbn1")
+        + device("n", 3, 0.15, 1, "qbn1", "q", "qbn2")
+        + device("n", 3, 0.15, 1, "qbn2", "rstb", "AVSS")
+        + device("n", 1, 0.5, 1, "q", "le", "dl")
+        + device("n", 0.84, 0.15, 1, "dlb", "dl", "dln")
+        + device("n", 0.84, 0.15, 1, "dln", "rstb", "AVSS")
+        + device("n", 0.42, 8, 1, "dl", "dlb", "AVSS"),
+        # input pair, cross quad; the tail is split about the axis and has its source on the tail, so that
+        # one track joins it to the pair
+        Mirrored([dummy("n", 2, 1, 1)] + device("n", 4, 1, 2, "xn", "INN", "tail") + [dummy("n", 0.5, 0.5, 1)]),
+        Mirrored([dummy("n", 2, 1, 1)] + device("n", 4, 1, 2, "xp", "INP", "tail")
+                 + device("n", 0.5, 0.5, 1, "AVSS", "clk", "tail")),
+        # cross-coupled pair between the first buffers
+        Mirrored(device("n", 0.42, 0.15, 1, "set", "setb", "AVSS") + [dummy("n", 1, 0.3, 1)]
+                 + device("n", 2, 0.3, 2, "setb", "resetb", "xp")),
+    ]
+    pmos = [
+        # cross-coupled pair between the precharge switches and the first buffers
+        Mirrored(device("p", 0.84, 0.25, 1, "set", "setb", "AVDD")
+                 + device("p", 1, 0.25, 1, "xp", "clk", "AVDD")
+                 + device("p", 1, 0.25, 1, "setb", "clk", "AVDD")
+                 + [dummy("p", 1, 0.3, 1)]
+                 + device("p", 2, 0.3, 2, "setb", "resetb", "AVDD")),
+        # strobe gating and second buffers, then the set-reset latch, pass gate, keeper and drivers
+        device("p", 1, 0.25, 1, "stbb", "STB", "AVDD")
+        + device("p", 1, 0.25, 1, "rstb", "RST", "AVDD")
+        + device("p", 4, 0.25, 2, "clkp", "stbb", "AVDD")
+        + device("p", 4, 0.25, 2, "clk", "RST", "clkp")
+        + device("p", 2, 0.25, 1, "setd", "set", "AVDD")
+        + device("p", 2, 0.25, 1, "resetd", "reset", "AVDD")
+        + device("p", 2, 0.25, 1, "q", "setd", "AVDD")
+        + device("p", 2, 0.25, 1, "q", "qb", "AVDD")
+        + device("p", 2, 0.25, 1, "q", "AVDD", "AVDD")
+        + device("p", 2, 0.25, 1, "qb", "resetd", "AVDD")
+        + device("p", 2, 0.25, 1, "qb", "q", "AVDD")
+        + device("p", 2, 0.25, 1, "qb", "rstb", "AVDD")
+        + device("p", 2, 0.25, 1, "q", "leb", "dl")
+        + device("p", 0.84, 0.25, 1, "dlb", "dl", "AVDD")
+        + device("p", 0.84, 0.25, 1, "dlb", "rstb", "AVDD")
+        + device("p", 0.42, 8, 1, "dl", "dlb", "AVDD")
+        + device("p", 2, 0.25, 1, "D", "dlb", "AVDD")
+        + device("p", 2, 0.25, 1, "DB", "D", "AVDD"),
+        # pulse and enable
+        device("p", 0.84, 0.25, 1, "decided", "setd", "AVDD")
+        + device("p", 0.84, 0.25, 1, "decided", "resetd", "AVDD")
+        + device("p", 0.84, 0.25, 1, "dec1", "decided", "AVDD")
+        + device("p", 0.84, 0.25, 1, "dec2", "dec1", "AVDD")
+        + device("p", 1, 0.5, 1, "dlate", "dramp", "AVDD")
+        + device("p", 0.84, 0.25, 1, "open", "dlate", "AVDD")
+        + device("p", 0.84, 0.25, 1, "leb", "STB", "AVDD")
+        + device("p", 0.84, 0.25, 1, "leb", "dec2", "AVDD")
+        + device("p", 0.84, 0.25, 1, "leb", "open", "AVDD")
+        + device("p", 0.84, 0.25, 1, "le", "leb", "AVDD"),
+    ]
+    return nmos, pmos
+
+
+# PASSIVES
+# capacitors as net of the top plate, width and length, their bottom plates on AVSS
+CAPACITORS = [
+    ("dl", 7, 7),
+    ("dramp", 8.5, 8.5),
+]
+PULSE_RESISTOR = Resistor(0.35, 45, "dec1", "dramp")
+
+
+def stack(cell, x, y):
+    """Vias from a met1 pad up to met4 at one place."""
+    rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, MET2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    rect(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, MET4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+# ROWS
+# Each row is drawn on its own, so that the halves of a mirrored row can be placed about the axis.
+def place_region(cell, rows, y_start, axis):
+    """Draws the rows from y_start; returns their tracks as (net, y, x list, side), the tap strips and the top."""
+    tracks = []
+    strips = []
+    cursor = y_start
+    for index, row in enumerate(rows):
+        if isinstance(row, Mirrored):
+            for side, half in (("L", row.left), ("R", row.right())):
+                scratch = gdstk.Cell("half")
+                half_tracks, _, top, width = place_rows(scratch, [half], cursor)
+                shift = axis - HALF_GAP - width
+                for polygon in scratch.polygons:
+                    polygon.translate(shift, 0)
+                    if side == "R":
+                        polygon.mirror((axis, 0), (axis, 1))
+                    cell.add(polygon)
+                for net, track_y, xs in half_tracks:
+                    xs = [x + shift if side == "L" else axis - (x + shift - axis) for x in xs]
+                    tracks.append((net, track_y, xs, side))
+        else:
+            row_tracks, _, top, _ = place_rows(cell, [row], cursor)
+            tracks += [(net, track_y, xs, "G") for net, track_y, xs in row_tracks]
+        cursor = top
+        if index < len(rows) - 1:
+            strips.append(cursor)
+            cursor += RING_WIDTH + 0.6
+    return join_halves(tracks), strips, cursor
+
+
+def join_halves(tracks):
+    """A net that is its own mirror image has one track across both halves."""
+    joined = {}
+    result = []
+    for net, track_y, xs, side in tracks:
+        if side in "LR" and PARTNER.get(net, net) == net:
+            joined.setdefault((net, track_y), []).extend(xs)
+        else:
+            result.append((net, track_y, xs, side))
+    return result + [(net, track_y, xs, "J") for (net, track_y), xs in joined.items()]
+
+
+def half_width(row):
+    return place_rows(gdstk.Cell("half"), [row.left], 0.0)[3]
+
+
+def main(out_path):
+    library = gdstk.Library("sigil_comp", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("sigil_comp")
+    nmos, pmos = floorplan()
+    widest = max(half_width(row) for row in nmos + pmos if isinstance(row, Mirrored))
+    axis = snap(widest + HALF_GAP)
+
+    # NMOS REGION ON AVSS
+    n_bottom = RING_MARGIN + RING_WIDTH
+    n_tracks, n_strips, n_top = place_region(cell, nmos, n_bottom, axis)
+
+    # PMOS REGION IN ITS WELL ON AVDD
+    p_bottom = n_top + RING_MARGIN + RING_WIDTH + REGION_GAP + RING_WIDTH + RING_MARGIN
+    p_tracks, p_strips, p_top = place_region(cell, pmos, p_bottom, axis)
+    right = cell.bounding_box()[1][0]
+    gap_middle = (n_top + p_bottom) / 2
+
+    # STAGE SPINES
+    # A stage net on one half of a mirrored row has a spine on that side, mirrored by its partner's on the
+    # other side, and where a net has both, they are joined on met4 across the axis. The clock has one spine
+    # on the axis. Tracks of the other rows reach the net's left spine.
+    stage_x = {(AXIS_NET, "J"): axis}
+    for index, net in enumerate(LEFT_SPINES):
+        offset = (index + 1) * SPINE_PITCH
+        stage_x[(net, "L")] = snap(axis - offset)
+        stage_x[(PARTNER.get(net, net), "R")] = snap(axis + offset)
+    stage_nets = {net for net, _ in stage_x}
+
+    def stage_spines(net, side):
+        if side in "LR":
+            return [stage_x[(net, side)]]
+        found = [stage_x[key] for key in ((net, "J"), (net, "L"), (net, "R")) if key in stage_x]
+        return found if side == "J" else found[:1]
+
+    # OTHER SPINES
+    # One met3 spine a net right of the stage, near the middle of its terminals. A net with one track and no
+    # port needs none.
+    tracks = [(track, "n") for track in n_tracks] + [(track, "p") for track in p_tracks]
+    counts = {}
+    for (net, _, _, _), _ in tracks:
+        counts[net] = counts.get(net, 0) + 1
+    others = [net for net in counts if net not in stage_nets and (counts[net] > 1 or net in PORTS)]
+    mean = {}
+    for net in others:
+        xs = [x for (name, _, xs, side), _ in tracks if name == net and side == "G" for x in xs]
+        mean[net] = sum(xs) / len(xs)
+    order = sorted(others, key=lambda net: mean[net])
+    spine_x = {}
+    first_slot = max(axis + (len(LEFT_SPINES) + 1) * SPINE_PITCH, 2 * axis) + 0.5
+    free = max(first_slot, right - 0.5 - SPINE_PITCH * (len(order) - 1))
+    slot = first_slot
+    for index, net in enumerate(order):
+        latest = free + index * SPINE_PITCH
+        slot = min(max(slot, mean[net]), latest)
+        spine_x[net] = snap(slot)
+        slot += SPINE_PITCH
+    right = max(right, max(spine_x.values()) + 0.5)
+
+    # RINGS, STRIPS AND WELL
+    left = -RING_MARGIN - RING_WIDTH
+    ring_right = right + RING_MARGIN + RING_WIDTH
+    draw_ring(cell, left, 0, ring_right, n_top + RING_MARGIN + RING_WIDTH, "p")
+    p_ring_bottom = p_bottom - RING_MARGIN - RING_WIDTH
+    p_ring_top = p_top + RING_MARGIN + RING_WIDTH
+    draw_ring(cell, left, p_ring_bottom, ring_right, p_ring_top, "n")
+    for y in n_strips:
+        draw_strip(cell, left, ring_right, y, "p")
+    for y in p_strips:
+        draw_strip(cell, left, ring_right, y, "n")
+    rect(cell, NWELL, left - 0.4, p_ring_bottom - 0.4, ring_right + 0.4, p_ring_top + 0.4)
+
+    # PASSIVES
+    # The hold capacitor sits level with the well edge, next to the set-reset latch and keeper. Every plate
+    # and resistor end is taken up on met4 and run left to its net's spine.
+    links = []
+    resistor_bottom = p_ring_bottom - PULSE_RESISTOR.height() / 2
+    ends, resistor_right = draw_resistor(cell, PULSE_RESISTOR, ring_right + REGION_GAP, resistor_bottom)
+    for net, x, low, high in ends:
+        middle = snap((low + high) / 2)
+        stack(cell, x, middle)
+        links.append((net, middle, x))
+
+    column = resistor_right + REGION_GAP
+    cap_top = p_ring_bottom + 4.0
+    for net, width, length in CAPACITORS:
+        y0 = cap_top - length
+        top_plate, bottom_plate = draw_mim(cell, column, y0, width, length)
+        middle = (top_plate[1] + top_plate[3]) / 2
+        links.append((net, middle, top_plate[0]))
+        rise = bottom_plate[3] + 0.8
+        rect(cell, MET4, bottom_plate[0], bottom_plate[3] - 0.1, bottom_plate[2], rise + LINK_WIDTH / 2)
+        links.append(("AVSS", rise, bottom_plate[2]))
+        cap_top = y0 - 3.0
+
+    # TRACKS
+    # A rail track is tied to the ring of its own region only, because the gate of dn2 brings AVDD into the
+    # NMOS region, and in a mirrored row it reaches as far right of the axis as the ring is left of it. The
+    # tracks of a pair in the other rows are drawn as mirror images, each as long as the longer one.
+    reach = {}
+    extent = {}
+    for (net, track_y, xs, side), region in tracks:
+        rail = "AVSS" if region == "n" else "AVDD"
+        if net in RAILS and side == "J":
+            targets = []
+        elif net in spine_x:
+            targets = [spine_x[net]]
+        elif net in stage_nets:
+            targets = stage_spines(net, side)
+        else:
+            targets = []
+        ends = xs + targets
+        low, high = min(ends) - 0.3, max(ends) + 0.3
+        if net == rail:
+            low = left - 0.3
+            rect(cell, VIA1, left + RING_WIDTH / 2 - 0.075, track_y - 0.075,
+                 left + RING_WIDTH / 2 + 0.075, track_y + 0.075)
+            if side == "J":
+                high = max(high, 2 * axis - low)
+        extent[(net, track_y, region)] = [low, high, side]
+        for x in targets:
+            reach.setdefault(x, []).append(track_y)
+            rect(cell, VIA2, x - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
+    for first, second in PAIRS:
+        for region in "np":
+            mine = sorted(key for key in extent if key[0] == first and key[2] == region and extent[key][2] == "G")
+            theirs = sorted(key for key in extent if key[0] == second and key[2] == region and extent[key][2] == "G")
+            for one, other in zip(mine, theirs):
+                low = max(left + 0.3, min(extent[one][0], 2 * axis - extent[other][1]))
+                high = max(extent[one][1], 2 * axis - extent[other][0])
+                extent[one][:2] = [low, high]
+                extent[other][:2] = [2 * axis - high, 2 * axis - low]
+    for (net, track_y, _), (low, high, _) in extent.items():
+        rect(cell, MET2, low, track_y - TRACK_WIDTH / 2, high, track_y + TRACK_WIDTH / 2)
+
+    # BARS ACROSS THE AXIS
+    # The first net of a pair above the gap between the regions and its partner as far below.
+    for index, (first, second) in enumerate(PAIRS):
+        for net, sign in ((first, 1), (second, -1)):
+            if (net, "L") in stage_x and (net, "R") in stage_x:
+                bar_y = snap(gap_middle + sign * (0.4 + 0.8 * index))
+                start, end = stage_x[(net, "L")], stage_x[(net, "R")]
+                rect(cell, MET4, start - LINK_WIDTH / 2, bar_y - LINK_WIDTH / 2, end + LINK_WIDTH / 2,
+                     bar_y + LINK_WIDTH / 2)
+                for x in (start, end):
+                    rect(cell, VIA3, x - 0.1, bar_y - 0.1, x + 0.1, bar_y + 0.1)
+                    reach.setdefault(x, []).append(bar_y)
+
+    # LINKS
+    for net, link_y, end in links:
+        x = spine_x[net]
+        rect(cell, MET4, x - LINK_WIDTH / 2, link_y - LINK_WIDTH / 2, end, link_y + LINK_WIDTH / 2)
+        rect(cell, VIA3, x - 0.1, link_y - 0.1, x + 0.1, link_y + 0.1)
+        reach.setdefault(x, []).append(link_y)
+
+    # SPINES
+    # A port's spine runs up to its pin above the well ring, the left one for INP and the right one for INN.
+    top = p_ring_top + 1.0
+    pinned = {stage_x[("INP", "L")], stage_x[("INN", "R")]} | {spine_x[net] for net in PORTS if net in spine_x}
+    spines = list(spine_x.items()) + [(net, x) for (net, _), x in stage_x.items()]
+    for net, x in spines:
+        if x not in reach:
+            continue
+        low, high = min(reach[x]) - 0.3, max(reach[x]) + 0.3
+        port = x in pinned
+        if port:
+            high = top
+        if high - low < 1.0:
+            high = low + 1.0
+        rect(cell, MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
+        if port:
+            pin(cell, net, MET3_PIN, x - SPINE_WIDTH / 2, high - 1.0, x + SPINE_WIDTH / 2, high)
+        else:
+            label(cell, net, MET3_LABEL, x, low + 0.5)
+
+    write(library, cell, out_path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sigil_comp.gds")
