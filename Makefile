@@ -34,6 +34,7 @@ $(VENV)/.done: requirements.txt
 .PHONY: layout
 layout: venv
 	$(VPY) layout/sigil_ota.py build/gds/sigil_ota.gds
+	$(VPY) layout/sigil_comp.py build/gds/sigil_comp.gds
 	rm -f build/extracted/sigil_ota.spice build/extracted/sigil_ota_merged.spice
 	if signoff extract signoff/sigil_ota.toml sigil_ota; then \
 	    $(VPY) layout/merge_fingers.py build/extracted/sigil_ota.spice build/extracted/sigil_ota_merged.spice; \
