@@ -346,19 +346,27 @@ def main(out_path):
 
     # BARS
     # Across the axis, the first net of a pair above the middle of the gap between the regions and its
-    # partner as far below. Set, reset and the clock also join their stage spines to their logic spines.
+    # partner as far below. Set, reset and the clock also join their stage spines to their logic spines,
+    # the clock by two bars as far above and below. Those bars cover the whole width of the stage spines,
+    # because a bar that stopped at its own spine ran beside the bars of one net of a pair only; the clock
+    # bar beside the INP bar alone gave INP 0.9 fF more from the clock than INN, and an offset of over
+    # 0.5 mV at tt.
+    stage_left = axis - (len(LEFT_SPINES) + 0.5) * STAGE_PITCH
+    stage_right = axis + (len(LEFT_SPINES) + 0.5) * STAGE_PITCH
     bars = []
     for index, (first, second) in enumerate(PAIRS):
         for net, sign in ((first, 1), (second, -1)):
             bar_y = gap_middle + sign * (0.4 + 0.8 * index)
             if (net, "L") in stage_x and (net, "R") in stage_x:
-                bars.append((bar_y, stage_x[(net, "L")], stage_x[(net, "R")]))
+                bars.append((bar_y, [stage_x[(net, "L")], stage_x[(net, "R")]]))
             elif net in spine_x:
-                bars.append((bar_y, stage_spines(net, "J")[0], spine_x[net]))
-    bars.append((gap_middle + 3.6, axis, spine_x[AXIS_NET]))
-    for bar_y, start, end in bars:
+                bars.append((bar_y, [stage_spines(net, "J")[0], spine_x[net]], stage_left, stage_right))
+    for sign in (1, -1):
+        bars.append((gap_middle + sign * (0.4 + 0.8 * len(PAIRS)), [axis, spine_x[AXIS_NET]], stage_left, stage_right))
+    for bar_y, ends, *cover in bars:
+        start, end = min(ends + cover), max(ends + cover)
         rect(cell, MET4, start - LINK_WIDTH / 2, bar_y - LINK_WIDTH / 2, end + LINK_WIDTH / 2, bar_y + LINK_WIDTH / 2)
-        for x in (start, end):
+        for x in ends:
             rect(cell, VIA3, x - 0.1, bar_y - 0.1, x + 0.1, bar_y + 0.1)
             reach.setdefault(x, []).append(bar_y)
 
