@@ -70,10 +70,11 @@ signoff: venv rtl layout
 	mkdir -p build/cpu
 	PATH=$(abspath $(VENV))/bin:$$PATH $(TIMED) build/cpu/signoff_sigil_ota.txt signoff run signoff/sigil_ota.toml; core=$$?; \
 	PATH=$(abspath $(VENV))/bin:$$PATH $(TIMED) build/cpu/signoff_sigil_bias.txt signoff run signoff/sigil_bias.toml; bias=$$?; \
+	PATH=$(abspath $(VENV))/bin:$$PATH $(TIMED) build/cpu/signoff_sigil_comp.txt signoff run signoff/sigil_comp.toml; comp=$$?; \
 	PATH=$(abspath $(VENV))/bin:$$PATH $(TIMED) build/cpu/signoff_sigil.txt signoff run signoff/sigil.toml; converter=$$?; \
 	echo "unmet and pending (signoff/pending):"; cat signoff/pending; \
 	echo "CPU time of the converter's sign-off:"; $(VPY) -m measure.cpu build/signoff/sigil build/cpu; \
-	test $$core -eq 0 && test $$bias -eq 0 && test $$converter -eq 0
+	test $$core -eq 0 && test $$bias -eq 0 && test $$comp -eq 0 && test $$converter -eq 0
 
 test: pytest signoff
 

@@ -113,10 +113,4 @@ XM105 D dlb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XM106 DB D AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM107 DB D AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOAD ESTIMATES
-C1 setb AVSS 2f
-C2 resetb AVSS 2f
-C3 xp AVSS 1f
-C4 xn AVSS 1f
-
 .ends sigil_comp

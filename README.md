@@ -46,8 +46,13 @@ corner. The controller rows come from the RTL in Icarus and from the routed cont
 and all three planted faults of this configuration caught. The drawn core's own configuration,
 signoff/sigil_ota.toml, also ended in SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched,
 stability_core met at every corner, its layout fault caught). Only SIGNOFF PASS is a sign-off.
-The pending list, signoff/pending, holds the comparator and the bias, whose own limits are locked
-but which are not drawn yet. doc/datasheet.md gives the figures per corner.
+doc/datasheet.md gives the figures per corner.
+
+Since that run the comparator and the bias are drawn, each with its own configuration
+(signoff/sigil_comp.toml and signoff/sigil_bias.toml, DRC, LVS, extraction, its row and a planted
+layout fault), and the converter's rows simulate the comparator's extraction with the core's. The
+converter does not simulate the bias's extraction yet, which the pending list, signoff/pending,
+says. The datasheet gives the drawn blocks' figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -123,8 +128,8 @@ build/venv and the Verilated controller in build/rtl):
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the 128-cycle conversion at tt (dC = +0.5 pF and the baseline case) and prints the count |
-| `make test` | Runs what CI runs: pytest, then `signoff run` on signoff/sigil_ota.toml and signoff/sigil.toml, then prints signoff/pending |
-| `make layout` | Draws the OTA core into build/gds/sigil_ota.gds (gdstk, from PyPI), extracts it with `signoff extract` and writes the extraction with its parallel fingers merged, which the converter simulates, to build/extracted/sigil_ota_merged.spice |
+| `make test` | Runs what CI runs: pytest, then `signoff run` on signoff/sigil_ota.toml, signoff/sigil_bias.toml, signoff/sigil_comp.toml and signoff/sigil.toml, then prints signoff/pending |
+| `make layout` | Draws the OTA core, the bias and the comparator into build/gds (gdstk, from PyPI), extracts the core with `signoff extract` and writes the extraction with its parallel fingers merged, which the converter simulates, to build/extracted/sigil_ota_merged.spice |
 | `make crossings` | Runs each block's shortest bench, and the settle bench, at the crossed corners, outside CI |
 | `make offset-loop` | Runs the offset bench with the loop converting at dC = 0 at every corner of records/sigil_records.toml, without mismatch, into build/records/offset_loop, and prints each corner's figures (outside CI) |
 | `make flow` | Places and routes the controller with OpenROAD-flow-scripts into build/flow and prints its worst setup and hold slack and its routing violations |
@@ -152,7 +157,7 @@ which also lists every part of the specification that is not built yet.
 | benches/ | ngspice decks, one per row group, the stimulus they share, and the controller's testbenches (logic/) |
 | measure/ | Python that reads the benches' results and prints their figures |
 | sizing/ | gm/ID tables and the script that generates them |
-| layout/ | The drawing primitives the block layouts share (draw.py), the OTA core's layout script, the finger merge of its extraction and the layout renderer |
+| layout/ | The drawing primitives the block layouts share (draw.py), the layout scripts of the OTA core, the comparator and the bias, the finger merge of the core's extraction and the layout renderer |
 | crossings/, records/ | Configurations run outside CI: the crossed corners, and the loop offset at the sign-off corners |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest for the measurement code and the model, own inputs in tests/cases, planted faults in tests/faults |

@@ -244,17 +244,41 @@ lets it average over about 20,000 cycles only.
 
 ![Layout of the OTA core](plots/sigil_ota_layout.png)
 
-sigil_ota_layout.png shows the drawn OTA core, the one block that is laid out, which every
-converter row above simulates as its extracted netlist. It is rendered by layout/render.py in
-KLayout from the GDS that layout/sigil_ota.py writes.
+sigil_ota_layout.png shows the drawn OTA core, which every converter row above simulates as its
+extracted netlist. It is rendered by layout/render.py in KLayout from the GDS that
+layout/sigil_ota.py writes, as are the two pictures below.
+
+![Layout of the comparator](plots/sigil_comp_layout.png)
+
+![Layout of the bias](plots/sigil_bias_layout.png)
 
 Every curve is drawn by doc/plots.py (`make plots`) from simulation results.
 
+## Drawn blocks
+
+Three blocks are drawn, each with its own sign-off: DRC clean in Magic and KLayout, LVS matched,
+extracted with capacitance only, its row run on the extraction, and a planted layout fault caught.
+The OTA core and the comparator are simulated as their extractions in the converter's rows; the
+converter still simulates the bias's schematic.
+
+| Block | Area | Configuration |
+|---|---|---|
+| sigil_ota | 57.44 x 145.61 um | signoff/sigil_ota.toml |
+| sigil_comp | 83.7 x 113.9 um (9530 um2 by LVS) | signoff/sigil_comp.toml |
+| sigil_bias | 37.16 x 99.84 um (3710 um2) | signoff/sigil_bias.toml |
+
+| Parameter | Condition | tt | ss_cold | ss_hot | ff_hot | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|---|
+| Comparator decision time, strobe to D | 1 mV overdrive, worst of both signs | 10.08 | 15.49 | 14.63 | 7.63 | 20 | ns | `signoff run signoff/sigil_comp.toml`, extracted comparator alone |
+| The same on the schematic | | 4.34 | 6.60 | 6.73 | 3.44 | | ns | `signoff sim`, schematic with its former wire-load estimates (bench) |
+| Comparator supply current | strobed at 1.024 MHz | 1.74 | 1.61 | 1.66 | 1.96 | | uA | extracted comparator alone (bench) |
+| Bias start-up from AVDD at 99 % | worst of 20 us and 1 ms ramps, bias alone with the core's gate load | 0 | 1.39 | 0 | 0 | 10 | us | `signoff run signoff/sigil_bias.toml`, extracted bias alone |
+| Unit bias current, bias alone | started | 5.07 | 3.55 | 5.15 | 7.61 | | uA | extracted bias alone (bench) |
+
 ## Open items
 
-Every row of the specification is met. The comparator and the bias have locked limits of their
-own but are not drawn yet; the converter simulates their schematics, and both stand in the pending
-list.
+Every row of the specification is met. The bias is drawn and signed off on its own, but the
+converter does not simulate its extraction yet, and it stands in the pending list.
 
 The project also lists these figures against its own budgets, with no specification row missed:
 

@@ -1536,6 +1536,125 @@ move with it, are still to come.
 | 2 | the top of the resistor row snapped to the 5 nm grid, because a leg length off the grid moved every cut above it by half a grid step | same | DRC clean in Magic and KLayout, LVS matched |
 | 3 | bias_start bench and post-processing | `signoff run signoff/sigil_bias.toml -j 3` | SIGNOFF PASS, worst 1.394 us at ss_cold |
 
+## Drawn comparator
+
+The comparator (sigil_comp) is drawn by layout/sigil_comp.py on the primitives of layout/draw.py, which
+gained a cap_mim_m3_1 (section CAPACITORS) and, from the bias work, a res_high_po. The block is
+83.7 x 113.9 um including the passives (Magic's LVS area 9530 um2). signoff/sigil_comp.toml checks it
+on its own (DRC, LVS, capacitance-only extraction, comp_decision on the extracted netlist at the four
+corners, one planted layout fault). doc/plots/sigil_comp_layout.png shows it.
+
+### Floorplan
+
+- The StrongARM stage and its first buffers stand on the left, on one vertical axis. Each of its rows
+  is drawn as a left half and the mirror image of that half, with the nets of every pair exchanged
+  (xp/xn, setb/resetb, set/reset, INP/INN). A track of one net on the left therefore has its
+  partner's track at the same height on the right.
+- The input pair (XM1/XM2, 8/1 each) is a cross quad over two rows with a dummy at each end, so it
+  is a common centroid and mirrored at once. The tail (XM0) is split into two 0.5 um halves about
+  the axis, drawn with the source on the tail so that one track joins it to the pair.
+- The cross-coupled NMOS (XM3/XM4) sit on the top NMOS row between the first buffers, the
+  cross-coupled PMOS (XM5/XM6) and the precharge switches on the bottom PMOS row, so setb and
+  resetb only cross the well edge.
+- Every stage net has a met3 spine on each side where it has tracks, and the two spines of a net are
+  joined by a met4 bar in the gap between the wells, the first net of a pair above the middle and
+  its partner as far below. The clock has one spine on the axis.
+- The logic stands right of the stage with its own spines (pitch 1.2 um). The strobe gating, second
+  buffers and set-reset latch face each other across the well edge. The pulse, enable, pass gate,
+  keeper and output drivers take the outer rows.
+- The hold capacitor XC80 (7 x 7 um) is placed beyond the ring level with the set-reset latch, with
+  the pulse capacitor XC81 (8.5 x 8.5 um) below it and the pulse resistor XR80 (0.35 x 45 um,
+  straight) between them and the ring. Every plate and resistor end is taken up on met4 to its
+  net's spine.
+- Every port is labelled in the top cell on a met3 pin shape at the top of its spine.
+
+A bar that stopped at its own spine ran beside the bars of only one net of each pair. The clock bar
+next to the INP bar alone gave INP 0.9 fF more from the clock than INN, which was an offset of over
+0.5 mV at tt. The bars of set, reset and the clock now cover the whole width of the stage spines.
+
+### Extracted loads
+
+Capacitance of the extracted wiring (Magic, parasitics "c"), sum of all coupling and ground terms of
+a net, against the estimates the schematic carried.
+
+| Net | Extracted (fF) | Schematic estimate (fF) |
+|---|---|---|
+| setb / resetb | 21.38 / 21.42 | 2 / 2 |
+| xp / xn | 18.52 / 18.47 | 1 / 1 |
+| INP / INN | 23.39 / 22.79 | |
+| clk | 27.92 | |
+| q / qb | 36.01 / 24.97 | |
+| dl / dlb / D | 38.51 / 36.58 / 26.27 | |
+
+The whole block has 897 fF of wiring (sigil_comp.wiring_fF).
+
+### Decision time
+
+Bench comp, 1 mV of overdrive of each sign, no mismatch. The extracted figures come from
+`signoff run signoff/sigil_comp.toml -j 3` (build/signoff/sigil_comp/spec/values.csv). The schematic
+figures come from `signoff sim` on a scratch copy of that configuration with `layout = ""`, which
+simulates circuit/sigil_comp.spice with its wire-load estimates.
+
+| Corner | Extracted tdec (ns) | rising D / falling D (ns) | Schematic tdec (ns) | rising D / falling D (ns) |
+|---|---|---|---|---|
+| tt | 10.08 | 9.51 / 10.08 | 4.34 | 4.12 / 4.34 |
+| ss_cold | 15.49 | 15.17 / 15.49 | 6.60 | 6.60 / 6.39 |
+| ss_hot | 14.63 | 13.67 / 14.63 | 6.73 | 6.28 / 6.73 |
+| ff_hot | 7.63 | 7.09 / 7.63 | 3.44 | 3.10 / 3.44 |
+
+comp_decision (at most 20 ns) is met at every corner, with 4.5 ns to spare at ss_cold. The drawn
+comparator draws 1.74 uA at tt (0.87 uA on the schematic), 1.61, 1.66 and 1.96 uA at ss_cold, ss_hot
+and ff_hot, and the reset checks of the bench pass at every corner. The time is lost in the logic
+after the stage, not in the stage itself. At ss_cold (attempt 7 below) setb fell 4.0 ns after the
+strobe, and the chain through setd, decided, dec1, dec2 and le to dl and D took the rest, each gate
+of minimum size driving 20 to 40 fF of wiring where the schematic has none. Shorter logic wiring (gates
+abutted with local li and met1 instead of one spine a net) or larger logic gates would move it.
+
+With the overdrive lowered (`--at od=...`, extracted), both signs still decide at 0.3 mV at all four
+corners. At 0.1 mV at tt D stays low, so the layout leaves an offset of 0.1 to 0.3 mV towards INN.
+The schematic decides both signs at 0.1 mV at tt.
+
+### Attempts
+
+| # | What was changed | What was run | Figure |
+|---|---|---|---|
+| 1 | rows and spines as in the OTA, every spine placed by the mean of its terminals | DRC, LVS | AVDD shorted to AVSS: the gate of dn2 brought an AVDD track into the NMOS region, where it was tied to the AVSS ring. Rail tracks are now tied only to the ring of their own region |
+| 2 | the same, with XR80 from the bias primitive | extracted, comp at tt | setb 29.4 fF, resetb 29.1 fF, xp 15.1 fF, xn 14.4 fF; D rose 9.9 ns after the first positive strobe, and no negative decision came (D stayed high until reset) |
+| 3 | stage and its buffers moved to the rows on either side of the well edge | extracted, comp at tt | setb 19.9 / resetb 20.7 fF, xp 16.0 / xn 13.8 fF (AVSS track beside xp only); every decision went to resetb, both signs |
+| 4 | stage rows centred on one axis, stage spines in mirrored pairs, pair tracks of equal length | extracted, comp at tt | setb 20.4 / resetb 20.2 fF, xp 15.4 / xn 14.9 fF; every decision still went to resetb (an estimated 2 mV of offset from the split of setb and resetb 4 ns after the strobe) |
+| 5 | right half of each stage row drawn as the mirror image of the left with the pair nets exchanged, cross-quad input pair, two spines a stage net joined on met4 | extracted, comp at all four corners | both signs decided; tdec 12.28 ns at tt, 19.32 at ss_cold, 17.71 at ss_hot, 9.14 at ff_hot |
+| 6 | logic moved right of the stage, into rows of its own with its own spines | extracted, comp at tt and ss_cold | 10.17 ns at tt, 15.90 at ss_cold; xp/xn grew to 28.5 fF because the logic rows spread the stage rows apart |
+| 7 | hold logic in the outer rows, stage spine pitch 1.2 um, partners' spines apart | extracted, all four corners | 10.11, 15.77, 14.58, 7.57 ns; at 0.5 mV of overdrive every tt decision went to setb |
+| 8 | all the logic in the two rows at the well edge | DRC, extracted at tt and ss_cold | 9.92 and 15.41 ns, but Magic found diffusion more than 15 um from a tap (LU.2, LU.3) in the tall rows; withdrawn |
+| 9 | attempt 7 with the set, reset and clock bars across the whole stage, the clock by two bars above and below | signoff run, all four corners; overdrive sweep | 10.08, 15.49, 14.63, 7.63 ns; both signs at 0.3 mV at every corner (kept) |
+
+### Planted fault
+
+comp_layout_cross_gate draws the gate of XM3 on its own drain (setb), and by the mirror XM4 on resetb,
+so both NMOS of the cross-coupled pair become diodes. LVS catches it (nets setb and resetb wired
+differently).
+
+### Back in the converter
+
+The schematic's wire-load estimates (2 fF on setb and resetb, 1 fF on xp and xn) left
+circuit/sigil_comp.spice, since LVS refuses a capacitor that the layout does not draw, and the
+converter's configuration now simulates the comparator's extraction (layout key on sigil_comp in
+signoff/sigil.toml). Single benches on that configuration (`signoff sim`, OTA core and comparator
+extracted, the rest schematic, no mismatch):
+
+| Bench, corner | Comparator extracted | CI run of f340ab0, comparator schematic |
+|---|---|---|
+| settle, ss_cold | 355.1 ns | 355.5 ns |
+| settle, ss_hot | 357.4 ns | 355.3 ns |
+| offset, tt | +1.2 uV | +1.9 uV |
+| offset, ff_hot | -18.9 uV | -16.2 uV |
+| conv, ss_cold: counts at +0.5, -0.5, +0.8, -0.8 pF | 96, 32, 115, 13; swing 175.7 to 201.9 mV; no stray D, strobe or CH fault | 96, 32 at +-0.5 pF, swing 177.2 and 177.7 mV |
+| conv, ss_hot: the same | 96, 32, 115, 13; swing 175.7 to 213.9 mV; no fault | 96, 32 at +-0.5 pF, swing 180.1 and 172.8 mV |
+
+The decision comes about 9 ns later at ss_cold, still long before the chopper edge, and the
+integrator's figures barely move. The baseline conversions at these corners were stopped before
+they ended; the sign-off runs them at tt.
+
 ## Converting current
 
 The row's figure, conv.iavdd_ua, is AVDD plus all of VDRVH, and VDRVH also charges the sensor's
