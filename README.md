@@ -52,7 +52,10 @@ Since that run the comparator and the bias are drawn, each with its own configur
 (signoff/sigil_comp.toml and signoff/sigil_bias.toml, DRC, LVS, extraction, its row and a planted
 layout fault), and the converter's rows simulate the comparator's extraction with the core's. The
 converter does not simulate the bias's extraction yet, which the pending list, signoff/pending,
-says. The datasheet gives the drawn blocks' figures.
+says. The CI run of 542b5b0, with the comparator extracted, ended in SIGNOFF PASS on all four
+configurations (the converter's 38 rows and 4 faults) in 2664 s and 303.9 CPU minutes here; its
+offset row read -130 to 110 uV at ff_hot, the narrowest margin. The datasheet gives the drawn
+blocks' figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -275,6 +275,10 @@ converter still simulates the bias's schematic.
 | Bias start-up from AVDD at 99 % | worst of 20 us and 1 ms ramps, bias alone with the core's gate load | 0 | 1.39 | 0 | 0 | 10 | us | `signoff run signoff/sigil_bias.toml`, extracted bias alone |
 | Unit bias current, bias alone | started | 5.07 | 3.55 | 5.15 | 7.61 | | uA | extracted bias alone (bench) |
 
+In the CI run of 542b5b0, with the comparator extracted in the converter, every row was met again;
+the offset row read -97 to 115 uV at tt, -69 to 74 uV at ss_cold, -123 to 74 uV at ss_hot and
+-130 to 110 uV at ff_hot (24 samples, mean +- 3 sigma), settling 277, 355, 357 and 237 ns.
+
 ## Open items
 
 Every row of the specification is met. The bias is drawn and signed off on its own, but the

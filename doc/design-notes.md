@@ -1655,6 +1655,18 @@ The decision comes about 9 ns later at ss_cold, still long before the chopper ed
 integrator's figures barely move. The baseline conversions at these corners were stopped before
 they ended; the sign-off runs them at tt.
 
+In the CI run of 542b5b0 (.ci/run on a clean clone, this machine, 2664 s and 303.9 CPU minutes),
+with the core and the comparator extracted, every configuration ended in SIGNOFF PASS: sigil_ota,
+sigil_bias, sigil_comp and the converter (38 of 38 rows, 4 of 4 faults, the new
+swnet_ref_group_bit among them). Counts, agreement and stability were as before; settling read 277,
+355, 357 and 237 ns, the peak excursion 249.8 and 257.0 mV at +-0.8 pF and the converting current
+173.6 uA at tt. The offset row widened: -97 to 115 uV at tt, -69 to 74 uV at ss_cold, -123 to 74 uV
+at ss_hot and -130 to 110 uV at ff_hot (the comparator schematic gave -73 to 93, -62 to 66, -102 to
+58 and -101 to 88 uV), so the margin at ff_hot is down to 20 uV. The mismatch samples now draw the
+extracted comparator's devices in a new order, so the two sets are not paired; which part of the
+widening is the comparator's kick and which the new draw was not run apart. The offset samples took
+165.7 CPU minutes against 133.0.
+
 ## Converting current
 
 The row's figure, conv.iavdd_ua, is AVDD plus all of VDRVH, and VDRVH also charges the sensor's
