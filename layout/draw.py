@@ -187,6 +187,17 @@ def draw_ring(cell, x0, y0, x1, y1, kind):
             rect(cell, MCON, x - half, y - half, x + half, y + half)
 
 
+def draw_wells(cell, left, right, n_top, p_bottom, p_top, n_strips, p_strips):
+    """The p ring of the NMOS region from 0 to n_top, the n ring and well of the PMOS region, their strips."""
+    draw_ring(cell, left, 0, right, n_top, "p")
+    draw_ring(cell, left, p_bottom, right, p_top, "n")
+    for y in n_strips:
+        draw_strip(cell, left, right, y, "p")
+    for y in p_strips:
+        draw_strip(cell, left, right, y, "n")
+    rect(cell, NWELL, left - 0.4, p_bottom - 0.4, right + 0.4, p_top + 0.4)
+
+
 # ROWS AND TRACKS
 # The wide segments of a row carry their source and drain tracks on met2 across the fingers. Narrow
 # ones take them in channels, sources above the row and drains below. Gates always go up.
@@ -310,6 +321,21 @@ def draw_mim(cell, x0, y0, width, length):
     for y in cut_row(y0, y1, 0.2, 0.2):
         rect(cell, VIA3, x1 + 1.3, y - 0.1, x1 + 1.5, y + 0.1)
     return top, bottom
+
+
+def draw_tracks(cell, tracks, spine_x, left, rings):
+    """met2 from each track's terminals to its spine. A rail track within the span of its own ring
+    (rings maps the rail to that span in y) also reaches the ring's left side."""
+    for net, track_y, xs in tracks:
+        x = spine_x[net]
+        low = min(xs + [x]) - 0.3
+        high = max(xs + [x]) + 0.3
+        if net in rings and rings[net][0] < track_y < rings[net][1]:
+            low = left - 0.3
+            rect(cell, VIA1, left + RING_WIDTH / 2 - 0.075, track_y - 0.075,
+                 left + RING_WIDTH / 2 + 0.075, track_y + 0.075)
+        rect(cell, MET2, low, track_y - TRACK_WIDTH / 2, high, track_y + TRACK_WIDTH / 2)
+        rect(cell, VIA2, x - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
 
 
 # PINS AND LABELS

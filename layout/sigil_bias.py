@@ -2,9 +2,9 @@ import sys
 
 import gdstk
 
-from draw import (MET1, MET1_WIDTH, MET2, NWELL, REGION_GAP, RING_MARGIN, RING_WIDTH, TRACK_PITCH, TRACK_WIDTH,
-                  VIA1, VIA2, Resistor, device, draw_resistor, draw_ring, draw_spines, draw_strip, dummy,
-                  interleave, place_rows, rect, snap, spine_slots, write)
+from draw import (MET1, MET1_WIDTH, REGION_GAP, RING_MARGIN, RING_WIDTH, TRACK_PITCH, VIA1, Resistor, device,
+                  draw_resistor, draw_spines, draw_tracks, draw_wells, dummy, interleave, place_rows, rect,
+                  snap, spine_slots, write)
 
 PORTS = "AVDD AVSS PD VBN VBNC VBP VBPC".split()
 RESISTOR_GAP = 2.0
@@ -104,15 +104,9 @@ def main(out_path):
     left = -RING_MARGIN - RING_WIDTH
     ring_right = right + RING_MARGIN + RING_WIDTH
     n_ring_top = r_top + RING_MARGIN + RING_WIDTH
-    draw_ring(cell, left, 0, ring_right, n_ring_top, "p")
     p_ring_bottom = p_bottom - RING_MARGIN - RING_WIDTH
     p_ring_top = p_top + RING_MARGIN + RING_WIDTH
-    draw_ring(cell, left, p_ring_bottom, ring_right, p_ring_top, "n")
-    for y in n_strips:
-        draw_strip(cell, left, ring_right, y, "p")
-    for y in p_strips:
-        draw_strip(cell, left, ring_right, y, "n")
-    rect(cell, NWELL, left - 0.4, p_ring_bottom - 0.4, ring_right + 0.4, p_ring_top + 0.4)
+    draw_wells(cell, left, ring_right, n_ring_top, p_ring_bottom, p_ring_top, n_strips, p_strips)
 
     # SPINES
     tracks = n_tracks + r_tracks + p_tracks
@@ -123,16 +117,7 @@ def main(out_path):
     # A rail track reaches the left side of its own ring only. The AVDD end of the cascode resistor
     # lies inside the AVSS ring and is fed from the spine alone.
     rings = {"AVSS": (0, n_ring_top), "AVDD": (p_ring_bottom, p_ring_top)}
-    for net, track_y, xs in tracks:
-        x = spine_x[net]
-        low = min(xs + [x]) - 0.3
-        high = max(xs + [x]) + 0.3
-        if net in rings and rings[net][0] < track_y < rings[net][1]:
-            low = left - 0.3
-            rect(cell, VIA1, left + RING_WIDTH / 2 - 0.075, track_y - 0.075,
-                 left + RING_WIDTH / 2 + 0.075, track_y + 0.075)
-        rect(cell, MET2, low, track_y - TRACK_WIDTH / 2, high, track_y + TRACK_WIDTH / 2)
-        rect(cell, VIA2, x - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
+    draw_tracks(cell, tracks, spine_x, left, rings)
 
     write(library, cell, out_path)
 

@@ -2,9 +2,9 @@ import sys
 
 import gdstk
 
-from draw import (MET2, MET3, MET3_LABEL, MET3_PIN, MET4, NWELL, REGION_GAP, RING_MARGIN, RING_WIDTH,
-                  SPINE_WIDTH, TRACK_WIDTH, VIA1, VIA2, VIA3, Resistor, Segment, device, draw_mim, draw_resistor,
-                  draw_ring, draw_strip, dummy, label, pin, place_rows, rect, snap, write)
+from draw import (MET2, MET3, MET3_LABEL, MET3_PIN, MET4, REGION_GAP, RING_MARGIN, RING_WIDTH, SPINE_WIDTH,
+                  TRACK_WIDTH, VIA1, VIA2, VIA3, Resistor, Segment, device, draw_mim, draw_resistor, draw_wells,
+                  dummy, label, pin, place_rows, rect, snap, write)
 
 PORTS = "AVDD AVSS INP INN STB RST D DB".split()
 RAILS = ("AVSS", "AVDD")
@@ -272,15 +272,10 @@ def main(out_path):
     # RINGS, STRIPS AND WELL
     left = -RING_MARGIN - RING_WIDTH
     ring_right = right + RING_MARGIN + RING_WIDTH
-    draw_ring(cell, left, 0, ring_right, n_top + RING_MARGIN + RING_WIDTH, "p")
     p_ring_bottom = p_bottom - RING_MARGIN - RING_WIDTH
     p_ring_top = p_top + RING_MARGIN + RING_WIDTH
-    draw_ring(cell, left, p_ring_bottom, ring_right, p_ring_top, "n")
-    for y in n_strips:
-        draw_strip(cell, left, ring_right, y, "p")
-    for y in p_strips:
-        draw_strip(cell, left, ring_right, y, "n")
-    rect(cell, NWELL, left - 0.4, p_ring_bottom - 0.4, ring_right + 0.4, p_ring_top + 0.4)
+    draw_wells(cell, left, ring_right, n_top + RING_MARGIN + RING_WIDTH, p_ring_bottom, p_ring_top, n_strips,
+               p_strips)
 
     # PASSIVES
     # Every plate and resistor end is taken up on met4 and run left to its net's spine, clear of the bars
