@@ -1,24 +1,15 @@
 import collections
-import importlib.util
 import pathlib
-import sys
 
 import gdstk
 import pytest
+from layout_script import load
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "circuit" / "sigil_comp.spice"
 
 
-def load_script():
-    sys.path.insert(0, str(ROOT / "layout"))
-    spec = importlib.util.spec_from_file_location("sigil_comp_layout", ROOT / "layout" / "sigil_comp.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-layout = load_script()
+layout = load("sigil_comp")
 
 
 # A MOSFET's drain and source may be drawn either way round, so they are compared as a set.
