@@ -1,24 +1,12 @@
 import sys
 
-import numpy as np
-
 from measure import wrdata
-from measure.startup import PROBES, RAMPS, STARTED_BAND, STARTED_MIN, start_time, worst
+from measure.startup import STARTED_BAND, ramp_starts, worst
 from measure.wrdata import MeasureError
 
 
 def measure(folder):
-    reference = wrdata.read(folder / "bias_start_ref.txt", PROBES)
-    started = {probe: abs(reference[probe][-1]) for probe in PROBES}
-    if min(started.values()) < STARTED_MIN:
-        raise MeasureError("the kicked reference run did not start the bias")
-    ramps = {}
-    for ramp in RAMPS:
-        run = wrdata.read(folder / f"bias_start_{ramp}.txt", ("avdd",) + PROBES)
-        time = run[next(iter(run))]
-        ramps[ramp] = worst([
-            start_time(time, run["avdd"], np.abs(run[probe]), started[probe])
-            for probe in PROBES])
+    _, started, ramps = ramp_starts(folder, "bias_start")
     return {
         "ramps": ramps,
         "start_us": worst(list(ramps.values())),

@@ -77,18 +77,24 @@ def worst(values):
     return max(values)
 
 
-def measure(folder):
-    reference = wrdata.read(folder / "startup_ref.txt", PROBES + ("iavdd",))
+def ramp_starts(folder, prefix, reference_extra=()):
+    """The kicked reference run, its started probe currents, and the worst start time of each ramp."""
+    reference = wrdata.read(folder / f"{prefix}_ref.txt", PROBES + reference_extra)
     started = {probe: abs(reference[probe][-1]) for probe in PROBES}
     if min(started.values()) < STARTED_MIN:
         raise MeasureError("the kicked reference run did not start the bias")
-    results = {}
+    ramps = {}
     for ramp in RAMPS:
-        run = wrdata.read(folder / f"startup_{ramp}.txt", ("avdd",) + PROBES)
+        run = wrdata.read(folder / f"{prefix}_{ramp}.txt", ("avdd",) + PROBES)
         time = run[next(iter(run))]
-        results[ramp] = worst([
+        ramps[ramp] = worst([
             start_time(time, run["avdd"], np.abs(run[probe]), started[probe])
             for probe in PROBES])
+    return reference, started, ramps
+
+
+def measure(folder):
+    reference, _, results = ramp_starts(folder, "startup", ("iavdd",))
     return {
         "start_us": results,
         "ibias_ua": abs(reference["ibias_n"][-1]) * 1e6,
