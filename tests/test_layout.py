@@ -1,16 +1,14 @@
 import collections
 import pathlib
 
-import gdstk
 import pytest
-from layout_script import load
+from layout_script import assert_ports_pinned, load
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "circuit" / "sigil_ota.spice"
 
 
 layout = load("sigil_ota")
-import draw  # noqa: E402  (layout/ is on the path once the script is loaded)
 
 
 def schematic_devices():
@@ -63,11 +61,4 @@ def test_a_changed_netlist_is_seen():
 
 
 def test_every_port_is_pinned_on_met3(tmp_path):
-    out = tmp_path / "sigil_ota.gds"
-    layout.main(str(out))
-    cell = gdstk.read_gds(str(out)).top_level()[0]
-    pins = [label for label in cell.labels if (label.layer, label.texttype) == draw.MET3_PIN]
-    assert sorted(label.text for label in pins) == sorted(layout.PORTS)
-    metal = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == draw.MET3]
-    for label in pins:
-        assert any(polygon.contain(label.origin) for polygon in metal), label.text
+    assert_ports_pinned(layout, tmp_path / "sigil_ota.gds")
