@@ -6,6 +6,9 @@ SIGIL integrator loop gain and OTA open-loop gain
 
 .control
 set noaskquit
+* At ss_cold the ops end in ngspice's transient fallback. Its default 10 us left the drawn bias part-way
+* through its start there (2.68 against 3.50 uA), so the fallback runs 50 us.
+optran 1 1 1 100n 50u 0
 set wr_singlescale
 set wr_vecnames
 let pm_worst = 1000

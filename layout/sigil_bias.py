@@ -19,11 +19,10 @@ def floorplan():
         device("n", 4, 2, 1, "na", "VBN", "AVSS"),
         device("n", 16, 2, 4, "VBP", "VBN", "nr", split=4),
     )
-    mirror = interleave(
-        "ABBA",
-        device("p", 8, 2, 2, "VBN", "VBP", "AVDD", split=2),
-        device("p", 8, 2, 2, "VBP", "VBP", "AVDD", split=2),
-    )
+    # The P unit and the P diode stay one 8 um finger each, side by side, as the quarter stack and
+    # the probes are. Drawn as two 4 um fingers each (ABBA), the kit's model carried them apart from
+    # the 8 um devices: the unit current moved by 1.3 % and VBNC by 36 mV at ss_cold.
+    mirror = device("p", 8, 2, 1, "VBN", "VBP", "AVDD") + device("p", 8, 2, 1, "VBP", "VBP", "AVDD")
     n_stack = [("VBPC", "n3"), ("n3", "n2"), ("n2", "n1"), ("n1", "AVSS")]
     p_stack = [("p1", "AVDD"), ("p2", "p1"), ("p3", "p2"), ("VBNC", "p3")]
 
@@ -45,7 +44,7 @@ def floorplan():
     ]
     pmos = [
         # beta multiplier mirror
-        [dummy("p", 4, 2, 1)] + mirror + [dummy("p", 4, 2, 1)],
+        [dummy("p", 8, 2, 1)] + mirror + [dummy("p", 8, 2, 1)],
         # quarter-current stack and the P cascode copy
         [dummy("p", 8, 2, 1)]
         + [segment for drain, source in p_stack for segment in device("p", 8, 2, 1, drain, "VBP", source)]
