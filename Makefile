@@ -65,7 +65,7 @@ pytest: venv rtl
 	$(TIMED) build/cpu/pytest.txt $(VPY) -m pytest -q tests
 
 # The benches' measurement scripts run as python3, so the environment goes first on PATH.
-# The drawn blocks are checked on their own first, then the converter runs on the core's extraction.
+# The drawn blocks are checked on their own first, then the converter runs on their extractions.
 signoff: venv rtl layout
 	mkdir -p build/cpu
 	PATH=$(abspath $(VENV))/bin:$$PATH $(TIMED) build/cpu/signoff_sigil_ota.txt signoff run signoff/sigil_ota.toml; core=$$?; \

@@ -178,8 +178,11 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
      - major
      - A new fault swaps two digits of the bias resistor's length, which doubles the unit
        current; the dead start-up stays as a pytest.
-     - ``[[fault]] bias_resistor_length`` on project row ``bias_current`` (startup bench, tt,
-       4.75 to 5.25 uA); pytest ``tests/test_fault_startup.py``.
+     - ``[[fault]] bias_layout_resistor_length`` (the resistor drawn at the swapped length in
+       layout/sigil_bias.py, since the converter simulates the drawn bias) on project row
+       ``bias_current`` (startup bench, tt, 4.75 to 5.25 uA); pytest
+       ``tests/test_fault_startup.py``, whose patch ties the start-up gate to VBN in both the
+       schematic and the layout script.
    * - F4
      - Peak excursion at +-0.8 pF: 313 mV at tt, 402 mV at ss_cold and 351 mV at ff_hot,
        where the settled steps explain about 231 mV.
@@ -234,7 +237,11 @@ names. Rows ``F1`` to ``F13`` are its findings. Each names the check that now co
        settle, offset and ota_ac benches print the bias current against the startup bench's.
      - Rows ``startup`` and ``wakeup``; project rows ``bias_op_settle``, ``bias_op_offset``
        and ``bias_op_ota_ac`` at every corner (0.97 to 1.03); pytest
-       ``tests/test_startup.py``, ``tests/test_wakeup.py`` and ``tests/test_bias.py``.
+       ``tests/test_startup.py``, ``tests/test_wakeup.py`` and ``tests/test_bias.py``. With
+       the drawn bias, ``bias_op_ota_ac`` read 0.76 at ss_cold in a scratch run: ngspice's
+       transient fallback ended after its default 10 us with the bias still starting. The
+       loop-gain bench now runs the fallback for 50 us (1.00 at every corner in the CI run of
+       9a08473).
    * - F10
      - Ideal elements between the blocks: a test source in series with the OTA's INP and a
        resistor network that froze the chopper in the integrator benches; a series source and
@@ -397,9 +404,12 @@ Rows ``G1`` to ``G5`` are its findings; G5 concerns the step after this one.
      - major
      - The slip moves into the bias's layout script when the bias is drawn, and a second
        circuit fault goes into a block that stays schematic, on a short bench.
-     - ``[[fault]] swnet_ref_group_bit`` (reference group 5 gated by REF4, row ``ref_bits``,
-       -100 % at tt pair 2) in the converter's configuration. The bias is drawn and its slip is
-       ``[[fault]] bias_layout_resistor_length`` in signoff/sigil_bias.toml, caught by LVS (XRB
-       at L = 40.59 against 60.4 um). The converter still simulates the bias's schematic, so its
-       ``bias_resistor_length`` fault still patches the schematic until the drawn bias goes back
-       into it.
+     - ``[[fault]] bias_layout_resistor_length`` in signoff/sigil.toml (XRB drawn at 40.6 um in
+       place of 60.4 um, ``build = "make layout"``), caught by row ``bias_current`` in the
+       converter's fault run of the CI run of 9a08473 (8.578 uA at tt, at most 5.25). The same
+       patch is the fault of signoff/sigil_bias.toml, where LVS catches it (L = 40.59 against
+       60.4 um): netgen here does compare the resistor's length, so the plan's premise did not
+       hold, but a scratch copy of the converter's configuration had shown that its fault replay
+       simulates the patched extraction all the same (8.6338 uA at tt, on the first layout of
+       the bias). The second circuit fault is ``[[fault]] swnet_ref_group_bit`` (reference
+       group 5 gated by REF4, row ``ref_bits``, -100 % at tt pair 2 in the same run).

@@ -63,13 +63,14 @@ def spec_row(limits, name):
 # RUN FOLDERS
 
 def netlist_kind(folder):
-    """How the run folder's cells were netlisted, read from its cells.spice."""
+    """Which blocks the run folder simulated as extractions, read from the headers of its cells.spice."""
     cells = sorted(Path(folder).glob("**/cells.spice"))
     if not cells:
         return "netlist unknown"
-    if "sigil_ota, extracted" in cells[0].read_text():
-        return "OTA core extracted, other blocks schematic"
-    return "schematic"
+    extracted = re.findall(r"^\* (sigil_\w+), extracted by", cells[0].read_text(), re.M)
+    if not extracted:
+        return "schematic"
+    return f"{', '.join(extracted)} extracted, other blocks schematic"
 
 
 def read_csv(path, columns):

@@ -127,61 +127,64 @@ corner (see the wake-up rows below).
 ## Electrical characteristics
 
 Unless noted, every figure comes from one whole `signoff run signoff/sigil.toml` made by .ci/run
-on a clean clone of commit f340ab0 ("Pending: the offset row leaves the list"). In
-that run the OTA core is its extracted layout in every bench, simulated from Magic's netlist with
-each set of parallel fingers merged into one device, and the other blocks are schematics with
-junction areas and estimated wire loads, which signoff reports as "on the schematic". Rows marked
-"core alone" come from signoff/sigil_ota.toml in the same CI run, on Magic's extraction of the core
-with kit capacitors around it. Rows marked "bench" are figures that the benches print without a
-limit of their own. The model rows come from the behavioural model in the same run, with
-parameters from block runs at each corner, and are estimates from .noise where they are noise. The
-agreement row holds the model against the transistor conversions of the same run at +-0.5 pF,
-which gave 96 and 32 at every corner.
+on a clean clone of commit 9a08473 ("Bias fault patches follow the layout script's new line
+numbers"). In that run the bias, the OTA core and the comparator are their extracted layouts
+(capacitance only) in every bench, the core simulated from Magic's netlist with each set of
+parallel fingers merged into one device; the clock generator, the switch network and the
+controller's cells are schematics with junction areas, which signoff reports as "on the
+schematic". "CI, extracted" marks those figures. Rows marked "core alone" come from
+signoff/sigil_ota.toml in the same CI run, on Magic's extraction of the core with kit capacitors
+around it. Rows marked "bench" are figures that the benches print without a limit of their own.
+The model rows come from the behavioural model in the same run, with parameters from block runs at
+each corner, and are estimates from .noise where they are noise. The agreement row holds the model
+against the transistor conversions of the same run at +-0.5 pF, which gave 96 and 32 at every
+corner.
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C,
 passives high), ff_hot (1.98 V, 125 C, passives low).
 
 | Parameter | Condition | tt | ss_cold | ss_hot | ff_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| Count, 128 cycles | dC = +0.5 pF | 96 | 96 | 96 | 96 | 94 to 98 | counts | CI, extracted core |
-| Count, 128 cycles | dC = -0.5 pF | 32 | 32 | 32 | 32 | 30 to 34 | counts | CI, extracted core |
-| Count, 128 cycles | dC = +0.8 pF (ideal 115.2) | 115 | | | | 113.2 to 117.2 | counts | CI, extracted core |
-| Count, 128 cycles | dC = -0.8 pF (ideal 12.8) | 13 | | | | 10.8 to 14.8 | counts | CI, extracted core |
-| Count, 128 cycles | dC = +0.5 pF, Cbase = 1.0 pF (ideal 64) | 64 | | | | 62 to 66 | counts | CI, extracted core |
-| Count, 128 cycles | dC = +1.775 pF, Cbase = 2.55 pF (ideal 96) | 96 | | | | 95 to 97 | counts | CI, extracted core |
-| Model count minus transistor count | 128 cycles, dC = +0.5 and -0.5 pF | 0 | 0 | 0 | 0 | -1 to 1 | counts | CI, model and extracted core |
+| Count, 128 cycles | dC = +0.5 pF | 96 | 96 | 96 | 96 | 94 to 98 | counts | CI, extracted |
+| Count, 128 cycles | dC = -0.5 pF | 32 | 32 | 32 | 32 | 30 to 34 | counts | CI, extracted |
+| Count, 128 cycles | dC = +0.8 pF (ideal 115.2) | 115 | | | | 113.2 to 117.2 | counts | CI, extracted |
+| Count, 128 cycles | dC = -0.8 pF (ideal 12.8) | 13 | | | | 10.8 to 14.8 | counts | CI, extracted |
+| Count, 128 cycles | dC = +0.5 pF, Cbase = 1.0 pF (ideal 64) | 64 | | | | 62 to 66 | counts | CI, extracted |
+| Count, 128 cycles | dC = +1.775 pF, Cbase = 2.55 pF (ideal 96) | 96 | | | | 95 to 97 | counts | CI, extracted |
+| Model count minus transistor count | 128 cycles, dC = +0.5 and -0.5 pF | 0 | 0 | 0 | 0 | -1 to 1 | counts | CI, model and extracted |
 | Input-referred rms noise of C1 - C2 | 4096 cycles, quantization excluded, estimate from .noise | 6.6 | 6.7 | 9.1 | 6.9 | 25 (stretch 12) | aF | CI, model |
-| The same, from the count and residue alone | dC = +0.5 pF | 5.6 | 6.6 | 9.0 | 6.8 | | aF | CI, model (bench) |
+| The same, from the count and residue alone | dC = +0.5 pF | 5.9 | 6.8 | 9.0 | 6.8 | | aF | CI, model (bench) |
 | Dead-zone half-width around simple ones densities | from the OTA gain | 41 | 39 | 61 | 50 | | aF | CI, model (bench) |
-| Residual input-referred offset, mean - 3 sigma to mean + 3 sigma | 24 mismatch samples, before trim | -73 to 93 | -62 to 66 | -102 to 58 | -101 to 88 | -150 to 150 | uV | CI, extracted core |
-| Residual input-referred offset | no mismatch, no plate moving | 1.9 | -4.9 | -30.8 | -16.2 | | uV | CI, extracted core (bench) |
+| Residual input-referred offset, mean - 3 sigma to mean + 3 sigma | 24 mismatch samples, before trim | -90 to 66 | -84 to 51 | -130 to 38 | -122 to 54 | -150 to 150 | uV | CI, extracted |
+| Residual input-referred offset | no mismatch, no plate moving | 2.5 | -3.0 | -31.2 | -18.0 | | uV | CI, extracted (bench) |
 | Residual input-referred offset with the loop converting | dC = 0, no mismatch, mean of both starts | 7.1 | -5.0 | -25.7 | -6.0 | | uV | the runs of `make offset-loop` on the circuits and decks of commit c0ed8fc, extracted core (bench) |
-| Peak OUT excursion from 0.9 V | dC = +0.8 and -0.8 pF | 255 | | | | 300 | mV | CI, extracted core |
-| Peak OUT excursion from 0.9 V | dC = +0.5 and -0.5 pF | 227 | 178 | 180 | 285 | | mV | bench |
-| AVDD and VDRVH current, converting | dC = +0.5 pF | 172.7 | 136.5 | 183.4 | 233.3 | 190 at tt | uA | CI, extracted core (tt), bench |
-| AVDD current and the arrays' own drive, converting | dC = +0.5 pF, the sensor's share of VDRVH taken out | 152.4 | 118.3 | 165.2 | 210.9 | | uA | CI, extracted core (bench) |
-| Sensor's share of VDRVH | dC = +0.5 pF, 5.5 pF on each driven pin | 20.3 | 18.3 | 18.3 | 22.3 | | uA | CI, extracted core (bench) |
-| AVDD current, power-down | CLK running | 0.0010 | 0.0005 | 0.017 | 0.28 | 5 | uA | CI, extracted core |
-| Wake-up, PD falling to bias within 1 % and RST released | | 7.77 | 7.77 | 7.77 | 7.77 | 10 | us | CI, extracted core |
-| RST released after PD falls | | 7.77 | 7.77 | 7.77 | 7.77 | | us | bench |
-| Bias within 1 % after PD falls | | 7.51 | 7.72 | 7.67 | 7.32 | | us | bench |
-| Bias start-up from AVDD at 99 % | worst of 20 us and 1 ms ramps, PD low | 0 | 2.88 | 0 | 0 | 10 | us | CI, extracted core |
-| Unit bias current | started bias | 5.01 | 3.51 | 5.13 | 7.50 | 4.75 to 5.25 at tt | uA | CI, extracted core (tt), bench |
-| Integrator settling to 0.1 % | full-scale packet, worst of both signs and chopper states | 277 | 355 | 355 | 237 | 400 | ns | CI, extracted core |
+| Peak OUT excursion from 0.9 V | dC = +0.8 and -0.8 pF | 256 | | | | 300 | mV | CI, extracted |
+| Peak OUT excursion from 0.9 V | dC = +0.5 and -0.5 pF | 227 | 179 | 178 | 282 | | mV | CI, extracted (bench) |
+| AVDD and VDRVH current, converting | dC = +0.5 pF | 173.2 | 137.0 | 183.6 | 235.0 | 190 at tt | uA | CI, extracted (tt), bench |
+| AVDD current and the arrays' own drive, converting | dC = +0.5 pF, the sensor's share of VDRVH taken out | 152.9 | 118.7 | 165.3 | 212.7 | | uA | CI, extracted (bench) |
+| Sensor's share of VDRVH | dC = +0.5 pF, 5.5 pF on each driven pin | 20.3 | 18.3 | 18.3 | 22.3 | | uA | CI, extracted (bench) |
+| AVDD current, power-down | CLK running | 0.0010 | 0.0005 | 0.017 | 0.28 | 5 | uA | CI, extracted |
+| Wake-up, PD falling to bias within 1 % and RST released | | 7.77 | 7.77 | 7.77 | 7.77 | 10 | us | CI, extracted |
+| RST released after PD falls | | 7.77 | 7.77 | 7.77 | 7.77 | | us | CI, extracted (bench) |
+| Bias within 1 % after PD falls | | 7.53 | 7.73 | 7.68 | 7.33 | | us | CI, extracted (bench) |
+| Bias start-up from AVDD at 99 % | worst of 20 us and 1 ms ramps, PD low | 0 | 3.60 | 0 | 0 | 10 | us | CI, extracted |
+| Unit bias current | started bias | 5.01 | 3.50 | 5.11 | 7.53 | 4.75 to 5.25 at tt | uA | CI, extracted (tt), bench |
+| Integrator settling to 0.1 % | full-scale packet, worst of both signs and chopper states | 276 | 355 | 357 | 237 | 400 | ns | CI, extracted |
 | Slew boost pulse | from P2 rising | 126 | 181 | 165 | 90 | | ns | settle records of `signoff sim`, schematic clock generator (bench) |
-| Phase margin of the integrator loop | worst of P2 (boost off and on), P1 and reset, both chopper states | 69.8 | 67.5 | 73.4 | 71.2 | 60 | deg | CI, extracted core |
-| Loop crossover in P2 | boost off, CH = 0 | 4.50 | 3.72 | 3.34 | 5.40 | | MHz | bench |
-| Phase margin of the core alone | P2 feedback, both chopper states, boost off and on | 89.9 | 92.7 | 90.4 | 89.4 | 60 | deg | CI, core alone |
-| OTA DC gain | | 78.0 | 78.0 | 74.2 | 76.6 | 70 at ss_cold (stretch) | dB | CI, extracted core (ss_cold), bench |
-| Worst reference bit error | against 2^bit x 20 fF | -0.056 | | | | -5 to 5 | % | CI, extracted core |
-| Worst baseline bit error | against 2^bit x 10 fF | -0.029 | | | | -5 to 5 | % | CI, extracted core |
+| Phase margin of the integrator loop | worst of P2 (boost off and on), P1 and reset, both chopper states | 70.0 | 67.7 | 73.5 | 71.3 | 60 | deg | CI, extracted |
+| Loop crossover in P2 | boost off, CH = 0 | 4.49 | 3.70 | 3.32 | 5.41 | | MHz | CI, extracted (bench) |
+| Phase margin of the core alone | P2 feedback, both chopper states, boost off and on | 89.9 | 92.6 | 90.3 | 89.4 | 60 | deg | CI, core alone |
+| OTA DC gain | | 78.0 | 78.0 | 74.2 | 76.6 | 70 at ss_cold (stretch) | dB | CI, extracted (ss_cold), bench |
+| Worst reference bit error | against 2^bit x 20 fF | -0.063 | | | | -5 to 5 | % | CI, extracted |
+| Worst baseline bit error | against 2^bit x 10 fF | -0.032 | | | | -5 to 5 | % | CI, extracted |
 
 The converting current of the row counts all of VDRVH with AVDD, so it also holds the sensor's own
 drive, which the application supplies through VDRVH. The second current row takes out the charge
 that VDRVH puts into CS1 and CS2 while each is pulled up, and the third row is that charge as a
 current. With another sensor the sensor's share scales with its plate and pad capacitance. The
-offset with the loop converting agrees with the quiet figure within 10.2 uV at every corner, so no
-zero-input error is added to the offset.
+offset with the loop converting agreed with the quiet figure of the same circuits within 10.2 uV at
+every corner (design notes, Offset with the loop converting), so no zero-input error is added to the
+offset; against the quiet figures of the run above it differs by 2.0 to 12.0 uV.
 
 The noise is the rms over 64 fixed seeds of C1 - C2 estimated from one 4096-cycle conversion,
 worst of dC = -0.5, 0 and +0.5 pF. The estimate weighs each decision by the integrator's leak, so
@@ -213,17 +216,16 @@ the falling edge) on a die of about 93 x 93 um.
 ![Integrator loop gain in P2 at tt](plots/ota_loop_gain.png)
 
 ota_loop_gain.png shows the integrator's loop gain and phase in P2, with the boost off and on, in
-both chopper states. It was drawn from a `signoff sim signoff/sigil.toml ota_ac --corner tt
---samples 0` run on the commit that added the bench's wrdata output, with the OTA core extracted
-and the other blocks schematic. Its printed figures equal those of the CI run at tt. The bench
+both chopper states. It was drawn (`doc/plots.py loop_gain`) from the ota_ac run folder at tt of
+the CI run above, with the bias, the core and the comparator extracted. The bench
 closes the DC loop through a 1 GH inductor, which lifts the gain below about 10 Hz, so that end
 is not drawn.
 
 ![Integrator step settling at ss_cold](plots/settling.png)
 
 settling.png shows OUT in the stretched P2 of the settle bench at ss_cold, for both packet signs
-and both chopper states, with the 0.1 % band shaded. It was drawn from the settle run folder of
-the CI run above (extracted core). The boost ends near 180 ns, where the OTA kicks OUT by about
+and both chopper states, with the 0.1 % band shaded. It was drawn (`doc/plots.py settling`) from
+the settle run folder of the CI run above (bias, core and comparator extracted). The boost ends near 180 ns, where the OTA kicks OUT by about
 2 % of the step, and the rest decays at about 53 ns.
 
 ![128-cycle count against dC](plots/count_vs_dc.png)
@@ -258,38 +260,40 @@ Every curve is drawn by doc/plots.py (`make plots`) from simulation results.
 
 Three blocks are drawn, each with its own sign-off: DRC clean in Magic and KLayout, LVS matched,
 extracted with capacitance only, its row run on the extraction, and a planted layout fault caught.
-The OTA core and the comparator are simulated as their extractions in the converter's rows; the
-converter still simulates the bias's schematic.
+All three are simulated as their extractions in every converter row above.
 
 | Block | Area | Configuration |
 |---|---|---|
 | sigil_ota | 57.44 x 145.61 um | signoff/sigil_ota.toml |
 | sigil_comp | 83.7 x 113.9 um (9530 um2 by LVS) | signoff/sigil_comp.toml |
-| sigil_bias | 37.16 x 99.84 um (3710 um2) | signoff/sigil_bias.toml |
+| sigil_bias | 37.16 x 103.84 um (3859 um2) | signoff/sigil_bias.toml |
 
 | Parameter | Condition | tt | ss_cold | ss_hot | ff_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
 | Comparator decision time, strobe to D | 1 mV overdrive, worst of both signs | 10.08 | 15.49 | 14.63 | 7.63 | 20 | ns | `signoff run signoff/sigil_comp.toml`, extracted comparator alone |
 | The same on the schematic | | 4.34 | 6.60 | 6.73 | 3.44 | | ns | `signoff sim`, schematic with its former wire-load estimates (bench) |
 | Comparator supply current | strobed at 1.024 MHz | 1.74 | 1.61 | 1.66 | 1.96 | | uA | extracted comparator alone (bench) |
-| Bias start-up from AVDD at 99 % | worst of 20 us and 1 ms ramps, bias alone with the core's gate load | 0 | 1.39 | 0 | 0 | 10 | us | `signoff run signoff/sigil_bias.toml`, extracted bias alone |
-| Unit bias current, bias alone | started | 5.07 | 3.55 | 5.15 | 7.61 | | uA | extracted bias alone (bench) |
+| Bias start-up from AVDD at 99 % | worst of 20 us and 1 ms ramps, bias alone with copies of the core's gate load | 0 | 1.41 | 0 | 0 | 10 | us | `signoff run signoff/sigil_bias.toml`, extracted bias alone |
+| Unit bias current, bias alone | started | 5.01 | 3.50 | 5.11 | 7.53 | | uA | extracted bias alone (bench) |
 
-In the CI run of 542b5b0, with the comparator extracted in the converter, every row was met again;
-the offset row read -97 to 115 uV at tt, -69 to 74 uV at ss_cold, -123 to 74 uV at ss_hot and
--130 to 110 uV at ff_hot (24 samples, mean +- 3 sigma), settling 277, 355, 357 and 237 ns.
+The block figures above come from the block configurations in the CI run of 9a08473. The
+comparator decides 2 to 2.3 times slower drawn than on the schematic, in the minimum-size logic
+after its stage driving 20 to 40 fF of wiring; in the converter the decision still comes long
+before the chopper edge. The bias alone starts in 1.41 us at ss_cold, but in the converter, where
+the whole core loads its lines, in 3.60 us (the start-up row above): the copies of the core's
+devices in the bias's own bench load the lines less than the core does.
 
 ## Open items
 
-Every row of the specification is met. The bias is drawn and signed off on its own, but the
-converter does not simulate its extraction yet, and it stands in the pending list.
+Every row of the specification is met, with the bias, the OTA core and the comparator extracted,
+and the pending list is empty.
 
 The project also lists these figures against its own budgets, with no specification row missed:
 
-- comparator offset sigma of 2.19 mV at tt from a 30-seed scratch run (3 sigma 6.6 mV against a
-  5 mV budget)
+- comparator offset sigma of 2.19 mV at tt from a 30-seed scratch run of the schematic's first cut
+  (3 sigma 6.6 mV against a 5 mV budget); no mismatch run of the drawn comparator was made
 - input node of 18.7 pF in P2 at tt against a 15 pF budget, because parked groups load it
 - boost pulse of 96 to 181 ns over the corners and crossings against 100 to 140 ns, made longest
   at the slow corners on purpose
-- the whole CI run at 2219 s and 256.1 CPU minutes on 8 AMD EPYC cores, against the 30 minutes
-  aimed at (README, CPU time)
+- the whole CI run at 2975 s and 332.2 CPU minutes on 8 AMD EPYC cores (run of 9a08473), against
+  the 30 minutes aimed at (README, CPU time)

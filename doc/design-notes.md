@@ -1422,12 +1422,47 @@ and were not paired. On the slower machine, at 2.0 to 2.9 times these figures, t
 about 510 to 740 CPU minutes and 75 to 105 minutes, an estimate that was not run, against the target
 of 400 CPU minutes and 55 minutes there.
 
+## Simulation time, seventh round
+
+The CI run of 9a08473 (.ci/run on a clean clone, this machine, nothing else running) took 2975 s
+and 332.2 CPU minutes with the bias, the core and the comparator extracted in every converter row,
+against 256.1 for f340ab0 (core extracted only) and 303.9 for 542b5b0 (core and comparator):
+
+| Bench | Runs | f340ab0 | 542b5b0 | 9a08473 |
+|---|---|---|---|---|
+| offset samples (24 a corner, reltol 1e-4) | 96 | 133.0 | 165.7 | 170.3 |
+| offset without mismatch | 4 | 6.5 | 6.1 | 7.1 |
+| conv (twelve conversions, reltol 2e-3) | 12 | 64.0 | 66.3 | 79.3 |
+| bits | 4 | 11.5 | 12.3 | 12.9 |
+| settle | 4 | 7.6 | 7.8 | 9.8 |
+| model | 4 | 7.5 | 7.6 | 8.3 |
+| loop | 4 | 6.8 | 5.8 | 6.2 |
+| ota_ac | 4 | 3.0 | 3.2 | 4.1 |
+| flow | 1 | 3.5 | 3.5 | 3.1 |
+| wakeup | 4 | 2.2 | 1.9 | 2.8 |
+| pd | 4 | 1.5 | 1.5 | 1.7 |
+| startup | 4 | 0.4 | 0.3 | 0.5 |
+| agree, logic | 5 | 0.2 | 0.2 | 0.2 |
+| fault clkgen_divider_feedback (four offset runs) | 4 | 5.1 | 5.8 | 6.7 |
+| fault swnet_ref_group_bit (four bits runs) | 4 | | 10.0 | 12.4 |
+| faults on the bias resistor and the controller | 2 | 0.2 | 0.2 | 0.2 |
+| pytest | | 0.8 | 0.8 | 1.0 |
+| sign-offs of the core, the bias and the comparator | | 0.6 | 2.8 | 2.9 |
+| whole .ci/run | | 256.1 | 303.9 | 332.2 |
+
+What the two extractions add is mostly in the offset samples (the comparator's extraction took them
+from 133.0 to 165.7 CPU minutes; the bias's added 4.6 more) and in the conversions (64.0, 66.3,
+79.3). The ota_ac bench's longer transient fallback (50 us) adds 0.2 to 0.4 CPU minutes at ss_cold.
+Runs of one commit have differed by about 10 % on this machine, and these three runs were not
+repeated, so a step of a few CPU minutes between two columns is within that spread. The new
+circuit fault costs 12.4 CPU minutes, the two new block sign-offs 2.3.
+
 ## Drawn bias
 
 The bias generator is drawn as its own block by layout/sigil_bias.py, with the primitives of
 layout/draw.py, and is checked by signoff/sigil_bias.toml (DRC in Magic and KLayout, LVS in netgen,
 extraction with capacitance only, and the bias_start row at the four corners on the extracted
-netlist). The block is 37.16 x 99.84 um (3710 um²).
+netlist). The block is 37.16 x 103.84 um (3859 um²).
 
 The NMOS rows and the three resistors share one p ring on AVSS, and the PMOS rows sit in their own
 n-well ring on AVDD above them. Every net has one met3 spine, reached by met2 tracks, as in the OTA
@@ -1439,7 +1474,7 @@ core, and the seven ports are pinned at the top of their spines on met3.
 | NMOS | 2 | quarter-current stack XMN6A to D between dummies, N cascode XMN1C, quarter cascode XMN5 |
 | NMOS | 3 | start-up (XMS1, lvt, and XMS2) and the power-down switches |
 | Resistors | 4 | XRB (1.41 um, 4 legs), XRNC (0.35 um, 12 legs), XRPC (0.35 um, 16 legs), both ends at the bottom over a channel of tracks |
-| PMOS | 1 | P diode XMP4 and P unit XMP3 interleaved ABBA, a dummy at each end |
+| PMOS | 1 | P diode XMP4 and P unit XMP3 side by side, one 8 um finger each, a dummy at each end |
 | PMOS | 2 | quarter-current stack XMP5A to D between dummies, quarter P cascode XMP6 |
 | PMOS | 3 | power-down switches |
 
@@ -1498,16 +1533,16 @@ no value (measure/bias_start.py, on the functions of measure/startup.py).
 
 | Corner | 20 us ramp (us) | 1 ms ramp (us) | start_us | ibias, extracted | ibias, schematic |
 |---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 5.0732 uA | 5.0100 uA |
-| ss_cold | 1.394 | 0 | 1.394 | 3.5480 uA | 3.4962 uA |
-| ss_hot | 0 | 0 | 0 | 5.1469 uA | 5.1065 uA |
-| ff_hot | 0 | 0 | 0 | 7.6121 uA | 7.5263 uA |
+| tt | 0 | 0 | 0 | 5.0111 uA | 5.0100 uA |
+| ss_cold | 1.405 | 0 | 1.405 | 3.4970 uA | 3.4962 uA |
+| ss_hot | 0 | 0 | 0 | 5.1076 uA | 5.1065 uA |
+| ff_hot | 0 | 0 | 0 | 7.5281 uA | 7.5263 uA |
 
-Every figure is from `signoff run signoff/sigil_bias.toml` (extracted, capacitance only, SIGNOFF
-PASS) or, in the last column, `signoff sim ... bias_start --schematic`. The schematic bias alone
+Every figure is from `signoff run signoff/sigil_bias.toml` on the kept layout (extracted,
+capacitance only, SIGNOFF PASS) or, in the last column, `signoff sim ... bias_start --schematic`. The schematic bias alone
 starts in 1.156 us at ss_cold. The converter's start-up bench, with the whole core on the lines,
-gives 2.8885 us there, so the copies load the lines less than the core itself does. We have not
-found which of the core's nodes makes the difference. The bias_start limit (10 us) is met by a wide margin either way. A run
+gives 2.8885 us there, so the copies load the lines less than the core itself does (section The drawn
+bias in the converter below traces the difference). The bias_start limit (10 us) is met by a wide margin either way. A run
 takes 2 to 4 s of CPU.
 
 ### Planted fault
@@ -1515,18 +1550,91 @@ takes 2 to 4 s of CPU.
 The resistor fault now lives in the layout script. tests/faults/bias_layout_resistor_length.patch
 draws XRB at 40.6 um in place of 60.4 um. With it applied, signoff's LVS reports "XRB is
 res_high_po W=1.41 L=60.4 in the schematic and W=1.41 L=40.59 in the layout", so `signoff extract`
-writes no netlist, and bias_start on the extraction of the patched layout reads 8.6338 uA at tt
-(5.0732 uA without it). tests/test_layout_bias.py fails on it too. The drawn bias's own
+writes no netlist, and bias_start on the extraction of the patched first layout (section The drawn
+bias in the converter) read 8.6338 uA at tt (5.0732 uA without it). tests/test_layout_bias.py fails on it too. The drawn bias's own
 configuration lists it as a fault caught by LVS, and `signoff run signoff/sigil_bias.toml` counted
 it caught.
 
-The converter's configuration still simulates the bias's schematic, so its own resistor fault
-(bias_resistor_length, row bias_current) still patches circuit/sigil_bias.spice, now at XRB's new
-length (40.6 um in place of 60.4 um). `signoff sim signoff/sigil.toml startup --corner tt` on a
-patched copy read 8.5749 uA. With the bias's layout key in a scratch copy of the converter's
-configuration, the same bench read 5.0732 uA clean and 8.6338 uA with the layout patch, so the row
-carries the layout slip once the converter simulates the drawn bias; that step, and the fault's
-move with it, are still to come.
+The converter's configuration now simulates the drawn bias too, so its resistor fault is the same
+patch (bias_layout_resistor_length in signoff/sigil.toml, `build = "make layout"`, row
+bias_current). The plan expected LVS to pass over a resistor's length, and then only the row could
+see the slip. Netgen here compares the length, so the bias's own configuration catches it by LVS,
+and it was not known whether the converter's fault replay, which extracts the patched layout,
+would refuse it. A scratch copy of the converter's configuration with the startup bench, the
+bias_current row and this fault alone ran it: the replay simulated the patched extraction and
+counted the fault caught by bias_current at 8.6338 uA (5.0732 uA clean, first layout). A patch of both the
+schematic and the layout script (a resistor sized wrong in the design, which LVS matches) was
+caught the same way at the same value; the layout-only patch was kept, as the slip of drawing.
+
+The start-up fault of tests/test_fault_startup.py (XMS1's gate on VBN, a dead start-up that
+signoff would count as an error rather than a catch) patched only the schematic, so with the drawn
+bias in the converter the clean and the patched copies both started, and the test failed in CI
+(.ci/run on a clean clone of 844f8d5, which stopped in pytest). Its patch now ties the gate to VBN in
+both circuit/sigil_bias.spice and layout/sigil_bias.py, and the test draws the bias in its project
+copy after applying the patch; it passes, and the patched copy gives no start_us.
+
+### The drawn bias in the converter
+
+With the bias's layout key in signoff/sigil.toml (`parasitics = "c"`), every converter bench runs
+the extracted bias, core and comparator; the clock generator, the switch network and the
+controller's cells stay schematic. The bias had no wire-load estimates to lose.
+
+The first layout split the P unit XMP3 and the P diode XMP4 (8 um each in the schematic) into two
+4 um fingers each, to interleave them ABBA, while the quarter-current stack XMP5A to D, the probes
+and the core's P units keep 8 to 10 um fingers. LVS merges the two fingers into the schematic's
+device, but the kit's model does not carry two 4 um fingers as one 8 um device. With that layout
+the unit current at tt read 5.0732 uA (5.0100 on the schematic), VBNC at ss_cold fell from 0.936
+to 0.900 V, and the CI run of 1a3eb4b (.ci/run on a clean clone) ended in SIGNOFF FAIL on one row:
+stability 57.80 deg at ss_cold (67.60 before), with 63.90 deg at tt, in the hold and reset phases
+where the loop's crossover is near 20 MHz. The schematic with only that split (scratch copy,
+`signoff sim` of the loop-gain bench at ss_cold) gave VBNC 0.900 V and 57.7 deg, so the split alone
+made the move, not the wiring or the resistors (XRB extracts at 60.39 um for 60.4 um, and the
+kit's res_high_po_1p41 is the scalable device at 1.41 um).
+
+XMP3 and XMP4 are now one 8 um finger each, side by side between 8 um dummies, as the schematic
+has them: no common centroid for the 1 : 1 mirror, whose two devices sit one pitch apart. The
+extracted bias then reads 5.0111 uA at tt and 3.4970 uA at ss_cold (bias_start), and the converter's
+startup bench 5.0111 uA at tt. The phase margin's sensitivity to VBNC (about 10 deg for 36 mV at
+ss_cold) stays a property of the core's cascodes; no mismatch run of the bias lines was made.
+
+The loop-gain bench then found a wrong operating point at ss_cold: 2.68 uA against 3.50 uA, with
+VBPC at 0.37 V in place of 0.21 V, and the bias_op_ota_ac row read 0.76. At ss_cold every op of
+that bench fails Newton, gmin and source stepping and ends in ngspice's transient fallback, whose
+default runs 10 us from the supplies switched on; the drawn bias was still starting when it ended.
+A transient from that point reached 3.497 uA within 5 us, so it was no second state of the bias.
+benches/ota_ac.sp now runs the fallback for 50 us (`optran 1 1 1 100n 50u 0`): 3.50 uA in every
+phase, 67.69 deg at ss_cold, 136 s of CPU against 114 s. The settle and offset benches at ss_cold
+(without mismatch) landed on the started current with the same layout (ratios 1.003 and 0.990) and
+keep the default.
+
+| Figure | Bias schematic | First layout (4 um fingers) | Kept layout |
+|---|---|---|---|
+| unit current at tt, startup bench | 5.0100 uA | 5.0732 uA | 5.0111 uA |
+| start-up at ss_cold, 20 us ramp, startup bench (extracted core on the lines) | 2.8885 us | 3.597 us | 3.599 us |
+| start-up at ss_cold, bias_start bench (copies of the core's gate load) | 1.156 us | 1.394 us | 1.405 us |
+| phase margin at ss_cold, loop-gain bench | 67.60 deg | 57.80 deg | 67.69 deg (fallback 50 us) |
+
+The start-up at ss_cold grew by the extracted bias's own wiring (1.156 to 1.405 us alone) and more
+so in the converter. The bias_start bench's copies of the core's devices load the lines less than
+the core itself does: with the first layout the startup bench at ss_cold read 2.578 us with the
+core's schematic and 3.597 us with its extraction (scratch configurations), against 1.394 us with
+the copies. So about 1.2 us comes with the core's own circuit in place of the copies, which differ
+from it in the nodes that their drains and sources sit on, and about 1.0 us with the core's wiring
+on the four lines. Both benches stay far inside the 10 us limit, and the converter's startup row
+is the one that carries the core's load.
+
+In the CI run of 9a08473 (.ci/run on a clean clone, this machine, 2975 s and 332.2 CPU minutes)
+with the bias, the core and the comparator extracted, every configuration ended in SIGNOFF PASS:
+sigil_ota, sigil_bias, sigil_comp and the converter (38 of 38 rows, 4 of 4 faults). The converter's
+bias fault bias_layout_resistor_length was caught by bias_current at 8.578 uA (tt), and
+swnet_ref_group_bit by ref_bits at -100 % (tt, pair 2). Against the runs with the bias's
+schematic: unit current 5.0111 against 5.0116 uA at tt and start-up 3.599 against 2.884 us at
+ss_cold (f340ab0); phase margin 70.02, 67.69, 73.54 and 71.34 deg against 69.95, 67.60, 73.49 and
+71.27, and settling 276, 355, 357 and 237 ns against 277, 355, 357 and 237 (542b5b0); counts and
+agreement unchanged. The offset row read -90 to
+66 uV at tt, -84 to 51 at ss_cold, -130 to 38 at ss_hot and -122 to 54 at ff_hot (-97 to 115,
+-69 to 74, -123 to 74 and -130 to 110 before), so the narrowest margin is now 20 uV at ss_hot; the
+samples draw the extracted bias's devices too, so the two sets are not paired.
 
 ### Attempts
 
@@ -1535,6 +1643,8 @@ move with it, are still to come.
 | 1 | first floorplan | `signoff run signoff/sigil_bias.toml --only drc,lvs` | LVS matched, DRC failed in 10 rule groups (licon, mcon, via and via2 widths, met1 enclosure of via) at every cut above the resistor row |
 | 2 | the top of the resistor row snapped to the 5 nm grid, because a leg length off the grid moved every cut above it by half a grid step | same | DRC clean in Magic and KLayout, LVS matched |
 | 3 | bias_start bench and post-processing | `signoff run signoff/sigil_bias.toml -j 3` | SIGNOFF PASS, worst 1.394 us at ss_cold |
+| 4 | the bias's layout key in the converter's configuration | .ci/run on a clean clone of 1a3eb4b | SIGNOFF FAIL: stability 57.80 deg at ss_cold (at least 60), from the P unit and diode split into 4 um fingers |
+| 5 | XMP3 and XMP4 one 8 um finger each; the loop-gain bench's transient fallback at 50 us | `signoff run signoff/sigil_bias.toml`; loop-gain bench at ss_cold | SIGNOFF PASS, 1.405 us at ss_cold; 67.69 deg at ss_cold |
 
 ## Drawn comparator
 
@@ -1688,4 +1798,4 @@ or for the run, and they stay here until they are met.
 | Comparator offset, 3 sigma | 5 mV | 6.6 mV at tt (sigma 2.19 mV) | 30-seed scratch run of the first cut, not rerun since. A wider input pair would meet it at about twice the input capacitance. |
 | Input node in P2 | 15 pF | 18.7 pF at tt | Parked groups of both arrays load it. Settling holds (353 ns at ss_cold and 352 ns at ss_hot, section Settling margin), and the model's noise, which carries it (18.1 pF at tt, 19.5 pF at the slow corners, read from the netlist), is 6.6 to 9.1 aF against 25 aF. |
 | Boost pulse | 100 to 140 ns | 96 ns (tt, rc low) to 181 ns (ss_cold) | `make crossings` and the settle records, section Settling margin. The pulse is now made longest at the slow corners on purpose, where settling needs it; the window of the plan is no longer the aim. |
-| Whole CI run | 30 minutes on 8 cores (150 CPU minutes); 400 CPU minutes and 55 minutes on the slower machine | 2219 s and 256.1 CPU minutes on the clean clone of f340ab0 (8 AMD EPYC cores), 2664 s and 303.9 CPU minutes on that of 542b5b0 with the comparator extracted and two more drawn blocks signed off; about 510 to 740 and 610 to 880 CPU minutes on the slower machine by estimate | The README gives the time of each CI run; the CPU table is in section Simulation time, sixth round. The offset samples at reltol = 1e-4 are half of the work. |
+| Whole CI run | 30 minutes on 8 cores (150 CPU minutes); 400 CPU minutes and 55 minutes on the slower machine | 2975 s and 332.2 CPU minutes on the clean clone of 9a08473 (8 AMD EPYC cores), with the bias, the core and the comparator extracted and the three drawn blocks signed off (2219 s and 256.1 CPU minutes for f340ab0, with the core alone extracted); about 660 to 960 CPU minutes on the slower machine by estimate | The README gives the time of each CI run; the CPU table is in section Simulation time, seventh round. The offset samples at reltol = 1e-4 are half of the work. |
