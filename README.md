@@ -98,19 +98,21 @@ PASS is a sign-off. doc/datasheet.md gives the figures per corner.
 ## CPU time
 
 That run of .ci/run took 2975 s on 8 cores and 332.2 CPU minutes, on a machine whose 8 cores
-report "AMD EPYC". The CI aims at 30 minutes; this run is 20 minutes over it here. The run of
-f340ab0, before the bias and the comparator were drawn, took 2219 s and 256.1 CPU minutes, and
-that of 542b5b0, with the comparator extracted, 2664 s and 303.9 CPU minutes on the same machine;
-runs of one commit have differed by about 10 % here. The 76 CPU minutes over f340ab0 are mostly the
+report "AMD EPYC". The next commit (0eedc9f), which changed only documents and a plot's caption,
+gave the same table in 2490 s and 278.6 CPU minutes on the same machine, so a run's CPU time moves
+by up to 16 % between runs here. The CI aims at 30 minutes; these runs are 12 to 20 minutes over
+it. The run of f340ab0, before the bias and the comparator were drawn, took 2219 s and 256.1 CPU
+minutes, and that of 542b5b0, with the comparator extracted, 2664 s and 303.9 CPU minutes. The 76
+CPU minutes of the run of 9a08473 over f340ab0 are mostly the
 offset samples on the extracted comparator and bias (170 against 133 CPU minutes), the twelve
 conversions (79 against 64), the new switch-network fault (12) and the two new block sign-offs
 (2.3); the design notes give the table (Simulation time, seventh round). The run on the commit
 de4897b took 6032 s and 615.1 CPU minutes on a slower machine (8 cores reporting "Intel Xeon
 Processor @ 2.00GHz"), where single runs took 2.0 to 2.9 times as long as here (a 128-cycle
 conversion 23 to 28 minutes of CPU there, 10 to 11 here at the same settings). By that factor this
-run would take about 660 to 960 CPU minutes and 100 to 145 minutes there. That is not measured, and
-it would miss the target on that machine, 400 CPU minutes and 55 minutes, by 65 to 140 % in CPU
-and 80 to 160 % in time.
+run would take about 560 to 960 CPU minutes and 85 to 145 minutes there (both runs above). That is not measured, and
+it would miss the target on that machine, 400 CPU minutes and 55 minutes, by 40 to 140 % in CPU
+and 50 to 160 % in time.
 
 The cause is the offset bench. Its 100 runs need reltol = 1e-4, because at the default the
 solver's own error moved the samples by up to 200 uV and at 2e-4 still by up to 40 uV at ff_hot,

@@ -295,5 +295,5 @@ The project also lists these figures against its own budgets, with no specificat
 - input node of 18.7 pF in P2 at tt against a 15 pF budget, because parked groups load it
 - boost pulse of 96 to 181 ns over the corners and crossings against 100 to 140 ns, made longest
   at the slow corners on purpose
-- the whole CI run at 2975 s and 332.2 CPU minutes on 8 AMD EPYC cores (run of 9a08473), against
-  the 30 minutes aimed at (README, CPU time)
+- the whole CI run at 2490 to 2975 s and 278.6 to 332.2 CPU minutes on 8 AMD EPYC cores (runs of
+  0eedc9f and 9a08473), against the 30 minutes aimed at (README, CPU time)

@@ -1453,8 +1453,10 @@ against 256.1 for f340ab0 (core extracted only) and 303.9 for 542b5b0 (core and 
 What the two extractions add is mostly in the offset samples (the comparator's extraction took them
 from 133.0 to 165.7 CPU minutes; the bias's added 4.6 more) and in the conversions (64.0, 66.3,
 79.3). The ota_ac bench's longer transient fallback (50 us) adds 0.2 to 0.4 CPU minutes at ss_cold.
-Runs of one commit have differed by about 10 % on this machine, and these three runs were not
-repeated, so a step of a few CPU minutes between two columns is within that spread. The new
+The next commit, 0eedc9f, changed only documents and a plot's caption; its CI run gave the same
+table of rows in 2490 s and 278.6 CPU minutes (offset samples 142.3, conversions 67.5, the switch
+network's fault 10.2), 16 % less than the run of 9a08473. A step of that size between two columns
+is therefore within the spread of this machine, and the bias's own share is not separated from it. The new
 circuit fault costs 12.4 CPU minutes, the two new block sign-offs 2.3.
 
 ## Drawn bias
@@ -1798,4 +1800,4 @@ or for the run, and they stay here until they are met.
 | Comparator offset, 3 sigma | 5 mV | 6.6 mV at tt (sigma 2.19 mV) | 30-seed scratch run of the first cut, not rerun since. A wider input pair would meet it at about twice the input capacitance. |
 | Input node in P2 | 15 pF | 18.7 pF at tt | Parked groups of both arrays load it. Settling holds (353 ns at ss_cold and 352 ns at ss_hot, section Settling margin), and the model's noise, which carries it (18.1 pF at tt, 19.5 pF at the slow corners, read from the netlist), is 6.6 to 9.1 aF against 25 aF. |
 | Boost pulse | 100 to 140 ns | 96 ns (tt, rc low) to 181 ns (ss_cold) | `make crossings` and the settle records, section Settling margin. The pulse is now made longest at the slow corners on purpose, where settling needs it; the window of the plan is no longer the aim. |
-| Whole CI run | 30 minutes on 8 cores (150 CPU minutes); 400 CPU minutes and 55 minutes on the slower machine | 2975 s and 332.2 CPU minutes on the clean clone of 9a08473 (8 AMD EPYC cores), with the bias, the core and the comparator extracted and the three drawn blocks signed off (2219 s and 256.1 CPU minutes for f340ab0, with the core alone extracted); about 660 to 960 CPU minutes on the slower machine by estimate | The README gives the time of each CI run; the CPU table is in section Simulation time, seventh round. The offset samples at reltol = 1e-4 are half of the work. |
+| Whole CI run | 30 minutes on 8 cores (150 CPU minutes); 400 CPU minutes and 55 minutes on the slower machine | 2975 s and 332.2 CPU minutes on the clean clone of 9a08473 (8 AMD EPYC cores) and 2490 s and 278.6 CPU minutes on that of 0eedc9f (documents only changed), with the bias, the core and the comparator extracted and the three drawn blocks signed off (2219 s and 256.1 CPU minutes for f340ab0, with the core alone extracted); about 560 to 960 CPU minutes on the slower machine by estimate | The README gives the time of each CI run; the CPU table is in section Simulation time, seventh round. The offset samples at reltol = 1e-4 are half of the work. |
